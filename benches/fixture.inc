@@ -1,0 +1,16 @@
+* SUPPLY AND TRIM PINS
+.param code=4 at27=0 ramp=0
+.param vcorner={vdd}
+.param vsup={at27 > 0.5 ? 1.2 : vcorner}
+* with ramp=1 every supply and pin starts from zero and rises in 100 ns
+.param bit2={floor(code/4)} bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
+vdd vdd 0 pwl(0 {vsup*(1-ramp)} 100n {vsup})
+vtrim2 trim2 0 pwl(0 {vsup*bit2*(1-ramp)} 100n {vsup*bit2})
+vtrim1 trim1 0 pwl(0 {vsup*bit1*(1-ramp)} 100n {vsup*bit1})
+vtrim0 trim0 0 pwl(0 {vsup*bit0*(1-ramp)} 100n {vsup*bit0})
+
+* BIAS GENERATOR
+* The reference current is drawn out of IBIAS by a kit NMOS mirror, so its noise reaches the macro
+iref vdd nref pwl(0 {100u*(1-ramp)} 100n 100u)
+xmref nref nref 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xmout ibias nref 0 0 sg13_lv_nmos w=4u l=1u ng=2

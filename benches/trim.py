@@ -1,0 +1,80 @@
+import os
+import re
+import subprocess
+import sys
+
+from kasplen import trim
+
+DECK = """Kasplen trim bench
+.include {header}
+.include {netlist}
+vdd vdd 0 {vdd}
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+iref vdd nref 100u
+xmref nref nref 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xmout ibias nref 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xdut rfin rfout ibias trim2 trim1 trim0 vdd 0 kasplen
+vs src 0 dc 0 ac 1
+rs src blk 50
+cblk blk rfin 1n
+cmix rfout 0 250f
+rmix rfout 0 2k
+.control
+set num_threads=1
+{codes}
+.endc
+.end
+"""
+
+# The pins are changed with alter and never with reset, so one mismatch draw holds for every code.
+CODE_STEP = """alter vtrim2 dc = {bit2}
+alter vtrim1 dc = {bit1}
+alter vtrim0 dc = {bit0}
+ac lin 1 1e9 1e9
+let gain = db(v(rfout)/v(rfin))
+echo "code_gain {label} $&gain"
+setplot const
+"""
+
+
+def step(code, vdd, label):
+    bits = {f"bit{b}": vdd * ((code >> b) & 1) for b in range(3)}
+    return CODE_STEP.format(label=label, **bits)
+
+
+def main():
+    run_dir = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # CODES 0..7, THEN CODE 0 AGAIN
+    steps = [step(code, vdd, str(code)) for code in range(8)] + [step(0, vdd, "repeat")]
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                       vdd=vdd, codes="".join(steps))
+    with open(os.path.join(run_dir, "trim.sp"), "w") as f:
+        f.write(deck)
+    result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=run_dir, capture_output=True, text=True)
+    with open(os.path.join(run_dir, "trim.log"), "w") as f:
+        f.write(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M):
+        sys.exit(f"trim: ngspice failed, see {run_dir}/trim.log")
+
+    gains = {}
+    for label, value in re.findall(r"^code_gain (\w+) (\S+)$", result.stdout, re.M):
+        gains[label] = float(value)
+    table = {code: gains[str(code)] for code in range(8) if str(code) in gains}
+    if len(table) != 8 or "repeat" not in gains:
+        sys.exit(f"trim: {len(table)} of 8 code gains read, see {run_dir}/trim.log")
+
+    for code in range(8):
+        print(f"gain_code{code}_db = {table[code]:.4f}")
+    print(f"repeat_delta_db = {abs(gains['repeat'] - table[0]):.6f}")
+    code = trim.pick_code(table)
+    print(f"code = {code}")
+    print(f"end_code = {int(code in (0, 7))}")
+    print(f"gain_db = {table[code]:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,96 @@
+import argparse
+import math
+import numbers
+import sys
+
+CODES = tuple(range(8))
+TIE_DB = 1e-9
+
+
+def _check_table(gains):
+    for code in gains:
+        if isinstance(code, bool) or not isinstance(code, numbers.Integral):
+            raise ValueError(f"code {code!r} is not an integer")
+    missing = sorted(set(CODES) - set(gains))
+    extra = sorted(set(gains) - set(CODES))
+    if missing:
+        raise ValueError(f"missing code(s) {missing}")
+    if extra:
+        raise ValueError(f"code(s) {extra} outside 0..7")
+
+    table = {}
+    for code in CODES:
+        try:
+            gain = float(gains[code])
+        except (TypeError, ValueError):
+            raise ValueError(f"gain of code {code} is not a number: {gains[code]!r}") from None
+        if not math.isfinite(gain):
+            raise ValueError(f"gain of code {code} is not finite: {gain}")
+        table[code] = gain
+    return table
+
+
+def pick_code(gains, target=13.0):
+    """Return the code whose gain is nearest the target, the lower code on a tie."""
+    table = _check_table(gains)
+    target = float(target)
+    if not math.isfinite(target):
+        raise ValueError(f"target is not finite: {target}")
+
+    best, best_distance = None, math.inf
+    for code in CODES:
+        distance = abs(table[code] - target)
+        if distance < best_distance - TIE_DB:
+            best, best_distance = code, distance
+    return best
+
+
+def read_gain_table(path):
+    """Read 'code gain_db' lines into a dict, naming the line of any error."""
+    table = {}
+    with open(path) as file:
+        for n, line in enumerate(file, 1):
+            text = line.split("#", 1)[0].strip()
+            if not text:
+                continue
+            where = f"{path}:{n}: {line.rstrip()!r}"
+            fields = text.split()
+            if len(fields) != 2:
+                raise ValueError(f"{where}: expected 'code gain_db', got {len(fields)} field(s)")
+            try:
+                code = int(fields[0])
+            except ValueError:
+                raise ValueError(f"{where}: code is not an integer") from None
+            try:
+                gain = float(fields[1])
+            except ValueError:
+                raise ValueError(f"{where}: gain is not a number") from None
+            if not math.isfinite(gain):
+                raise ValueError(f"{where}: gain is not finite")
+            if code in table:
+                raise ValueError(f"{where}: duplicate code {code}")
+            table[code] = gain
+    return table
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kasplen.trim",
+                                     description="Pick the trim code whose 1 GHz gain is nearest the target.")
+    parser.add_argument("table", help="gain table file, one 'code gain_db' pair a line")
+    parser.add_argument("--target", type=float, default=13.0, help="target gain in dB (13)")
+    args = parser.parse_args(argv)
+
+    try:
+        gains = read_gain_table(args.table)
+        code = pick_code(gains, args.target)
+    except (OSError, ValueError) as error:
+        print(f"kasplen.trim: error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"code = {code}")
+    print(f"gain_db = {gains[code]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
