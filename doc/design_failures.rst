@@ -1,0 +1,75 @@
+Design failures
+===============
+
+Each failure met while designing the first cut is kept here with its cause
+and its fix. Figures are from ``signoff sim`` runs on the schematic at the
+corner named, or from the sizing script named.
+
+Input capacitance of the planned point
+--------------------------------------
+
+The plan's transconductances at gm/ID 9 to 10 need 100 to 120 um for M1 and
+220 to 270 um for M2, which puts 0.9 to 1.1 pF of gate capacitance on RFIN
+once both Miller factors are counted (``gmid/conditions.py``). The cause is
+the gate-drain capacitance of M2, which sees the whole gain, at 0.45 fF/um in
+the schematic model.
+
+We moved M1 and M2 to higher current density and took part of the auxiliary
+transconductance from the bleed, whose gate is driven at RF from RFIN. The
+bleed's current is the M2 current, so its transconductance costs no power.
+
+Gain droop at 5 GHz
+-------------------
+
+With the bleed only biased and the gate of M2 alone on RFIN, the gain fell
+3.5 dB or more from 1 to 5 GHz at tt for every size tried, so 13 dB at 1 GHz
+gave under 10 dB at 5 GHz. The output node holds about 750 fF, not the
+planned 450 fF, because the M2 gate-drain capacitance is fed back through the
+source impedance and M2 itself (Cgd2 times 1 + gm2 Rs/2). The first-stage pole
+at X limits the follower path too, since the gain is taken from RFIN and the
+X node then sees only Rf and the load.
+
+The current-reused bleed raised the transconductance without current, and the
+sizes were searched in simulation for the flattest gain. The droop at tt is
+now about 2.5 dB. It is still about 3.4 dB at slow_hot (see the open item
+below).
+
+Trim with no effect
+-------------------
+
+In the first version the bleed took a fixed share of the M2 current, set by
+its shared gate-source voltage with M3. The gain then hardly moved with the
+code (13.44 to 13.67 dB at tt over all eight codes, not monotonic), because
+every transconductance and output conductance scaled with the load current
+and the gain is their ratio.
+
+The bleed got trimmed segments on the same bits as the load, with PMOS source
+switches. The current that a code adds to M2 now goes to the bleed, M3 keeps
+its current, the output conductance stays, and the gain rises with the code
+(about 11.1 to 13.7 dB at tt).
+
+Rollett K below 1
+-----------------
+
+With 50-ohm ports the first cut had K of 0.67 and mu of 0.86 between 15 and
+20 GHz at every corner. The reverse path is the gate-drain capacitance of M2
+and of the bleed, and the schematic devices have no gate resistance to damp
+it (the kit's RF model, ``rfmode=1``, is stable on its own, but the drawn
+devices are the standard ones).
+
+A 12-ohm rsil resistor in series with RFOUT fixed it (K 1.3 and mu 1.2 or
+more at every corner). Into the mixer load its pole is near 50 GHz, and it
+costs about 0.2 dB at 5 GHz. A 3-ohm stopper at the M2 gate also worked, but
+cost 0.2 dB of noise figure.
+
+Open: 5 GHz gain and S11 at slow_hot
+------------------------------------
+
+At slow_hot the 5 GHz gain and S11 miss. The cause is the same at both rows:
+the slow devices at 85 C lose transconductance at the fixed reference
+current, so the droop from 1 to 5 GHz grows, while rsil rises by about 35%
+over its typical value and Rin moves up with it. Three sizing searches were
+recorded (``ATTEMPTS``), and the best point of each is below. Corner closure
+is the next piece of work, and the rows stand in ``signoff/pending``.
+
+ATTEMPT_TABLE

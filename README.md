@@ -1,0 +1,90 @@
+# Kasplen
+
+Kasplen is a wideband receive LNA hard macro for a cognitive-radio
+transceiver on IHP SG13G2. It amplifies 0.1 to 5 GHz from a 50-ohm input
+into the on-chip mixer (250 fF in parallel with 2 kohm) with 13 dB of trimmed
+voltage gain, from 1.2 V, with no inductor. The input match and the noise
+cancelling come from resistive feedback around a common-source stage.
+
+```
+                 VDD ──┬───────────────┬────────────────┬───────────────────┐
+                       │               │                │                   │
+                    MPREF ── 44k ── ML0..ML4         Rb 100k             MB0..MB4
+                    (diode)  VBP    trimmed load     (rhigh)             bleed, trimmed
+   IBIAS ◄─────────────┘    ┴1.9p      │                │ G3                │ gate VB
+   (100 uA out)                        X ──── Cc 2p ────┤                   │
+                          ┌── Rf ──────┤   (cap_cmim)   M3 follower         │
+                          │  (rsil)    M1               │ drain at VDD      │
+   RFIN ──────────────────┴────────────┤ gate           ├───────────────────┤── OUT ── 12 ohm ──► RFOUT
+   (DC-coupled, self-biased)   │       │                M2 auxiliary        │
+                               ├───────┴── gate of M2 ──┘                   │
+                               └── 2.1p ── VB ── 200k ── OUT (low-passed)   │
+                 VSS ── sources of M1 and M2, every NMOS bulk
+```
+
+M1 with its PMOS load and the rsil feedback resistor Rf sets a 50-ohm input
+and self-biases at about 0.65 V. The channel noise of M1 and its load appears
+in phase at RFIN and at X, while the signal is inverted at X. M2 senses RFIN
+and the source follower M3 senses X through Cc, and both drive the output, so
+with (gm2 + gm_bleed) / gm3 near 1 + Rf / Rs the noise of M1 and its load
+cancels while the signal adds.
+
+The PMOS bleed carries most of the M2 current, so that M3 can run at low
+current and the cancelling ratio holds. Its gate is biased from the output
+through 200 kohm, so at DC it shares the gate-source voltage of M3 and the two
+split the M2 current in a ratio that holds over process and temperature. At RF
+its gate is driven from RFIN through a MIM capacitor, so its transconductance
+adds to that of M2 without current of its own. The trim bits switch load
+segments (I1 = (8 + code) units) and bleed segments together, so the M2
+current that the code adds goes to the bleed, M3 keeps its current and the
+gain rises with the code. A 12-ohm series resistor at RFOUT keeps the macro
+stable with any passive termination up to 20 GHz.
+
+## Ports
+
+| port | direction | level | function |
+| --- | --- | --- | --- |
+| RFIN | input | self-biased, 0.6 to 0.75 V | RF input, DC-coupled; the DC block is off the macro |
+| RFOUT | output | DC 0.3 to 0.55 V | into the mixer, 250 fF in parallel with 2 kohm to VSS |
+| IBIAS | input | about VDD - 0.6 V | 100 uA drawn out of the pin by the bias generator |
+| TRIM2, TRIM1, TRIM0 | input | CMOS, 0 or VDD | trim code, TRIM2 most significant; a pin at VDD adds its segment |
+| VDD | supply | 1.14 to 1.26 V | |
+| VSS | ground | 0 V | substrate and every NMOS bulk |
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+Two commands do all of the set-up on a fresh machine. The first runs every
+bench at every corner, and the second passes the tests and then runs the same
+sign-off (it is the command that CI runs):
+
+```
+make signoff
+make check
+```
+
+Both install the Python packages that the project imports (numpy, scipy,
+scikit-rf, matplotlib, pytest) and the project's own `kasplen` package. They
+need these tools on the machine: ngspice 45 with OpenVAF, the IHP SG13G2 PDK
+under `PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of
+`SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every
+failure is on the pending list, `signoff/pending`, which `make check` prints
+before the run.
+
+While designing, `make sim BENCH=ac CORNER=tt` runs one bench at one corner on
+the schematic, and `make gmid` regenerates the gm/ID tables.
+
+## Layout of the project
+
+| path | contents |
+| --- | --- |
+| `circuits/kasplen.sp` | the core, one subcircuit with the reasons for its sizes |
+| `benches/` | ngspice testbenches, the shared fixture and trim search, the trim bench script |
+| `kasplen/` | production trim routine, S-parameter, tone and compression readers |
+| `gmid/` | gm/ID table generator, its tables, and the sizing-condition script |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | sizing notes, the design review table, design failures |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` |
