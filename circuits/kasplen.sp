@@ -2,23 +2,24 @@
 .subckt kasplen RFIN RFOUT IBIAS TRIM2 TRIM1 TRIM0 VDD VSS
 
 * MATCHING STAGE
-* M1 at 49 uA/um (gm/ID 7.4, 24 mS at code 4): Rin near 50 ohm with Rf, at minimum length for Cin
-XM1 X RFIN VSS VSS sg13_lv_nmos w=66u l=0.13u ng=33
-* Rf 187 ohm: cancelling ratio 1 + Rf/Rs of 4.7 and |Av1| near 2.5
-XRF X RFIN VSS rsil w=1u l=25.7u
+* M1 at 28 uA/um (gm/ID 9.2, 28 mS at code 4): Rin near 50 ohm at tt with Rf, so that the rise
+* at slow_hot stays inside S11; minimum length for Cin
+XM1 X RFIN VSS VSS sg13_lv_nmos w=110u l=0.13u ng=55
+* Rf 159 ohm: cancelling ratio 1 + Rf/Rs of 4.2, and a low X node resistance for the 5 GHz gain
+XRF X RFIN VSS rsil w=1u l=21.7u
 
 * TRIMMED LOAD
-* Segments of 8, 1, 2 and 4 units give I1 = (8 + code) units of 0.27 mA, -30% to +30% about
-* 11.5 units. A unit is 15 fingers of 0.65 um at L = 0.16 um, three times MPREF: VSG 0.74 V
-* keeps the widths and the X capacitance small, and the load noise cancels with that of M1.
-XML0 X VBP VDD VDD sg13_lv_pmos w=78u l=0.16u ng=120
-XML1 X G0 VDD VDD sg13_lv_pmos w=9.75u l=0.16u ng=15
-XML2 X G1 VDD VDD sg13_lv_pmos w=19.5u l=0.16u ng=30
-XML4 X G2 VDD VDD sg13_lv_pmos w=39u l=0.16u ng=60
+* Segments of 8, 1, 2 and 4 units give I1 = (8 + code) units of 0.26 mA, -30% to +30% about
+* 11.5 units. A unit is 14 fingers of 0.67 um at L = 0.25 um, 2.8 times MPREF: VSG 0.8 V keeps
+* the widths and the X capacitance small, and the load noise cancels with that of M1.
+XML0 X VBP VDD VDD sg13_lv_pmos w=75.04u l=0.25u ng=112
+XML1 X G0 VDD VDD sg13_lv_pmos w=9.38u l=0.25u ng=14
+XML2 X G1 VDD VDD sg13_lv_pmos w=18.76u l=0.25u ng=28
+XML4 X G2 VDD VDD sg13_lv_pmos w=37.52u l=0.25u ng=56
 
 * REFERENCE AND VBP FILTER
 * 100 uA from IBIAS; the 44 kohm and 1.9 pF corner at 1.8 MHz keeps reference noise off X
-XMPREF IBIAS IBIAS VDD VDD sg13_lv_pmos w=3.25u l=0.16u ng=5
+XMPREF IBIAS IBIAS VDD VDD sg13_lv_pmos w=3.35u l=0.25u ng=5
 XRV IBIAS VBP VSS rhigh w=0.5u l=15u
 XCV VDD VBP cap_cmim w=36u l=36u
 
@@ -41,35 +42,35 @@ XMS2P VBP T2B G2 VDD sg13_lv_pmos w=1u l=0.13u
 XMU2 G2 TRIM2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * AUXILIARY PATH
-* M2 shares the gate voltage and length of M1: 5.2 mA and 40 mS at code 4, 1.6 times I1
-* because its drain sits 0.22 V lower
-XM2 OUT RFIN VSS VSS sg13_lv_nmos w=116u l=0.13u ng=58
+* M2 shares the gate voltage and length of M1: 4.9 mA and 46 mS at code 4, 1.6 times I1
+* because its drain sits 0.17 V lower
+XM2 OUT RFIN VSS VSS sg13_lv_nmos w=190u l=0.13u ng=95
 
 * FOLLOWER
 * Cc 2 pF and Rb 100 kohm put the follower high-pass corner at 0.8 MHz
 XCC X G3 cap_cmim w=36u l=36u
 XRB VDD G3 VSS rhigh w=0.5u l=33.7u
-* M3 at 1.6 mA and 12 mS, so (gm2 + gm of the bleed) / gm3 is 5.2 against 1 + Rf/Rs of 4.7
-XM3 VDD G3 OUT VSS sg13_lv_nmos w=36u l=0.13u ng=18
+* M3 at 1.8 mA and 13.5 mS, so (gm2 + gm of the bleed) / gm3 is 4.8 against 1 + Rf/Rs of 4.2
+XM3 VDD G3 OUT VSS sg13_lv_nmos w=38u l=0.13u ng=19
 
 * BLEED
 * The bleed carries most of the M2 current so that M3 stays at low current. Its gate sits at the
 * low-passed output through 200 kohm, so it shares VGS with M3 and the split holds over process
-* and temperature. The 2.2 pF from RFIN drives its gate at RF, so its 23 mS add to those of M2.
-XMB0 OUT VB VDD VDD sg13_lv_pmos w=58u l=0.13u ng=29
+* and temperature. The 1.8 pF from RFIN drives its gate at RF, so its 19 mS add to those of M2.
+XMB0 OUT VB VDD VDD sg13_lv_pmos w=30u l=0.13u ng=15
 XRVB OUT VB VSS rhigh w=0.5u l=68u
-XCVB RFIN VB cap_cmim w=38.5u l=38.5u
+XCVB RFIN VB cap_cmim w=35u l=35u
 
 * BLEED TRIM
 * Segments of 1, 2 and 4 units follow the load bits, so the current that a code adds to M2 goes
 * to the bleed and M3 keeps its current; the gain then rises with the code. The source switches
-* drop 15 mV at their segment current.
-XMB1 OUT VB SB0 VDD sg13_lv_pmos w=14u l=0.13u ng=7
-XMB2 OUT VB SB1 VDD sg13_lv_pmos w=28u l=0.13u ng=14
-XMB4 OUT VB SB2 VDD sg13_lv_pmos w=56u l=0.13u ng=28
-XMW0 SB0 T0B VDD VDD sg13_lv_pmos w=57.6u l=0.13u ng=28
-XMW1 SB1 T1B VDD VDD sg13_lv_pmos w=115.2u l=0.13u ng=57
-XMW2 SB2 T2B VDD VDD sg13_lv_pmos w=230.4u l=0.13u ng=115
+* drop 20 mV at their segment current.
+XMB1 OUT VB SB0 VDD sg13_lv_pmos w=16u l=0.13u ng=8
+XMB2 OUT VB SB1 VDD sg13_lv_pmos w=32u l=0.13u ng=16
+XMB4 OUT VB SB2 VDD sg13_lv_pmos w=64u l=0.13u ng=32
+XMW0 SB0 T0B VDD VDD sg13_lv_pmos w=52.6u l=0.13u ng=26
+XMW1 SB1 T1B VDD VDD sg13_lv_pmos w=105.2u l=0.13u ng=52
+XMW2 SB2 T2B VDD VDD sg13_lv_pmos w=210.4u l=0.13u ng=105
 
 * OUTPUT
 * 12 ohm in series keeps K and mu above 1 up to 20 GHz with 50-ohm ports; with the mixer

@@ -39,14 +39,27 @@ def read(path):
     return network
 
 
-def _band(f, low, high, label):
+def _band(f, s, low, high, label):
     if f[0] > low * (1 + COVER_TOLERANCE) or f[-1] < high * (1 - COVER_TOLERANCE):
         raise ValueError(f"data {f[0]:.4g}..{f[-1]:.4g} Hz do not cover the {label} band "
                          f"{low:.4g}..{high:.4g} Hz")
     inside = (f >= low * (1 - EDGE_TOLERANCE)) & (f <= high * (1 + EDGE_TOLERANCE))
     if inside.sum() < 2:
         raise ValueError(f"fewer than 2 points in the {label} band {low:.4g}..{high:.4g} Hz")
-    return inside
+
+    # A band edge between two points is interpolated, so that a grid that misses 5 GHz
+    # cannot hide a figure that is worst at the edge.
+    band = [s[inside]]
+    for edge in (low, high):
+        on_grid = np.any(np.abs(f - edge) <= edge * EDGE_TOLERANCE)
+        if f[0] < edge < f[-1] and not on_grid:
+            edge_s = np.empty((1, 2, 2), complex)
+            for row in range(2):
+                for column in range(2):
+                    edge_s[0, row, column] = (np.interp(edge, f, s[:, row, column].real)
+                                              + 1j * np.interp(edge, f, s[:, row, column].imag))
+            band.append(edge_s)
+    return np.concatenate(band)
 
 
 def stability(s):
@@ -73,11 +86,11 @@ def figures(network):
     if np.any(np.diff(f) <= 0):
         raise ValueError("frequencies are not strictly increasing")
 
-    in_s11_band = _band(f, *S11_BAND, "S11")
-    in_stability_band = _band(f, *STABILITY_BAND, "stability")
+    s11_band = _band(f, s, *S11_BAND, "S11")
+    stability_band = _band(f, s, *STABILITY_BAND, "stability")
     with np.errstate(divide="ignore"):
-        s11_db = 20 * np.log10(np.abs(s[in_s11_band, 0, 0]))
-    k, mu = stability(s[in_stability_band])
+        s11_db = 20 * np.log10(np.abs(s11_band[:, 0, 0]))
+    k, mu = stability(stability_band)
     return {"s11_max_db": float(np.max(s11_db)),
             "k_min": float(np.min(k)),
             "mu_min": float(np.min(mu))}

@@ -97,6 +97,17 @@ def test_s11_max_in_band_only(worst_f):
     assert values["s11_max_db"] == pytest.approx(20 * math.log10(0.3), abs=1e-9)
 
 
+@pytest.mark.parametrize("grid", [[1e7, 1e8, 1e9, 4e9, 6e9, 2e10], [1e7, 1e8, 1e9, 4e9, 5e9, 6e9, 2e10]])
+def test_s11_band_edge_between_points(grid):
+    # |S11| rises from 0.2 at 4 GHz to 0.6 at 6 GHz, so it is 0.4 at the 5 GHz edge on or off the grid
+    s11 = {4e9: 0.2, 5e9: 0.4, 6e9: 0.6}
+    s = np.zeros((len(grid), 2, 2), complex)
+    s[:, 0, 0] = [s11.get(f, 0.1) for f in grid]
+    s[:, 1, 0] = s[:, 0, 1] = 0.5
+    values = figures(network(grid, s))
+    assert values["s11_max_db"] == pytest.approx(20 * math.log10(0.4), abs=1e-9)
+
+
 def loop_network(x_by_f):
     # S11 = S22 = 0, S12 = 1 and S21 = x give K = (1 + x^2) / (2x) and mu = 1 / x
     s = np.zeros((len(F), 2, 2), complex)
