@@ -30,9 +30,9 @@ at X limits the follower path too, since the gain is taken from RFIN and the
 X node then sees only Rf and the load.
 
 The current-reused bleed raised the transconductance without current, and the
-sizes were searched in simulation for the flattest gain. The droop at tt is
-now about 2.5 dB. It is still about 3.4 dB at slow_hot (see the open item
-below).
+sizes were searched in simulation for the flattest gain. The droop from 1 to
+5 GHz at tt is now 2.7 dB (13.0 to 10.3 dB). It is 3.5 dB at slow_hot (see
+the open item below).
 
 Trim with no effect
 -------------------
@@ -46,7 +46,7 @@ and the gain is their ratio.
 The bleed got trimmed segments on the same bits as the load, with PMOS source
 switches. The current that a code adds to M2 now goes to the bleed, M3 keeps
 its current, the output conductance stays, and the gain rises with the code
-(about 11.1 to 13.7 dB at tt).
+(10.4 to 14.2 dB at tt).
 
 Rollett K below 1
 -----------------
@@ -57,19 +57,59 @@ and of the bleed, and the schematic devices have no gate resistance to damp
 it (the kit's RF model, ``rfmode=1``, is stable on its own, but the drawn
 devices are the standard ones).
 
-A 12-ohm rsil resistor in series with RFOUT fixed it (K 1.3 and mu 1.2 or
-more at every corner). Into the mixer load its pole is near 50 GHz, and it
-costs about 0.2 dB at 5 GHz. A 3-ohm stopper at the M2 gate also worked, but
-cost 0.2 dB of noise figure.
+A 12-ohm rsil resistor in series with RFOUT fixed it. K is now 1.6 or more
+and mu 1.28 or more at every corner. Into the mixer load its pole is near
+50 GHz, and it costs about 0.2 dB at 5 GHz. A 3-ohm stopper at the M2 gate
+also worked, but cost 0.2 dB of noise figure.
+
+S11 hidden by the sweep grid
+----------------------------
+
+The ``sp`` bench sweeps 40 points a decade, whose last point below 5 GHz is
+4.73 GHz. S11 rises quickly there, so the reader reported the 4.73 GHz value
+and the first cut looked 0.3 dB better at slow_hot than it is. The reader now
+interpolates the S-parameters at a band edge that falls between two points,
+and a test holds it to a known answer on and off the grid. Figures of S11
+before that change are marked below as taken at 4.73 GHz.
 
 Open: 5 GHz gain and S11 at slow_hot
 ------------------------------------
 
-At slow_hot the 5 GHz gain and S11 miss. The cause is the same at both rows:
-the slow devices at 85 C lose transconductance at the fixed reference
-current, so the droop from 1 to 5 GHz grows, while rsil rises by about 35%
-over its typical value and Rin moves up with it. Three sizing searches were
-recorded (``ATTEMPTS``), and the best point of each is below. Corner closure
-is the next piece of work, and the rows stand in ``signoff/pending``.
+At slow_hot the 5 GHz gain misses, and S11 at 5 GHz misses at slow_hot and
+fast_cold. The two rows pull against each other through the gate capacitance
+on RFIN. More transconductance (wider M2 and bleed) flattens the gain and
+costs S11, and a smaller input costs gain. At slow_hot the slow devices at
+85 C lose transconductance at the fixed reference current, so the droop from
+1 to 5 GHz grows, while rsil rises by about 35% over its typical value and
+Rin moves up with it.
 
-ATTEMPT_TABLE
+Three sizing attempts were made, and the figures of the point each one ended
+at are below. The first and last were run through the benches, the second
+through the scratch search harness, whose S11 sweep included 5 GHz. Corner
+closure is the next piece of work, and the rows stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What was searched
+     - Gain at slow_hot (dB)
+     - Worst S11 (dB)
+   * - 1
+     - flattest gain at tt and slow_hot, S11 taken with the mixer on RFOUT
+     - 9.04
+     - -6.05 at slow_hot, at 4.73 GHz
+   * - 2
+     - S11 with 50-ohm ports and Rin centred at tt; the trimmed bleed
+       segments on their own RF-grounded gate node were tried in the same
+       search and lost gain
+     - 9.56
+     - -6.70 at slow_hot, -6.75 at fast_cold
+   * - 3
+     - slow_hot against the other corners held 0.25 dB inside their limits,
+       then a coordinate search on the benches while their S11 was still
+       taken at 4.73 GHz (the committed point, figures from the corrected
+       benches)
+     - 9.33
+     - -6.82 at slow_hot, -6.94 at fast_cold

@@ -28,9 +28,10 @@ Plan review
      - The kit was measured first (``gmid/gmid.py``). With the plan's
        transconductances the gate capacitance alone is 0.75 to 1.5 pF at
        gm/ID 8 to 12 (``gmid/conditions.py``). The matching and auxiliary
-       devices run at gm/ID near 8 at minimum length, part of the auxiliary
+       devices stay at minimum length, part of the auxiliary
        transconductance comes from the bleed (see A1), and S11 is the
-       binding row at 5 GHz.
+       binding row at 5 GHz. Still open at slow_hot and fast_cold
+       (-6.8 and -6.9 dB), listed in ``signoff/pending``.
      - ``sp`` at every corner
    * - R2
      - 5 GHz droop. RFOUT holds about 450 fF and the gain at 5 GHz fell to
@@ -40,7 +41,8 @@ Plan review
        the M2 gate-drain capacitance is fed back through the 25-ohm source
        impedance. Sizes were searched in simulation for the flattest gain at
        tt and slow_hot, and the bleed's current reuse raises the
-       transconductance without current.
+       transconductance without current. Still open at slow_hot (9.3 dB),
+       listed in ``signoff/pending``.
      - ``ac`` at every corner, gain at 1 and 5 GHz printed
    * - R3
      - Cancelling ratio. With gm2/gm3 near 3 against 1 + Rf/Rs = 5, 41% of
@@ -74,7 +76,7 @@ Plan review
      - serious
      - Replaced by the Edwards-Sinsky factor mu with Rollett K. The first
        cut had K of 0.67 and mu of 0.86 near 15 to 20 GHz, so a 12-ohm series
-       resistor was added at RFOUT (A2).
+       resistor was added at RFOUT (A2). K is now 1.6 and mu 1.28 or more.
      - ``sp`` at every corner, ``k_min`` and ``mu_min``
    * - R7
      - Configuration kind. The models configuration has no DRC or LVS.
@@ -126,9 +128,11 @@ Second review
        gain, which a compression search does not see.
      - serious
      - Held for the plan. The bleed shares the gate-source voltage of M3,
-       so M3 takes a fixed share of the M2 current instead of the
-       difference. The P1dB routine takes the first 1 dB deviation in either
-       direction.
+       so M3 takes a share of the M2 current instead of the difference, and
+       the bleed segments take the current that the code adds. The P1dB
+       routine takes the first 1 dB deviation in either direction. At
+       slow_cold the gain moves by less than 1 dB up to -10 dBm (its largest
+       rise is 0.98 dB, near -10 dBm).
      - ``p1db`` at every corner, ``expansion_db`` printed
    * - C4
      - A bleed on the load's gate line runs near gm/ID 10, so its noise term

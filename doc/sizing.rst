@@ -100,18 +100,66 @@ or more at every point, against the 0.5 pF budget, so S11 at 5 GHz would be
 The hand estimate of S11 is pessimistic. It treats the input as 50 ohm in
 parallel with Cin, but the feedback admittance through Rf falls above the
 first-stage pole at X, which acts like a series inductance and returns part of
-the match at 5 GHz. Simulated with 50-ohm ports, the first cut has 0.8 pF of
-gate capacitance on RFIN and still reaches about -7 dB at tt.
+the match at 5 GHz. Counted the same way, the first cut has about 1.2 pF of
+gate capacitance on RFIN (M1, M2 and the bleed through its coupling
+capacitor), and simulated with 50-ohm ports it still reaches -7.2 dB at tt.
 
 Chosen point
 ------------
 
 From the hand estimates we took the current-reused bleed, which buys
-transconductance for the output bandwidth without current, and ran M1 and M2
-near gm/ID 8 at minimum length. The final sizes were then searched in
-simulation (trim search, 5 GHz gain, S11 with 50-ohm ports, noise figure and
-power at all four corners) around that point, with the limits held with a
-margin. The sizes and the reason for each are beside the devices in
+transconductance for the output bandwidth without current, and kept M1 and M2
+at minimum length. The sizes were then searched in simulation around that
+point, with the trim search, the 5 GHz gain, S11 with 50-ohm ports, the noise
+figure and the power at the four corners, and finally adjusted on the
+benches themselves. The search scripts are scratch work and are not part of
+the project. The sizes and the reason for each are beside the devices in
 ``circuits/kasplen.sp``.
 
-SIZING_TABLE
+The first-cut point at tt, 27 C, 1.2 V and code 4, from an operating-point
+run of the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Bias
+     - gm
+   * - M1
+     - 110 um / 0.13 um, 55 fingers
+     - 3.09 mA, VGS 0.63 V
+     - 28.3 mS (gm/ID 9.2)
+   * - Load, 12 of 15 units
+     - 9.38 um / 0.25 um a unit
+     - 3.09 mA, VSG 0.80 V
+     - cancelled
+   * - Rf
+     - rsil 1 um x 21.7 um
+     - 159 ohm
+     -
+   * - M2
+     - 190 um / 0.13 um, 95 fingers
+     - 4.87 mA, VDS 0.46 V
+     - 46.1 mS (gm/ID 9.5)
+   * - Bleed, base and 4-unit segment
+     - 30 um and 64 um / 0.13 um
+     - 3.25 mA, VSG 0.74 V
+     - 19.3 mS (gm/ID 5.9)
+   * - M3
+     - 38 um / 0.13 um, 19 fingers
+     - 1.84 mA, VGS 0.74 V
+     - 13.5 mS
+   * - Cc, Rb
+     - 2 pF cap_cmim, 100 kohm rhigh
+     - G3 at VDD
+     -
+   * - Output resistor
+     - rsil 4 um x 5.7 um
+     - 12 ohm
+     -
+
+The auxiliary transconductance over that of the follower, (46.1 + 19.3) /
+13.5 = 4.8, sits above the cancelling ratio 1 + Rf/Rs = 4.2. The noise bench
+shows the M1 and load terms at 0.005 each at 0.1 GHz and 0.04 at 5 GHz, so the
+cancellation holds over the band. The supply power at code 4 is 9.9 mW.

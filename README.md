@@ -53,7 +53,31 @@ stable with any passive termination up to 20 GHz.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic with estimated wire loads; the core is not
+drawn yet. They come from `signoff run signoff/kasplen.toml` as `.ci/run`
+runs it on this commit (verdict SIGNOFF OPEN), taken from its `spec/table.md`
+and `spec/values.csv`. The trimmed code is found by each bench at 27 C and
+1.2 V, so the corner columns hold the gain at the code that production trim
+would pick.
+
+| row | limit | tt | slow_hot | slow_cold | fast_cold | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| gain, lowest from 0.1 to 5 GHz (dB) | at least 10 | 10.32 | 9.33 | 10.11 | 11.01 | missed at slow_hot, pending |
+| gain at 1 GHz after trim, 30 mismatch samples (dB) | 12.5 to 13.5 | 12.82 to 13.18 over tt, slow_hot and fast_cold | | | | met |
+| S11, highest from 0.1 to 5 GHz (dB) | at most -7 | -7.16 | -6.82 | -7.42 | -6.94 | missed at slow_hot and fast_cold, pending |
+| noise figure, highest from 0.1 to 5 GHz (dB) | at most 5 | 4.01 | 4.33 | 3.62 | 4.40 | met |
+| input P1dB at 1 GHz (dBm) | at least -22 | -10 or more | -10 or more | -10 or more | -12.4 | met |
+| Rollett K, lowest from 10 MHz to 20 GHz | above 1 | 1.85 | 2.00 | 1.81 | 1.63 | met |
+| Edwards-Sinsky mu, lowest from 10 MHz to 20 GHz | above 1 | 1.45 | 1.63 | 1.40 | 1.28 | met |
+| supply power at code 4 (mW) | at most 12 | 9.94 | | | | met |
+| tone gain, -40 dBm at 1 GHz (dB) | 12.5 to 13.5 at tt, at least 10 | 12.99 | 12.77 | 12.81 | 13.13 | met |
+| noise figure at 2.4 GHz (dB), stretch | at most 3.8 | 3.61 | 3.84 | 3.25 | 3.59 | missed at slow_hot |
+| IIP3 at 2.4 GHz from the model (dBm), stretch | at least -10 | | | | | model not built |
+| start-up settling (us) | at most 2 | | | | | bench not built, pending |
+| model against transistors at 1 GHz (dB) | at most 0.5 | | | | | model not built, pending |
+
+"-10 or more" means that the gain moved by less than 1 dB up to the highest
+level of the sweep. Every open item, with its reason, is in `signoff/pending`.
 
 ## Set-up and use
 
