@@ -10,7 +10,7 @@ all: check
 # PYTHON PACKAGES
 deps:
 	$(PYTHON) -m pip install --no-cache-dir --quiet numpy scipy scikit-rf matplotlib pytest
-	$(PYTHON) -m pip install --no-cache-dir --quiet --no-deps --no-build-isolation -e .
+	$(PYTHON) -m pip install --no-cache-dir --quiet --no-deps -e .
 
 build: deps
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
