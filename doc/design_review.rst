@@ -113,7 +113,8 @@ Second review
        cancels, through a 1.8 MHz filter on VBP. Every bench draws IBIAS
        through a kit NMOS mirror, and the noise bench prints the term of the
        reference devices.
-     - ``noise``, ``term_*_ref``
+     - project row ``reference_noise`` (``noise.term_0g1_ref`` at most
+       0.05, worst 0.0009 at fast_cold)
    * - C2
      - A trim search with ``alterparam`` and ``reset`` could draw a new die
        at each code and pick the best of eight.
@@ -121,7 +122,8 @@ Second review
      - The trim bench changes the pins with ``alter`` and never resets, so
        one draw holds for every code. It simulates code 0 again at the end
        and prints the difference.
-     - ``trim``, ``repeat_delta_db``
+     - project row ``trim_one_die`` (``trim.repeat_delta_db`` at most
+       0.001 dB over the 90 trim runs, all 0)
    * - C3
      - M3 runs on a small difference of large currents and cuts off at
        slow_cold from about -28 dBm, and a follower that cuts off expands the
@@ -133,13 +135,15 @@ Second review
        routine takes the first 1 dB deviation in either direction. At
        slow_cold the gain moves by less than 1 dB up to -10 dBm (its largest
        rise is 0.98 dB, near -10 dBm).
-     - ``p1db`` at every corner, ``expansion_db`` printed
+     - the ``p1db`` row at every corner, whose figure now counts a 1 dB
+       rise, with ``expansion_db`` printed
    * - C4
      - A bleed on the load's gate line runs near gm/ID 10, so its noise term
        lifts the noise figure at 5 GHz to about 5.5 dB at slow_hot.
      - serious
      - Held for the plan. The bleed has its own gate node (A1).
-     - ``noise`` at slow_hot, ``term_5g_bleed``
+     - project row ``bleed_noise`` (``noise.term_5g_bleed`` at most 0.45,
+       worst 0.27 at slow_hot)
 
 Architecture changes
 --------------------

@@ -18,12 +18,12 @@ cancelling come from resistive feedback around a common-source stage.
    RFIN ──────────────────┴────────────┤ gate           ├───────────────────┤── OUT ── 12 ohm ──► RFOUT
    (DC-coupled, self-biased)   │       │                M2 auxiliary        │
                                ├───────┴── gate of M2 ──┘                   │
-                               └── 2.1p ── VB ── 200k ── OUT (low-passed)   │
+                               └── 1.8p ── VB ── 200k ── OUT (low-passed)   │
                  VSS ── sources of M1 and M2, every NMOS bulk
 ```
 
 M1 with its PMOS load and the rsil feedback resistor Rf sets a 50-ohm input
-and self-biases at about 0.65 V. The channel noise of M1 and its load appears
+and self-biases at about 0.63 V at tt. The channel noise of M1 and its load appears
 in phase at RFIN and at X, while the signal is inverted at X. M2 senses RFIN
 and the source follower M3 senses X through Cc, and both drive the output, so
 with (gm2 + gm_bleed) / gm3 near 1 + Rf / Rs the noise of M1 and its load
@@ -37,16 +37,17 @@ its gate is driven from RFIN through a MIM capacitor, so its transconductance
 adds to that of M2 without current of its own. The trim bits switch load
 segments (I1 = (8 + code) units) and bleed segments together, so the M2
 current that the code adds goes to the bleed, M3 keeps its current and the
-gain rises with the code. A 12-ohm series resistor at RFOUT keeps the macro
-stable with any passive termination up to 20 GHz.
+gain rises with the code. A 12-ohm series resistor at RFOUT keeps Rollett K and
+mu above 1 up to 20 GHz at the four corners, so the macro is unconditionally
+stable there.
 
 ## Ports
 
 | port | direction | level | function |
 | --- | --- | --- | --- |
-| RFIN | input | self-biased, 0.6 to 0.75 V | RF input, DC-coupled; the DC block is off the macro |
-| RFOUT | output | DC 0.3 to 0.55 V | into the mixer, 250 fF in parallel with 2 kohm to VSS |
-| IBIAS | input | about VDD - 0.6 V | 100 uA drawn out of the pin by the bias generator |
+| RFIN | input | self-biased, 0.61 to 0.70 V over the corners | RF input, DC-coupled; the DC block is off the macro |
+| RFOUT | output | DC 0.35 to 0.54 V over the corners | into the mixer, 250 fF in parallel with 2 kohm to VSS |
+| IBIAS | input | about VDD - 0.8 V | 100 uA drawn out of the pin by the bias generator |
 | TRIM2, TRIM1, TRIM0 | input | CMOS, 0 or VDD | trim code, TRIM2 most significant; a pin at VDD adds its segment |
 | VDD | supply | 1.14 to 1.26 V | |
 | VSS | ground | 0 V | substrate and every NMOS bulk |
@@ -75,9 +76,13 @@ would pick.
 | IIP3 at 2.4 GHz from the model (dBm), stretch | at least -10 | | | | | model not built |
 | start-up settling (us) | at most 2 | | | | | bench not built, pending |
 | model against transistors at 1 GHz (dB) | at most 0.5 | | | | | model not built, pending |
+| repeated code against its first run, 90 trim runs (dB) | at most 0.001 | 0 | 0 | | 0 | met (project row) |
+| reference noise factor term at 0.1 GHz | at most 0.05 | 0.00004 | 0.00003 | 0.00002 | 0.0009 | met (project row) |
+| bleed noise factor term at 5 GHz | at most 0.45 | 0.25 | 0.27 | 0.21 | 0.26 | met (project row) |
 
 "-10 or more" means that the gain moved by less than 1 dB up to the highest
-level of the sweep. Every open item, with its reason, is in `signoff/pending`.
+level of the sweep. The last three rows are the project's own, kept from the
+design review (`doc/design_review.rst`). Every open item, with its reason, is in `signoff/pending`.
 
 ## Set-up and use
 
