@@ -3,7 +3,7 @@ CONFIG := signoff/kasplen.toml
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all deps build test signoff check sim gmid clean
+.PHONY: all deps build test signoff check sim gmid plots clean
 
 all: check
 
@@ -37,6 +37,10 @@ sim: build
 gmid:
 	$(PYTHON) gmid/gmid.py
 	$(PYTHON) gmid/summary.py
+
+# datasheet curves from the last full run
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

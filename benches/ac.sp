@@ -10,6 +10,9 @@ rmix rfout 0 2k
 .control
 ac dec 40 1e7 2e10
 let gain = db(v(rfout)/v(rfin))
+set wr_singlescale
+set wr_vecnames
+wrdata gain.dat gain
 meas ac gain_grid_min_db min gain from=1e8 to=5e9
 meas ac gain_100m_db find gain at=1e8
 meas ac gain_1g_db find gain at=1e9

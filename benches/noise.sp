@@ -13,6 +13,9 @@ rmix rfout 0 2k
 noise v(rfout) vs lin 99 1e8 5e9 1
 setplot previous
 let nf = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+set wr_singlescale
+set wr_vecnames
+wrdata nf.dat nf
 let nf_max = vecmax(nf)
 let nf_1g = nf[18]
 let nf_2g4 = nf[46]

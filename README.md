@@ -80,6 +80,8 @@ would pick.
 | reference noise factor term at 0.1 GHz | at most 0.05 | 0.00004 | 0.00003 | 0.00002 | 0.0009 | met (project row) |
 | bleed noise factor term at 5 GHz | at most 0.45 | 0.25 | 0.27 | 0.21 | 0.26 | met (project row) |
 
+![Gain, S11 and noise figure at the four corners](doc/img/curves.png)
+
 "-10 or more" means that the gain moved by less than 1 dB up to the highest
 level of the sweep. The last three rows are the project's own, kept from the
 design review (`doc/design_review.rst`). Every open item, with its reason, is in `signoff/pending`.
@@ -104,7 +106,8 @@ failure is on the pending list, `signoff/pending`, which `make check` prints
 before the run.
 
 While designing, `make sim BENCH=ac CORNER=tt` runs one bench at one corner on
-the schematic, and `make gmid` regenerates the gm/ID tables.
+the schematic, `make gmid` regenerates the gm/ID tables, and `make plots`
+redraws `doc/img/curves.png` from the last full run.
 
 ## Layout of the project
 
