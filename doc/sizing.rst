@@ -116,8 +116,10 @@ benches themselves. The search scripts are scratch work and are not part of
 the project. The sizes and the reason for each are beside the devices in
 ``circuits/kasplen.sp``.
 
-The first-cut point at tt, 27 C, 1.2 V and code 4, from an operating-point
-run of the schematic:
+The first-cut point at tt, 27 C, 1.2 V and code 4 is below. The currents and
+transconductances are printed by the design-time bench ``op``
+(``make sim BENCH=op``), which no row reads, and the bleed and load figures
+are those of their segments that are on at code 4.
 
 .. list-table::
    :header-rows: 1
