@@ -80,6 +80,11 @@ would pick.
 | reference noise factor term at 0.1 GHz | at most 0.05 | 0.00004 | 0.00003 | 0.00002 | 0.0009 | met (project row) |
 | bleed noise factor term at 5 GHz | at most 0.45 | 0.25 | 0.27 | 0.21 | 0.26 | met (project row) |
 
+The supply power of 9.9 mW at tt is under the 12 mW limit, but above the
+specification's headline of about 6 mW. The plan's budget had already put the
+5 GHz rows out of reach at 6 mW, and the first cut still misses them at
+slow_hot.
+
 ![Gain, S11 and noise figure at the four corners](doc/img/curves.png)
 
 "-10 or more" means that the gain moved by less than 1 dB up to the highest
