@@ -10,8 +10,11 @@ cb2 p2out port2 1n
 
 * SEARCH COPY WITH THE MIXER LOAD
 * The ports would lower the follower gain, so the trim code is found on this copy instead.
+* It has its own reference, so nothing but the ideal supply and pins joins it to the macro.
 xsearch rfin rfout ibias_search trim2 trim1 trim0 vdd 0 kasplen
-xmout_search ibias_search nref 0 0 sg13_lv_nmos w=4u l=1u ng=2
+iref_search vdd nref_search 100u
+xmref_search nref_search nref_search 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xmout_search ibias_search nref_search 0 0 sg13_lv_nmos w=4u l=1u ng=2
 vs src 0 dc 0 ac 1
 rs src blk 50
 cblk blk rfin 1n
