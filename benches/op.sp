@@ -15,8 +15,9 @@ let v_vbp = v(xdut.vbp)
 echo "node_rfin_v = $&v_rfin"
 echo "node_out_v = $&v_out"
 echo "node_vbp_v = $&v_vbp"
-let supply_ma = -i(vdd)*1e3
-echo "supply_ma = $&supply_ma"
+* the bench supply also feeds the 100 uA reference of the bias generator
+let bench_supply_ma = -i(vdd)*1e3
+echo "bench_supply_ma = $&bench_supply_ma"
 
 * DEVICES
 let m1_ma = @n.xdut.xm1.nsg13_lv_nmos[ids]*1e3

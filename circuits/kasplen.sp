@@ -24,7 +24,8 @@ XRV IBIAS VBP VSS rhigh w=0.5u l=15u
 XCV VDD VBP cap_cmim w=36u l=36u
 
 * TRIM SWITCHES
-* A pin at VDD passes VBP to its load segment; a pin at VSS pulls the segment gate to VDD
+* A pin at VDD passes VBP to its load segment; a pin at VSS pulls the segment gate to VDD.
+* The pins and gates are static, so the switches and inverters are near minimum size.
 XMI0N T0B TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMI0P T0B TRIM0 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMS0N VBP TRIM0 G0 VSS sg13_lv_nmos w=1u l=0.13u
@@ -54,17 +55,19 @@ XRB VDD G3 VSS rhigh w=0.5u l=33.7u
 XM3 VDD G3 OUT VSS sg13_lv_nmos w=38u l=0.13u ng=19
 
 * BLEED
-* The bleed carries most of the M2 current so that M3 stays at low current. Its gate sits at the
-* low-passed output through 200 kohm, so it shares VGS with M3 and the split holds over process
-* and temperature. The 1.8 pF from RFIN drives its gate at RF, so its 19 mS add to those of M2.
+* The 30 um base segment and the trimmed ones carry most of the M2 current so that M3 stays at
+* low current. Their gates sit at the low-passed output through 200 kohm, so they share VGS with
+* M3 and the split holds over process and temperature. The 1.8 pF from RFIN drives the gates at
+* RF, so their 19 mS add to those of M2.
 XMB0 OUT VB VDD VDD sg13_lv_pmos w=30u l=0.13u ng=15
 XRVB OUT VB VSS rhigh w=0.5u l=68u
 XCVB RFIN VB cap_cmim w=35u l=35u
 
 * BLEED TRIM
-* Segments of 1, 2 and 4 units follow the load bits, so the current that a code adds to M2 goes
-* to the bleed and M3 keeps its current; the gain then rises with the code. The source switches
-* drop 20 mV at their segment current.
+* Segments of 1, 2 and 4 units of 16 um follow the load bits, so most of the current that a code
+* adds to M2 goes to the bleed: from code 0 to 7 the M2 current goes from 3.2 to 6.1 mA and that
+* of M3 from 2.2 to 1.7 mA, and the gain rises with the code. The source switches drop 20 mV at
+* their segment current.
 XMB1 OUT VB SB0 VDD sg13_lv_pmos w=16u l=0.13u ng=8
 XMB2 OUT VB SB1 VDD sg13_lv_pmos w=32u l=0.13u ng=16
 XMB4 OUT VB SB2 VDD sg13_lv_pmos w=64u l=0.13u ng=32

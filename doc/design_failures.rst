@@ -2,8 +2,10 @@ Design failures
 ===============
 
 Each failure met while designing the first cut is kept here with its cause
-and its fix. Figures are from ``signoff sim`` runs on the schematic at the
-corner named, or from the sizing script named.
+and its fix. Figures of the present circuit are from the ``signoff run`` of
+``.ci/run`` on this commit. Figures of earlier versions are from ``signoff
+sim`` runs of those versions, or from scratch ngspice decks and search scripts
+that are not part of the project, and each says which.
 
 Input capacitance of the planned point
 --------------------------------------
@@ -22,9 +24,10 @@ Gain droop at 5 GHz
 -------------------
 
 With the bleed only biased and the gate of M2 alone on RFIN, the gain fell
-3.5 dB or more from 1 to 5 GHz at tt for every size tried, so 13 dB at 1 GHz
-gave under 10 dB at 5 GHz. The output node holds about 750 fF, not the
-planned 450 fF, because the M2 gate-drain capacitance is fed back through the
+3.5 dB or more from 1 to 5 GHz at tt for every size tried in a scratch search,
+so 13 dB at 1 GHz gave under 10 dB at 5 GHz. A scratch AC run of the output
+admittance showed that the output node holds about 750 fF, not the planned
+450 fF, because the M2 gate-drain capacitance is fed back through the
 source impedance and M2 itself (Cgd2 times 1 + gm2 Rs/2). The first-stage pole
 at X limits the follower path too, since the gain is taken from RFIN and the
 X node then sees only Rf and the load.
@@ -39,28 +42,31 @@ Trim with no effect
 
 In the first version the bleed took a fixed share of the M2 current, set by
 its shared gate-source voltage with M3. The gain then hardly moved with the
-code (13.44 to 13.67 dB at tt over all eight codes, not monotonic), because
+code (13.44 to 13.67 dB at tt over all eight codes, not monotonic, in a
+``signoff sim`` run of the ``ac`` bench on that version), because
 every transconductance and output conductance scaled with the load current
 and the gain is their ratio.
 
 The bleed got trimmed segments on the same bits as the load, with PMOS source
 switches. The current that a code adds to M2 now goes to the bleed, M3 keeps
-its current, the output conductance stays, and the gain rises with the code
-(10.4 to 14.2 dB at tt).
+its current changes little, and the gain rises with the code (10.4 to
+14.2 dB at tt).
 
 Rollett K below 1
 -----------------
 
-With 50-ohm ports the first cut had K of 0.67 and mu of 0.86 between 15 and
-20 GHz at every corner. The reverse path is the gate-drain capacitance of M2
+With 50-ohm ports the first cut had K of 0.70 and mu of 0.85 at tt in a
+``signoff sim`` run of the ``sp`` bench, at the top of the band, and scratch
+runs showed K near 0.67 at all four corners. The reverse path is the gate-drain capacitance of M2
 and of the bleed, and the schematic devices have no gate resistance to damp
 it (the kit's RF model, ``rfmode=1``, is stable on its own, but the drawn
 devices are the standard ones).
 
 A 12-ohm rsil resistor in series with RFOUT fixed it. K is now 1.6 or more
 and mu 1.28 or more at every corner. Into the mixer load its pole is near
-50 GHz, and it costs about 0.2 dB at 5 GHz. A 3-ohm stopper at the M2 gate
-also worked, but cost 0.2 dB of noise figure.
+50 GHz, and in scratch runs it cost about 0.2 dB at 5 GHz. A 3-ohm stopper
+at the M2 gate also worked there, but cost 0.2 dB of noise figure. The RF
+model's behaviour is from scratch runs too.
 
 S11 hidden by the sweep grid
 ----------------------------
@@ -84,8 +90,9 @@ costs S11, and a smaller input costs gain. At slow_hot the slow devices at
 Rin moves up with it.
 
 Three sizing attempts were made, and the figures of the point each one ended
-at are below. The first and last were run through the benches, the second
-through the scratch search harness, whose S11 sweep included 5 GHz. Corner
+at are below. The first is from the ``signoff run`` of the first commit, the
+second from the scratch search harness, whose S11 sweep included 5 GHz, and
+the third from the ``signoff run`` of ``.ci/run`` on this commit. Corner
 closure is the next piece of work, and the rows stand in
 ``signoff/pending``.
 

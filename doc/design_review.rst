@@ -6,7 +6,11 @@ raised against it later. Both were checked against the kit and, where a
 simulation could show a case, against the first-cut circuit. The table keeps
 each failing case, how serious it was, what was done and the run that covers
 it. Runs named here are benches of ``signoff/kasplen.toml`` unless a script is
-named.
+named. Figures of the present circuit are from the ``signoff run`` of
+``.ci/run`` on this commit. The K and mu of the first cut are from a
+``signoff sim`` run of the ``sp`` bench at tt and scratch runs at the other
+corners, and the flat trim of R4 from a ``signoff sim`` run of the ``ac``
+bench on that version.
 
 Plan review
 -----------
@@ -75,7 +79,7 @@ Plan review
      - Loop margin of the Rf loop was ill-defined with the source attached.
      - serious
      - Replaced by the Edwards-Sinsky factor mu with Rollett K. The first
-       cut had K of 0.67 and mu of 0.86 near 15 to 20 GHz, so a 12-ohm series
+       cut had K of 0.70 and mu of 0.85 near 15 to 20 GHz at tt, so a 12-ohm series
        resistor was added at RFOUT (A2). K is now 1.6 and mu 1.28 or more.
      - ``sp`` at every corner, ``k_min`` and ``mu_min``
    * - R7

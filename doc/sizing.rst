@@ -102,7 +102,8 @@ parallel with Cin, but the feedback admittance through Rf falls above the
 first-stage pole at X, which acts like a series inductance and returns part of
 the match at 5 GHz. Counted the same way, the first cut has about 1.2 pF of
 gate capacitance on RFIN (M1, M2 and the bleed through its coupling
-capacitor), and simulated with 50-ohm ports it still reaches -7.2 dB at tt.
+capacitor), and with 50-ohm ports it still reaches -7.2 dB at tt in the
+``signoff run`` of ``.ci/run`` on this commit.
 
 Chosen point
 ------------
@@ -162,6 +163,7 @@ are those of their segments that are on at code 4.
      -
 
 The auxiliary transconductance over that of the follower, (46.1 + 19.3) /
-13.5 = 4.8, sits above the cancelling ratio 1 + Rf/Rs = 4.2. The noise bench
-shows the M1 and load terms at 0.005 each at 0.1 GHz and 0.04 at 5 GHz, so the
-cancellation holds over the band. The supply power at code 4 is 9.9 mW.
+13.5 = 4.8, sits above the cancelling ratio 1 + Rf/Rs = 4.2. In the same
+``signoff run`` the noise bench shows the M1 and load terms at 0.005 each at
+0.1 GHz and 0.04 at 5 GHz at tt, so the cancellation holds over the band, and
+the supply power at code 4 is 9.9 mW.

@@ -66,6 +66,17 @@ production routine is Python. It changes the pins with ``alter`` and never
 resets the circuit, so one mismatch draw holds over the eight codes, and it
 simulates code 0 a second time to show that (``repeat_delta_db``).
 
+Some rules are coded twice, and a change to one must go into the other:
+
+- The trim rule (nearest 13 dB, a tie to the lower code) is in
+  ``kasplen.trim`` for production and in the ngspice control language of
+  ``benches/trim_search.inc``, because a plain deck cannot call Python.
+- The ``trim`` bench writes its own copy of the fixture lines, since it
+  changes the pins with ``alter``, which the ramped sources of
+  ``benches/fixture.inc`` do not take.
+- Band edges that the sweep grid misses are taken by ``meas ... find`` in the
+  ``ac`` deck, and by interpolation in ``kasplen.sparams`` for S11, K and mu.
+
 The P1dB is the first input power at which the gain has moved 1 dB from its
 small-signal value in either direction. A follower that cuts off raises the
 gain instead of lowering it, so a search for compression alone would miss it.

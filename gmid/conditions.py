@@ -4,6 +4,8 @@ import os
 
 import numpy as np
 
+from summary import load
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 FREQUENCY = 5e9
 SOURCE = 50.0
@@ -21,12 +23,9 @@ BLEED_GM_ID = 6.0
 
 
 def read_table(device, length):
-    path = os.path.join(HERE, "tables", f"{device}_L{length}.csv")
-    with open(path) as f:
-        lines = [line for line in f if not line.startswith("#")]
-    data = np.genfromtxt(lines, delimiter=",", names=True)
-    peak = int(np.argmax(data["gm_id"]))
-    return data[peak:]  # strong-inversion side, gm/ID falling with VGS
+    table = load(os.path.join(HERE, "tables", f"{device}_L{length}.csv"))
+    peak = int(np.argmax(table["gm_id"]))
+    return {name: values[peak:] for name, values in table.items()}  # strong inversion, gm/ID falling
 
 
 def at(table, gm_id, column):
