@@ -3,7 +3,7 @@ CONFIG := signoff/kasplen.toml
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all deps build test signoff check sim gmid plots clean
+.PHONY: all deps build test layout layout-plot signoff check sim crossings gmid plots clean
 
 all: check
 
@@ -20,12 +20,22 @@ build: deps
 test: build
 	$(PYTHON) -m pytest -q
 
-# every bench at every corner
-signoff: build
+# DRAWN CORE
+layout:
+	@command -v klayout >/dev/null || { echo "klayout is missing"; exit 1; }
+	klayout -b -r layout/kasplen.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py
+
+# every bench at every corner, on the extracted core
+signoff: build layout
+	signoff run signoff/kasplen_core.toml
 	signoff run $(CONFIG)
 
 # the pending list first, so that the verdict is the last line
-check: test
+check: test layout
+	signoff run signoff/kasplen_core.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run $(CONFIG)
@@ -33,6 +43,22 @@ check: test
 # one bench at one corner while designing
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --schematic
+
+# the shortest benches at the crossings of the ranges, once, outside CI (make -j4 crossings)
+CROSSINGS := ss_cold_high ff_hot_low ss_hot_low_pbcs ss_cold_low_pbcs ff_cold_high_pwcs ff_hot_high_pwcs \
+	sf_hot_low sf_hot_high sf_cold_low sf_cold_high fs_hot_low fs_hot_high fs_cold_low fs_cold_high
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,ac tone,build/crossings/$(bench).$(corner).txt))
+
+crossings: $(CROSSING_RUNS)
+	@grep -h "^row" $(CROSSING_RUNS)
+
+# A missed row is a result and is kept; a row that was not measured stops the target.
+build/crossings/%.txt: | build layout
+	@mkdir -p build/crossings
+	-signoff sim crossings/kasplen.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --out build/crossings/$* > $@.part 2>&1
+	@mv $@.part $@
+	@grep -q "^row .*, \(met\|missed\)" $@ && ! grep -q "not measured" $@ || { cat $@; rm $@; exit 1; }
 
 gmid:
 	$(PYTHON) gmid/gmid.py

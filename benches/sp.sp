@@ -13,8 +13,8 @@ cb2 p2out port2 1n
 * It has its own reference, so nothing but the ideal supply and pins joins it to the macro.
 xsearch rfin rfout ibias_search trim2 trim1 trim0 vdd 0 kasplen
 iref_search vdd nref_search 100u
-xmref_search nref_search nref_search 0 0 sg13_lv_nmos w=4u l=1u ng=2
-xmout_search ibias_search nref_search 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xmref_search nref_search nref_search 0 0 sg13_lv_nmos w=64u l=2u ng=16
+xmout_search ibias_search nref_search 0 0 sg13_lv_nmos w=64u l=2u ng=16
 vs src 0 dc 0 ac 1
 rs src blk 50
 cblk blk rfin 1n

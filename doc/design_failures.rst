@@ -1,11 +1,11 @@
 Design failures
 ===============
 
-Each failure met while designing the first cut is kept here with its cause
-and its fix. Figures of the present circuit are from the ``signoff run`` of
-``.ci/run`` on this commit. Figures of earlier versions are from ``signoff
-sim`` runs of those versions, or from scratch ngspice decks and search scripts
-that are not part of the project, and each says which.
+Each failure met while designing Kasplen is kept here with its cause
+and its fix. Figures are from ``signoff sim`` runs at single corners, on the
+extracted core once it was drawn, or from scratch ngspice decks and search
+scripts that are not part of the project, and each says which. The whole
+present circuit's figures are in the README, from the run of ``.ci/run``.
 
 Input capacitance of the planned point
 --------------------------------------
@@ -78,23 +78,21 @@ interpolates the S-parameters at a band edge that falls between two points,
 and a test holds it to a known answer on and off the grid. Figures of S11
 before that change are marked below as taken at 4.73 GHz.
 
-Open: 5 GHz gain and S11 at slow_hot
-------------------------------------
+First cut: 5 GHz gain and S11 at slow_hot
+-----------------------------------------
 
-At slow_hot the 5 GHz gain misses, and S11 at 5 GHz misses at slow_hot and
-fast_cold. The two rows pull against each other through the gate capacitance
-on RFIN. More transconductance (wider M2 and bleed) flattens the gain and
-costs S11, and a smaller input costs gain. At slow_hot the slow devices at
-85 C lose transconductance at the fixed reference current, so the droop from
-1 to 5 GHz grows, while rsil rises by about 35% over its typical value and
-Rin moves up with it.
+At slow_hot the 5 GHz gain of the first cut missed (9.33 dB at code 4), and
+S11 at 5 GHz missed at slow_hot and fast_cold (-6.82 and -6.94 dB). The two
+rows pull against each other through the gate capacitance on RFIN. More
+transconductance (wider M2 and bleed) flattens the gain and costs S11, and a
+smaller input costs gain. At slow_hot the slow devices at 85 C lose
+transconductance at the fixed reference current, while rsil rises by about
+35% over its typical value and Rin moves up with it.
 
-Three sizing attempts were made, and the figures of the point each one ended
-at are below. The first is from the ``signoff run`` of the first commit, the
-second from the scratch search harness, whose S11 sweep included 5 GHz, and
-the third from the ``signoff run`` of ``.ci/run`` on this commit. Corner
-closure is the next piece of work, and the rows stand in
-``signoff/pending``.
+Three sizing attempts were made on the first cut. The first is from the
+``signoff run`` of the first commit, the second from a scratch search harness
+whose S11 sweep included 5 GHz, and the third from the ``signoff run`` of
+``.ci/run`` on the first cut's last commit.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +114,207 @@ closure is the next piece of work, and the rows stand in
    * - 3
      - slow_hot against the other corners held 0.25 dB inside their limits,
        then a coordinate search on the benches while their S11 was still
-       taken at 4.73 GHz (the committed point, figures from the corrected
-       benches)
+       taken at 4.73 GHz
      - 9.33
      - -6.82 at slow_hot, -6.94 at fast_cold
+
+Corner closure: band floor at the lower code
+--------------------------------------------
+
+The band floor at slow_hot depends on the code that the trim picks at 27 C
+and 1.2 V, and mismatch and the drawn devices move that pick by one code
+either way. A code is only picked when its 27 C gain lies within half a step
+of 13 dB, so its gain is at least 12.82 dB. We therefore judged each
+candidate by the floor that the two codes around 13 dB would give if picked
+at that edge::
+
+    margin = min over both codes (floor at slow_hot - gain at 27 C) + 12.82 dB - 10 dB
+
+The first cut has a margin of -1.20 dB (code 3 gives 8.80 dB from 12.82 dB).
+Its droop is shared by two poles near 5 GHz. At slow_hot the output node holds
+460 fF against 18.3 mS, a pole at 6.3 GHz, and the X node holds 215 fF against
+7.6 mS, a pole at 5.6 GHz that the follower path sees too. The supply step
+from 1.2 to 1.14 V costs 0.4 dB at 5 GHz, because the output sits at VDD less
+the follower's VGS and M2's drain follows it down.
+
+Three attempts were made, each with a scratch coordinate search (not part of
+the project) over the finger counts and lengths. Each point was judged on the
+trim table at tt, ss and ff (27 C, 1.2 V), the floor at slow_hot at both codes,
+S11 at 5 GHz at tt, slow_hot and fast_cold with 50-ohm ports, the noise figure
+at slow_hot (and at fast_cold in the third), and the supply power at code 4 at
+tt. S11 was held to -7.2 dB, the noise figure to 4.6 dB and the power to
+11.5 mW or 11.6 mW, and the estimated wire loads stayed in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What changed
+     - Margin (dB)
+     - Floor at slow_hot, codes 4 and 5 (dB)
+     - S11 at tt, slow_hot, fast_cold (dB)
+     - NF worst (dB)
+     - Power (mW)
+   * - 1
+     - finger counts of M1, M2, M3, the bleed, the load unit and Rf, with the
+       bleed gate resistor halved (see start-up below)
+     - -0.66
+     - 9.36, 9.76
+     - -7.65, -7.33, -7.39
+     - 4.25
+     - 11.28
+   * - 2
+     - as 1, with the load length and the output resistor free; the search
+       took the output resistor to zero, where mu fell to 1.02 at fast_cold,
+       so it was fixed at 3 um (7 ohm, mu 1.17) and the search was run again
+     - -0.49
+     - 9.59, 9.98
+     - -7.55, -7.22, -7.29
+     - 4.11
+     - 11.48
+   * - 3
+     - as 2 with the bench sink that D8 asked for (102 uA at tt, where the
+       old one sank 95 uA), 8 um trim switches (D7), the noise figure held at
+       fast_cold too, and the field's two peaking circuits tried on the
+       result
+     - -0.48
+     - 9.56, 9.97
+     - -7.87, -7.57, -7.44
+     - 4.26
+     - 11.54
+
+In the third attempt a resistor in the follower's gate (100, 200 and 400
+ohm, ideal) raised the margin by 0.04 to 0.07 dB and the noise figure to 4.58,
+4.95 and 5.62 dB. M3's gate capacitance is only 14 fF, so the inductance
+that it gives is near 0.1 nH, far from the 1 nH that would peak against the
+output node. A bypassed source resistor on M2 (5 ohm with 5 pF, and 3 ohm
+with 10 pF, M2 widened to keep its current) lowered the margin to -0.78 and
+-0.60 dB, because the mirror loses current and the low-frequency gain that
+the zero tilts against falls with it. Neither was kept.
+
+The third attempt's point went into the drawing. On the schematic it met S11
+at every corner (``signoff sim`` runs of ``sp``: -7.87, -7.57, -8.24 and
+-7.44 dB at tt, slow_hot, slow_cold and fast_cold), and the band floor at
+slow_hot was 9.56 dB at code 4 (``signoff sim`` run of ``ac``). The drawn
+core's figures are in the next section.
+
+Wiring of the drawn core
+------------------------
+
+The first drawing (179 x 102 um) placed each device in one long row of 2 um
+fingers, with the load, M1 and M2, and the bleed rows each 100 to 130 um
+long, RO and RFOUT at the far end from M3, and X carried along the whole load
+row on a bridged strap. Its extraction put far more wire capacitance on the
+signal nets than the estimates that the sizing had used:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Estimate (fF)
+     - First drawing (fF)
+     - Final drawing (fF)
+   * - X
+     - 15
+     - 98
+     - 50
+   * - OUT
+     - 20
+     - 92
+     - 66
+   * - RFIN
+     - 20
+     - 58
+     - 32
+   * - G3
+     - 15
+     - 32
+     - 27
+
+The sums are of the ``Cw`` capacitors that ``signoff extract`` wrote into
+``build/extracted/kasplen.spice``. With the first drawing the band floor at
+slow_hot fell to 8.74 dB at code 5 and S11 to -6.68 dB, and the floor at tt
+missed too (9.84 dB). Scratch runs of the extracted netlist with one net's
+wire capacitors removed (not part of the project) showed the cost of each at
+slow_hot: 0.68 dB of the 5 GHz gain for X, 0.54 dB for OUT and 0.08 dB for
+RFIN, which set S11 instead. The X node is the pole that the follower path
+sees, so every femtofarad there counts.
+
+The drawing was reworked in three recorded steps, each extracted and run with
+``signoff sim`` at slow_hot (``ac`` and ``sp``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - What changed
+     - Floor at slow_hot (dB)
+     - S11 at slow_hot (dB)
+   * - 1
+     - one row of 2 um fingers a device
+     - 8.74 (code 5)
+     - -6.68
+   * - 2
+     - load at 3.35 um fingers (a row of 42 um instead of 150 um), RO and
+       RVB beside M3, the X end of Rf turned to the array, one bridged
+       strap for the load drains, the input gates joined by their bars so
+       that no RFIN track crosses the X stubs, the capacitors spaced apart,
+       and the M1 and M2 drain stubs run straight on to the bridged load and
+       bleed straps
+     - 8.89 (code 5)
+     - -7.05
+   * - 3
+     - as 2, with even finger counts in every segment (M1 at 3.4 um, M2 at
+       4.6 um, interleaved as three and four segments, MW1 and MW2 at
+       4.04 um), so that fewer drain strips sit unshared at segment ends
+     - 9.07 (code 4)
+     - -7.11
+
+The third drawing is the committed one (161 x 92 um). S11 now meets its limit
+at every corner on the extraction, and the band floor at slow_hot and
+slow_cold does not (see below). Extracting the devices alone showed that most
+of what remains lies in their own metal, not in the wires between them:
+about 55 fF of OUT's 66 fF is drain-to-source coupling inside M2, the bleed
+and M3, and on X about 20 fF is inside the load, 8 fF inside M1 and 8 fF is
+Cc's top plate.
+
+Band floor on the extraction
+----------------------------
+
+On the third drawing's extraction (``signoff sim`` runs of ``ac``) the band
+floor is 10.53 dB at tt, 9.07 dB at slow_hot, 9.74 dB at slow_cold and
+11.31 dB at fast_cold. The trim picks code 4 at ss in every one of the 30
+mismatch samples of the ``trim`` bench (12.84 to 12.95 dB at 27 C, with
+code 5 at 13.21 dB or more), so code 4 is the lower code that slow_hot can
+pick, and it is the one judged. With the same netlist and every wire
+capacitor removed, the floor at slow_hot would be 10.05 dB, and on the
+schematic it is 10.12 dB (scratch runs). The finger-by-finger devices of
+the final drawing cost only 0.07 dB, and the drawn metal costs 1.0 dB, more
+than the gap of 0.93 dB. Most of that metal is inside the devices.
+
+The row stays in ``signoff/pending`` with these figures. Closing it needs a
+change to the circuit rather than to its sizes: an output node that holds
+less than the bleed's trimmed segments and M2 put beside the mixer, or a
+bias whose transconductance holds at 85 C.
+
+Start-up at slow_cold
+---------------------
+
+The first cut settled 2.34 us after the supply reached 90% at slow_cold
+(``signoff sim`` run of ``startup``), following the bleed gate VB, where
+200 kohm of rhigh, which rises in the cold, meets about 2 pF. The gate
+resistor was halved to 100 kohm. The high-pass corner of the bleed gate moves
+to about 0.9 MHz, still far below the 0.1 GHz band edge, and the start-up
+falls to 1.45 us at slow_cold on the schematic. On the extracted core it is
+0.94, 1.14, 1.46 and 0.73 us at tt, slow_hot, slow_cold and fast_cold
+(``signoff sim`` runs of ``startup``).
+
+Reference term with the switches
+--------------------------------
+
+Once the reference term held the trim switches and the filter resistor (D7),
+it came to 0.12 at fast_cold at 0.1 GHz against the project row's 0.05, and
+0.105 of it was the 1 um TRIM2 series switch, whose channel noise reaches the
+segment gate below about 1 GHz while the cancelling is weakest at fast_cold.
+The series switches were widened to 8 um, and the term is 0.033 at fast_cold
+on the schematic (``signoff sim`` run of ``noise``).

@@ -34,8 +34,9 @@ Plan review
        gm/ID 8 to 12 (``gmid/conditions.py``). The matching and auxiliary
        devices stay at minimum length, part of the auxiliary
        transconductance comes from the bleed (see A1), and S11 is the
-       binding row at 5 GHz. Still open at slow_hot and fast_cold
-       (-6.8 and -6.9 dB), listed in ``signoff/pending``.
+       binding row at 5 GHz. Met on the extracted core at every corner,
+       -7.11 dB at slow_hot the worst, after the drawing's input wiring was
+       cut from 58 to 32 fF.
      - ``sp`` at every corner
    * - R2
      - 5 GHz droop. RFOUT holds about 450 fF and the gain at 5 GHz fell to
@@ -45,8 +46,9 @@ Plan review
        the M2 gate-drain capacitance is fed back through the 25-ohm source
        impedance. Sizes were searched in simulation for the flattest gain at
        tt and slow_hot, and the bleed's current reuse raises the
-       transconductance without current. Still open at slow_hot (9.3 dB),
-       listed in ``signoff/pending``.
+       transconductance without current. Still open on the extracted core
+       at slow_hot (9.07 dB) and slow_cold (9.74 dB), listed in
+       ``signoff/pending``.
      - ``ac`` at every corner, gain at 1 and 5 GHz printed
    * - R3
      - Cancelling ratio. With gm2/gm3 near 3 against 1 + Rf/Rs = 5, 41% of
@@ -148,6 +150,94 @@ Second review
      - Held for the plan. The bleed has its own gate node (A1).
      - project row ``bleed_noise`` (``noise.term_5g_bleed`` at most 0.45,
        worst 0.27 at slow_hot)
+
+Review of the first cut
+-----------------------
+
+The first cut as built was read against the specification with its benches
+and operating points, and single-corner ``signoff sim`` probes stand behind
+D1, D2 and D4. D5 to D8 were hand calculations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - Start-up at slow_cold. RFOUT left its 10 mV band 2.33 us after the
+       supply reached 90%, following the bleed gate VB (200 kohm of rhigh
+       against about 2 pF).
+     - serious
+     - The bleed gate resistor was halved to 100 kohm, which keeps the gate's
+       high-pass corner near 0.9 MHz (see ``doc/design_failures.rst``).
+     - ``startup`` at every corner, row ``startup``
+   * - D2
+     - NMOS against PMOS. M3 and the bleed share one gate-source voltage, so
+       at sf, 85 C, 1.14 V the split of the M2 current left a band floor of
+       9.0 dB.
+     - serious
+     - Run at sf and fs at both ends of temperature and supply, with the
+       other crossings (``make crossings``, ``doc/crossings.rst``). On the
+       extracted core the floor is 9.41 dB at sf, 85 C, 1.14 V, where the
+       trim picks code 3, and it misses at three other hot crossings. These
+       are listed with the band floor in ``signoff/pending``.
+     - crossings run
+   * - D3
+     - The noise bench read device names and the op bench ``@`` parameters,
+       which the extraction renumbers.
+     - serious
+     - Both are command benches that group the devices of the simulated
+       netlist by model and terminal nets (``kasplen/devices.py``). A device
+       that no rule knows, or an empty group, fails the run, and the terms
+       with the source must add up to the whole output noise.
+     - ``noise`` and ``op`` on the extracted core; ``tests/test_devices.py``
+   * - D4
+     - Extracted devices. Every finger is its own device with pre_layout = 0,
+       which adds 3% to Cgd and 6% to Cgg, and at slow_hot the trim picks
+       code 3, where the floor was 8.65 dB.
+     - serious for gain_band
+     - The sizes were searched for the floor at the lower of the two codes
+       that a corner can pick, with the wire loads estimated, and the drawing
+       was reworked to cut the wiring on X, OUT and RFIN (three attempts of
+       each in ``doc/design_failures.rst``). On the extraction every trim
+       sample at ss picks code 4, where the floor is 9.07 dB at slow_hot. It
+       is listed with its figure.
+     - ``ac`` at slow_hot on the extracted core
+   * - D5
+     - The shared trim search ran at the operating point of t = 0, so a
+       ramped deck gave eight equal gains and code 0.
+     - serious for start-up
+     - The search forces ramp = 0, and a deck ramps only after it. Eight
+       gains within 0.1 dB, or one that is not finite, stop the run with an
+       error.
+     - ``startup`` printing its code (5 at tt)
+   * - D6
+     - The 12-ohm output resistor's noise term was never printed (0.18 at
+       5 GHz at slow_hot by hand).
+     - minor
+     - The term is printed. The resistor is now 7 ohm, the least that keeps
+       mu near 1.17 at fast_cold, where no resistor gives 1.02.
+     - ``noise`` (``term_5g_ro``, 0.095 at slow_hot); ``sp`` (mu)
+   * - D7
+     - The reference term held only MPREF and the bench's sink, not the
+       44 kohm filter resistor or the trim switches.
+     - minor
+     - The term now holds MPREF, the filter resistor, both devices of the
+       bench mirror and the trim switches and inverters. It came to 0.12 at
+       fast_cold, so the series switches were widened from 1 to 8 um.
+     - project row ``reference_noise`` at every corner
+   * - D8
+     - IBIAS sat near 0.31 V at the slow corners, where the bench's 4/1 um
+       sink was at the edge of saturation (in triode at slow_hot).
+     - minor
+     - The bench mirror is 64/2 um, which keeps its sink saturated at every
+       corner and within 2% of 100 uA at tt. The port table gives the
+       pin's level.
+     - ``op`` at slow_cold (``sink_margin_v``)
 
 Architecture changes
 --------------------

@@ -100,10 +100,10 @@ or more at every point, against the 0.5 pF budget, so S11 at 5 GHz would be
 The hand estimate of S11 is pessimistic. It treats the input as 50 ohm in
 parallel with Cin, but the feedback admittance through Rf falls above the
 first-stage pole at X, which acts like a series inductance and returns part of
-the match at 5 GHz. Counted the same way, the first cut has about 1.2 pF of
-gate capacitance on RFIN (M1, M2 and the bleed through its coupling
-capacitor), and with 50-ohm ports it still reaches -7.2 dB at tt in the
-``signoff run`` of ``.ci/run`` on this commit.
+the match at 5 GHz. Counted the same way, the present point has about 1.1 pF
+of gate capacitance on RFIN (M1, M2 and the bleed through its coupling
+capacitor), and with 50-ohm ports it still reaches -7.57 dB at tt on the
+extracted core (``signoff sim signoff/kasplen.toml sp --corner tt``).
 
 Chosen point
 ------------
@@ -117,10 +117,13 @@ benches themselves. The search scripts are scratch work and are not part of
 the project. The sizes and the reason for each are beside the devices in
 ``circuits/kasplen.sp``.
 
-The first-cut point at tt, 27 C, 1.2 V and code 4 is below. The currents and
-transconductances are printed by the design-time bench ``op``
-(``make sim BENCH=op``), which no row reads, and the bleed and load figures
-are those of their segments that are on at code 4.
+The present point at tt, 27 C, 1.2 V and code 4 is below. The currents and
+transconductances are from ``signoff sim signoff/kasplen.toml op --corner tt``
+on the extracted core of this commit. ``op`` is a design-time bench that no
+row reads (``make sim BENCH=op`` runs it on the schematic), and the bleed and
+load figures are those of their segments that are on at code 4. The gate
+voltages follow from its node voltages (RFIN 0.65 V, VBP 0.41 V, OUT 0.43 V,
+with G3 at VDD).
 
 .. list-table::
    :header-rows: 1
@@ -130,40 +133,41 @@ are those of their segments that are on at code 4.
      - Bias
      - gm
    * - M1
-     - 110 um / 0.13 um, 55 fingers
-     - 3.09 mA, VGS 0.63 V
-     - 28.3 mS (gm/ID 9.2)
+     - 102 um / 0.13 um, 51 fingers
+     - 3.53 mA, VGS 0.65 V
+     - 30.0 mS (gm/ID 8.5)
    * - Load, 12 of 15 units
-     - 9.38 um / 0.25 um a unit
-     - 3.09 mA, VSG 0.80 V
+     - 10.05 um / 0.22 um a unit
+     - 3.53 mA, VSG 0.79 V
      - cancelled
    * - Rf
-     - rsil 1 um x 21.7 um
-     - 159 ohm
+     - rsil 1 um x 20.1 um
+     - 148 ohm
      -
    * - M2
-     - 190 um / 0.13 um, 95 fingers
-     - 4.87 mA, VDS 0.46 V
-     - 46.1 mS (gm/ID 9.5)
+     - 184 um / 0.13 um, 92 fingers
+     - 5.67 mA, VDS 0.43 V
+     - 50.2 mS (gm/ID 8.8)
    * - Bleed, base and 4-unit segment
-     - 30 um and 64 um / 0.13 um
-     - 3.25 mA, VSG 0.74 V
-     - 19.3 mS (gm/ID 5.9)
+     - 26 um and 56 um / 0.13 um
+     - 3.44 mA, VSG 0.78 V
+     - 18.6 mS (gm/ID 5.4)
    * - M3
      - 38 um / 0.13 um, 19 fingers
-     - 1.84 mA, VGS 0.74 V
-     - 13.5 mS
+     - 2.44 mA, VGS 0.78 V
+     - 15.9 mS
    * - Cc, Rb
-     - 2 pF cap_cmim, 100 kohm rhigh
+     - 1.9 pF cap_cmim, 100 kohm rhigh
      - G3 at VDD
      -
    * - Output resistor
-     - rsil 4 um x 5.7 um
-     - 12 ohm
+     - rsil 4 um x 3 um
+     - 7 ohm
      -
 
-The auxiliary transconductance over that of the follower, (46.1 + 19.3) /
-13.5 = 4.8, sits above the cancelling ratio 1 + Rf/Rs = 4.2. In the same
-``signoff run`` the noise bench shows the M1 and load terms at 0.005 each at
-0.1 GHz and 0.04 at 5 GHz at tt, so the cancellation holds over the band, and
-the supply power at code 4 is 9.9 mW.
+The auxiliary transconductance over that of the follower, (50.2 + 18.6) /
+15.9 = 4.3, sits above the cancelling ratio 1 + Rf/Rs = 4.0. In
+``signoff sim signoff/kasplen.toml noise --corner tt`` on the extracted core
+the M1 and load terms are 0.008 and 0.009 at 0.1 GHz and 0.03 at 5 GHz, so
+the cancellation holds over the band. The supply power at code 4 is 11.4 mW
+in ``signoff sim signoff/kasplen.toml power --corner tt``.

@@ -4,8 +4,11 @@ Verification
 Every specification row is judged by ``signoff run signoff/kasplen.toml`` at
 the four locked corners (tt; slow_hot ss, 1.14 V, 85 C; slow_cold ss, 1.14 V,
 -40 C; fast_cold ff, 1.26 V, -40 C, with the resistor, capacitor and bipolar
-corners that go with them). Until the core is drawn, the schematic in
-``circuits/kasplen.sp`` is simulated, with its estimated wire loads.
+corners that go with them). Every bench runs on the extracted core: ``make
+layout`` draws it from ``layout/kasplen.py``, and signoff extracts it with
+Magic, with wire capacitance (``parasitics = "c"``) and every finger as its
+own device. ``signoff run signoff/kasplen_core.toml`` checks the drawing
+itself, with DRC, LVS and the typical tone row on the same extraction.
 
 Testbenches
 -----------
@@ -39,9 +42,12 @@ counted), drives the trim pins from the supply and loads RFOUT with 250 fF and
      - ``trim_code``
    * - ``noise``
      - .noise 0.1 to 5 GHz in 50 MHz steps, source resistor at 290 K
-     - ``nf_max_db``, ``nf_2g4_db``
+     - ``nf_max_db``, ``nf_2g4_db``, the reference and bleed terms
      - ``nf_1g_db`` and the noise factor term of M1, the load, Rf, M2, M3,
-       the bleed and the reference at 0.1, 2.4 and 5 GHz
+       the bleed with its gate resistor, the bleed's source switches, the
+       output resistor, Rb, the MIM capacitors, the mixer load and the
+       reference (MPREF, the VBP filter, the bench mirror and the trim
+       switches and inverters) at 0.1, 2.4 and 5 GHz
    * - ``p1db``
      - one 8 ns transient at 1 GHz for each available input power from -35
        to -10 dBm, read by ``kasplen.compression``
@@ -55,6 +61,26 @@ counted), drives the trim pins from the supply and loads RFOUT with 250 fF and
      - 12 ns transient with -40 dBm at 1 GHz, read by ``kasplen.tone``
      - ``gain_db``
      -
+   * - ``startup``
+     - 10 us transient from the 100 ns ramp of the supply, the trim pins and
+       the reference, with no input
+     - ``settle_us``, from the supply at 90% until RFIN and RFOUT stay
+       within 10 mV of their final values
+     - ``trim_code``
+   * - ``op``
+     - operating point at code 4, for the sizing notes
+     - none
+     - node voltages, bench supply current, the bench sink's current and
+       saturation margin, current and gm of each device group
+
+The ``noise`` and ``op`` benches are command benches. They group the devices
+of the netlist that is simulated by model and terminal nets
+(``kasplen/devices.py``), because the extraction renumbers every device and
+writes each finger on its own. A device that no rule knows, or an empty group,
+fails the run, and the noise terms with the source must add up to the whole
+output noise. The start-up bench takes its final values from the last point of
+the run and fails when they still drift by more than 1 mV over the last 2 us
+or when a node never settles.
 
 Every bench but ``power`` finds its trim code first with
 ``benches/trim_search.inc``. It simulates the 1 GHz gain of every code at 27 C
@@ -93,10 +119,36 @@ that is not monotonic, a resistive pad and an active two-port written by
 ngspice with known K and mu, the port order swapped), and missing or garbled
 inputs, which must fail.
 
+Planted faults
+--------------
+
+Each fault is a patch that ``signoff run`` applies to a copy of the project,
+whose first lines say that it is a deliberate test bug. The copy is rebuilt
+with ``make layout``, and the run must turn a passing item into a failing one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch in ``tests/cases/``
+     - Slip
+     - Caught by
+   * - ``fault_mpref_half_width.patch``
+     - MPREF at half its width in the netlist and in the drawing, so the
+       reference mirror is off by two and the supply current rises by 1.7
+     - ``spec:power`` of ``signoff/kasplen.toml`` (19.2 mW at tt in
+       ``signoff sim signoff/kasplen.toml power --corner tt`` on the patched
+       copy)
+   * - ``fault_bleed_source.patch``
+     - the drawn 4-unit bleed segment with its source on the 2-unit switch
+     - ``lvs`` of ``signoff/kasplen_core.toml``
+
+M2 at half its width was tried first as the circuit slip and is not used.
+The trim moved to code 6 and the typical tone gain stayed at 13.19 dB, so
+the trim hides slips of a few dB in the gain, and the power row is the one
+that a mirror ratio breaks.
+
 Not yet run
 -----------
 
-The start-up bench, the model and its bench, the drawn core with its DRC, LVS
-and extraction, and the planted faults are not built yet. They are listed in
-``signoff/pending``. The crossings of the specification's ranges outside the
-four corners have not been run.
+The model and its bench are not built yet, and they are listed in
+``signoff/pending`` with the third planted fault, which comes with the model.

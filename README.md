@@ -15,10 +15,10 @@ cancelling come from resistive feedback around a common-source stage.
    (100 uA out)                        X ──── Cc 2p ────┤                   │
                           ┌── Rf ──────┤   (cap_cmim)   M3 follower         │
                           │  (rsil)    M1               │ drain at VDD      │
-   RFIN ──────────────────┴────────────┤ gate           ├───────────────────┤── OUT ── 12 ohm ──► RFOUT
+   RFIN ──────────────────┴────────────┤ gate           ├───────────────────┤── OUT ── 7 ohm ───► RFOUT
    (DC-coupled, self-biased)   │       │                M2 auxiliary        │
                                ├───────┴── gate of M2 ──┘                   │
-                               └── 1.8p ── VB ── 200k ── OUT (low-passed)   │
+                               └── 1.8p ── VB ── 100k ── OUT (low-passed)   │
                  VSS ── sources of M1 and M2, every NMOS bulk
 ```
 
@@ -31,13 +31,13 @@ cancels while the signal adds.
 
 The PMOS bleed carries most of the M2 current, so that M3 can run at low
 current and the cancelling ratio holds. Its gate is biased from the output
-through 200 kohm, so at DC it shares the gate-source voltage of M3 and the two
+through 100 kohm, so at DC it shares the gate-source voltage of M3 and the two
 split the M2 current in a ratio that holds over process and temperature. At RF
 its gate is driven from RFIN through a MIM capacitor, so its transconductance
 adds to that of M2 without current of its own. The trim bits switch load
 segments (I1 = (8 + code) units) and bleed segments together, so the M2
 current that the code adds goes to the bleed, M3 keeps its current and the
-gain rises with the code. A 12-ohm series resistor at RFOUT keeps Rollett K and
+gain rises with the code. A 7-ohm series resistor at RFOUT keeps Rollett K and
 mu above 1 up to 20 GHz at the four corners, so the macro is unconditionally
 stable there.
 
@@ -47,7 +47,7 @@ stable there.
 | --- | --- | --- | --- |
 | RFIN | input | self-biased, 0.61 to 0.70 V over the corners | RF input, DC-coupled; the DC block is off the macro |
 | RFOUT | output | DC 0.35 to 0.54 V over the corners | into the mixer, 250 fF in parallel with 2 kohm to VSS |
-| IBIAS | input | about VDD - 0.8 V | 100 uA drawn out of the pin by the bias generator |
+| IBIAS | input | VDD less the VSG of MPREF, 0.31 to 0.52 V over the corners | 100 uA drawn out of the pin by the bias generator, which must stay saturated down to 0.3 V |
 | TRIM2, TRIM1, TRIM0 | input | CMOS, 0 or VDD | trim code, TRIM2 most significant; a pin at VDD adds its segment |
 | VDD | supply | 1.14 to 1.26 V | |
 | VSS | ground | 0 V | substrate and every NMOS bulk |
@@ -104,24 +104,29 @@ make check
 
 Both install the Python packages that the project imports (numpy, scipy,
 scikit-rf, matplotlib, pytest) and the project's own `kasplen` package. They
-need these tools on the machine: ngspice 45 with OpenVAF, the IHP SG13G2 PDK
+need these tools on the machine: ngspice 45 with OpenVAF, KLayout, the IHP SG13G2 PDK
 under `PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of
 `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every
 failure is on the pending list, `signoff/pending`, which `make check` prints
 before the run.
 
 While designing, `make sim BENCH=ac CORNER=tt` runs one bench at one corner on
-the schematic, `make gmid` regenerates the gm/ID tables, and `make plots`
-redraws `doc/img/curves.png` from the last full run.
+the schematic, `make layout` draws the core into `build/layout/kasplen.gds`,
+`make layout-plot` redraws `doc/img/layout.png` from it, `make gmid`
+regenerates the gm/ID tables, and `make plots` redraws `doc/img/curves.png`
+from the last full run. `make -j4 crossings` runs the crossings of
+`doc/crossings.rst`, once and outside CI.
 
 ## Layout of the project
 
 | path | contents |
 | --- | --- |
 | `circuits/kasplen.sp` | the core, one subcircuit with the reasons for its sizes |
-| `benches/` | ngspice testbenches, the shared fixture and trim search, the trim bench script |
-| `kasplen/` | production trim routine, S-parameter, tone and compression readers |
+| `layout/` | the script that draws the core from the kit's PCells, and its plot |
+| `benches/` | ngspice testbenches, the shared fixture and trim search, the trim, noise and op bench scripts |
+| `crossings/` | the corners of the crossings run |
+| `kasplen/` | production trim routine, S-parameter, tone and compression readers, the device classifier of the noise and op benches |
 | `gmid/` | gm/ID table generator, its tables, and the sizing-condition script |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | sizing notes, the design review table, design failures |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` |
+| `doc/` | sizing notes, verification, the design review table, design failures, crossings |
+| `tests/` | pytest tests, with their inputs and the planted faults in `tests/cases/` |
