@@ -47,7 +47,7 @@ XMS2P VBP T2B G2 VDD sg13_lv_pmos w=8u l=0.13u ng=4
 XMU2 G2 TRIM2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * AUXILIARY PATH
-* M2 shares the gate voltage and length of M1: 5.7 mA and 50 mS at code 4, 1.6 times I1
+* M2 shares the gate voltage and length of M1: 6.0 mA and 53 mS at code 4, 1.7 times I1
 * because its drain sits 0.23 V lower. 40 fingers of 4.6 um, interleaved with M1.
 XM2 OUT RFIN VSS VSS sg13_lv_nmos w=184u l=0.13u ng=40
 
@@ -55,7 +55,7 @@ XM2 OUT RFIN VSS VSS sg13_lv_nmos w=184u l=0.13u ng=40
 * Cc 2 pF and Rb 100 kohm put the follower high-pass corner at 0.8 MHz
 XCC X G3 cap_cmim w=36u l=36u
 XRB VDD G3 VSS rhigh w=0.5u l=33.7u
-* M3 at 2.4 mA and 15.9 mS, so (gm2 + gm of the bleed) / gm3 is 4.3 against 1 + Rf/Rs of 4.0
+* M3 at 2.6 mA and 16.6 mS, so (gm2 + gm of the bleed) / gm3 is 4.3 against 1 + Rf/Rs of 4.0
 XM3 VDD G3 OUT VSS sg13_lv_nmos w=38u l=0.13u ng=19
 
 * BLEED

@@ -25,7 +25,7 @@ def main():
     parser = argparse.ArgumentParser(description="Plot gain, S11 and noise figure of a signoff run.")
     parser.add_argument("--run", default="build/signoff/kasplen/spec", help="spec folder of the run")
     parser.add_argument("--out", default="doc/img/curves.png")
-    parser.add_argument("--label", default="signoff run signoff/kasplen.toml, schematic")
+    parser.add_argument("--label", default="signoff run signoff/kasplen.toml, extracted core")
     args = parser.parse_args()
 
     figure, axes = plt.subplots(1, 3, figsize=(12, 3.8), dpi=80)

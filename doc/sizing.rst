@@ -122,7 +122,7 @@ transconductances are from ``signoff sim signoff/kasplen.toml op --corner tt``
 on the extracted core of this commit. ``op`` is a design-time bench that no
 row reads (``make sim BENCH=op`` runs it on the schematic), and the bleed and
 load figures are those of their segments that are on at code 4. The gate
-voltages follow from its node voltages (RFIN 0.65 V, VBP 0.41 V, OUT 0.43 V,
+voltages follow from its node voltages (RFIN 0.64 V, VBP 0.40 V, OUT 0.42 V,
 with G3 at VDD).
 
 .. list-table::
@@ -133,29 +133,29 @@ with G3 at VDD).
      - Bias
      - gm
    * - M1
-     - 102 um / 0.13 um, 51 fingers
-     - 3.53 mA, VGS 0.65 V
-     - 30.0 mS (gm/ID 8.5)
+     - 102 um / 0.13 um, 30 fingers
+     - 3.51 mA, VGS 0.64 V
+     - 30.3 mS (gm/ID 8.6)
    * - Load, 12 of 15 units
-     - 10.05 um / 0.22 um a unit
-     - 3.53 mA, VSG 0.79 V
+     - 10.05 um / 0.22 um a unit, 3 fingers
+     - 3.51 mA, VSG 0.80 V
      - cancelled
    * - Rf
      - rsil 1 um x 20.1 um
      - 148 ohm
      -
    * - M2
-     - 184 um / 0.13 um, 92 fingers
-     - 5.67 mA, VDS 0.43 V
-     - 50.2 mS (gm/ID 8.8)
+     - 184 um / 0.13 um, 40 fingers
+     - 6.01 mA, VDS 0.42 V
+     - 53.2 mS (gm/ID 8.9)
    * - Bleed, base and 4-unit segment
      - 26 um and 56 um / 0.13 um
-     - 3.44 mA, VSG 0.78 V
-     - 18.6 mS (gm/ID 5.4)
+     - 3.60 mA, VSG 0.78 V
+     - 19.0 mS (gm/ID 5.3)
    * - M3
      - 38 um / 0.13 um, 19 fingers
-     - 2.44 mA, VGS 0.78 V
-     - 15.9 mS
+     - 2.61 mA, VGS 0.78 V
+     - 16.6 mS
    * - Cc, Rb
      - 1.9 pF cap_cmim, 100 kohm rhigh
      - G3 at VDD
@@ -165,9 +165,15 @@ with G3 at VDD).
      - 7 ohm
      -
 
-The auxiliary transconductance over that of the follower, (50.2 + 18.6) /
-15.9 = 4.3, sits above the cancelling ratio 1 + Rf/Rs = 4.0. In
-``signoff sim signoff/kasplen.toml noise --corner tt`` on the extracted core
-the M1 and load terms are 0.008 and 0.009 at 0.1 GHz and 0.03 at 5 GHz, so
-the cancellation holds over the band. The supply power at code 4 is 11.4 mW
-in ``signoff sim signoff/kasplen.toml power --corner tt``.
+The auxiliary transconductance over that of the follower, (53.2 + 19.0) /
+16.6 = 4.3, sits above the cancelling ratio 1 + Rf/Rs = 4.0. In
+the ``signoff run`` of ``.ci/run`` on the extracted core the M1 and load
+terms are 0.008 and 0.009 at 0.1 GHz and 0.03 and 0.04 at 5 GHz at tt, so
+the cancellation holds over the band, and the supply power at code 4 is
+11.8 mW.
+
+M1 and M2 are drawn with fingers of 3.4 and 4.6 um to keep the input row
+short. The unequal finger widths move the mirror ratio, so M2 carries 1.71
+times the M1 current on the extraction, against 1.61 when both had 2 um
+fingers. The trim takes up the gain, and the noise terms above show that the
+cancelling ratio still holds.

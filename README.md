@@ -54,48 +54,65 @@ stable there.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads; the core is not
-drawn yet. They come from `signoff run signoff/kasplen.toml` as `.ci/run`
-runs it on this commit (verdict SIGNOFF OPEN), taken from its `spec/table.md`
-and `spec/values.csv`. The trimmed code is found by each bench at 27 C and
-1.2 V, so the corner columns hold the gain at the code that production trim
-would pick.
+Every figure is from the extracted core: the drawn layout, extracted by
+signoff with Magic with wire capacitance and every finger as its own device.
+They come from `signoff run signoff/kasplen.toml` as `.ci/run` runs it on
+this commit (verdict SIGNOFF OPEN), taken from its `spec/table.md` and
+`spec/values.csv`. The trimmed code is found by each bench at 27 C and 1.2 V,
+so the corner columns hold the gain at the code that production trim would
+pick (code 5 at tt and fast_cold, 4 at the slow corners).
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| gain, lowest from 0.1 to 5 GHz (dB) | at least 10 | 10.32 | 9.33 | 10.11 | 11.01 | missed at slow_hot, pending |
-| gain at 1 GHz after trim, 30 mismatch samples (dB) | 12.5 to 13.5 | 12.82 to 13.18 over tt, slow_hot and fast_cold | | | | met |
-| S11, highest from 0.1 to 5 GHz (dB) | at most -7 | -7.16 | -6.82 | -7.42 | -6.94 | missed at slow_hot and fast_cold, pending |
-| noise figure, highest from 0.1 to 5 GHz (dB) | at most 5 | 4.01 | 4.33 | 3.62 | 4.40 | met |
-| input P1dB at 1 GHz (dBm) | at least -22 | -10 or more | -10 or more | -10 or more | -12.4 | met |
-| Rollett K, lowest from 10 MHz to 20 GHz | above 1 | 1.85 | 2.00 | 1.81 | 1.63 | met |
-| Edwards-Sinsky mu, lowest from 10 MHz to 20 GHz | above 1 | 1.45 | 1.63 | 1.40 | 1.28 | met |
-| supply power at code 4 (mW) | at most 12 | 9.94 | | | | met |
-| tone gain, -40 dBm at 1 GHz (dB) | 12.5 to 13.5 at tt, at least 10 | 12.99 | 12.77 | 12.81 | 13.13 | met |
-| noise figure at 2.4 GHz (dB), stretch | at most 3.8 | 3.61 | 3.84 | 3.25 | 3.59 | missed at slow_hot |
+| gain, lowest from 0.1 to 5 GHz (dB) | at least 10 | 10.53 | 9.07 | 9.74 | 11.31 | missed at the slow corners, pending |
+| gain at 1 GHz after trim, 30 mismatch samples (dB) | 12.5 to 13.5 | 13.05 to 13.16 | 12.84 to 12.95 | | 13.02 to 13.14 | met |
+| S11, highest from 0.1 to 5 GHz (dB) | at most -7 | -7.57 | -7.11 | -7.88 | -7.33 | met |
+| noise figure, highest from 0.1 to 5 GHz (dB) | at most 5 | 3.92 | 4.19 | 3.56 | 4.20 | met |
+| input P1dB at 1 GHz (dBm) | at least -22 | -10 or more | -10 or more | -10 or more | -10 or more | met |
+| Rollett K, lowest from 10 MHz to 20 GHz | above 1 | 1.59 | 1.73 | 1.57 | 1.44 | met |
+| Edwards-Sinsky mu, lowest from 10 MHz to 20 GHz | above 1 | 1.24 | 1.34 | 1.21 | 1.15 | met |
+| supply power at code 4 (mW) | at most 12 | 11.79 | | | | met |
+| tone gain, -40 dBm at 1 GHz (dB) | 12.5 to 13.5 at tt, at least 10 | 13.10 | 12.47 | 12.39 | 13.23 | met |
+| start-up settling (us) | at most 2 | 0.93 | 1.14 | 1.44 | 0.72 | met |
+| noise figure at 2.4 GHz (dB), stretch | at most 3.8 | 3.45 | 3.74 | 3.18 | 3.50 | met |
 | IIP3 at 2.4 GHz from the model (dBm), stretch | at least -10 | | | | | model not built |
-| start-up settling (us) | at most 2 | | | | | bench not built, pending |
 | model against transistors at 1 GHz (dB) | at most 0.5 | | | | | model not built, pending |
 | repeated code against its first run, 90 trim runs (dB) | at most 0.001 | 0 | 0 | | 0 | met (project row) |
-| reference noise factor term at 0.1 GHz | at most 0.05 | 0.00004 | 0.00003 | 0.00002 | 0.0009 | met (project row) |
-| bleed noise factor term at 5 GHz | at most 0.45 | 0.25 | 0.27 | 0.21 | 0.26 | met (project row) |
+| reference noise factor term at 0.1 GHz | at most 0.05 | 0.0035 | 0.0042 | 0.0033 | 0.029 | met (project row) |
+| bleed noise factor term at 5 GHz | at most 0.45 | 0.21 | 0.22 | 0.18 | 0.21 | met (project row) |
 
-The supply power of 9.9 mW at tt is under the 12 mW limit, but above the
-specification's headline of about 6 mW. The plan's budget had already put the
-5 GHz rows out of reach at 6 mW, and the first cut still misses them at
-slow_hot.
+The band floor at 5 GHz misses at slow_hot and slow_cold, and at four hot
+crossings of the supply and process ranges (9.41 dB at sf, 85 C, 1.14 V the
+worst, `doc/crossings.rst`). The drawn metal costs about 1 dB of it, mostly
+inside the devices, and `doc/design_failures.rst` records the attempts and
+what would close it. The supply power of 11.8 mW at tt is under the 12 mW
+limit, but above the specification's headline of about 6 mW. The plan's
+budget had already put the 5 GHz rows out of reach at 6 mW.
 
 ![Gain, S11 and noise figure at the four corners](doc/img/curves.png)
 
 "-10 or more" means that the gain moved by less than 1 dB up to the highest
 level of the sweep. The last three rows are the project's own, kept from the
-design review (`doc/design_review.rst`). Every open item, with its reason, is in `signoff/pending`.
+design review (`doc/design_review.rst`). Every open item, with its reason, is
+in `signoff/pending`.
+
+### Drawn core
+
+The core is 161 x 92 um (14,905 um2), drawn by `layout/kasplen.py` from the
+kit's PCells. `signoff run signoff/kasplen_core.toml` in the same `.ci/run`
+passes DRC with zero errors, matches LVS, and holds the tone row on the
+extraction (SIGNOFF PASS). M1 and M2 are interdigitated in one row with
+dummies at its ends, and the load segments sit around MPREF in one array
+with dummies, with the bleed row below and the three MIM capacitors above.
+
+![Drawn core](doc/img/layout.png)
 
 ## Set-up and use
 
-Two commands do all of the set-up on a fresh machine. The first runs every
-bench at every corner, and the second passes the tests and then runs the same
-sign-off (it is the command that CI runs):
+Two commands do all of the set-up on a fresh machine. The first draws the
+core and runs both sign-off configurations, the drawn core's DRC, LVS and tone
+row and then every bench at every corner on the extraction. The second passes
+the tests and then runs the same sign-off (it is the command that CI runs):
 
 ```
 make signoff
@@ -127,6 +144,6 @@ from the last full run. `make -j4 crossings` runs the crossings of
 | `crossings/` | the corners of the crossings run |
 | `kasplen/` | production trim routine, S-parameter, tone and compression readers, the device classifier of the noise and op benches |
 | `gmid/` | gm/ID table generator, its tables, and the sizing-condition script |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `doc/` | sizing notes, verification, the design review table, design failures, crossings |
 | `tests/` | pytest tests, with their inputs and the planted faults in `tests/cases/` |
