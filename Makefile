@@ -3,7 +3,7 @@ CONFIG := signoff/kasplen.toml
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all deps build test layout layout-plot signoff check sim crossings gmid plots clean
+.PHONY: all deps build test model linearity layout layout-plot signoff check sim crossings gmid plots clean
 
 all: check
 
@@ -20,6 +20,16 @@ build: deps
 test: build
 	$(PYTHON) -m pytest -q
 
+# VERILOG-A VIEW
+model:
+	@command -v openvaf >/dev/null || { echo "openvaf is missing"; exit 1; }
+	mkdir -p build/models
+	openvaf models/kasplen.va -o build/models/kasplen.osdi
+
+# IIP3 and P1dB over the band on the model, from the last full run, outside CI
+linearity: model
+	$(PYTHON) models/linearity.py
+
 # DRAWN CORE
 layout:
 	@command -v klayout >/dev/null || { echo "klayout is missing"; exit 1; }
@@ -29,12 +39,12 @@ layout-plot: layout
 	$(PYTHON) layout/plot.py
 
 # every bench at every corner, on the extracted core
-signoff: build layout
+signoff: build layout model
 	signoff run signoff/kasplen_core.toml
 	signoff run $(CONFIG)
 
 # the pending list first, so that the verdict is the last line
-check: test layout
+check: test layout model
 	signoff run signoff/kasplen_core.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -14,6 +14,9 @@ rmix rfout 0 2k
 alterparam ramp = 1
 reset
 tran 1n 10u 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(vdd) v(rfin) v(rfout)
 
 * FINAL VALUES
 * The final value of each node is its last point at 10 us. Over the last 2 us neither node may

@@ -1,0 +1,85 @@
+// Behavioural view of the Kasplen LNA at one corner, fitted by the model bench.
+`include "constants.vams"
+`include "disciplines.vams"
+
+module kasplen(rfin, rfout, vdd, vss);
+    inout rfin, rfout, vdd, vss;
+    electrical rfin, rfout, vdd, vss;
+    electrical pole1_node, pole2_node, noise_node;
+
+    // INPUT
+    parameter real rin = 50 from (0:inf);          // ohm
+    parameter real cin = 0.3e-12 from [0:inf);      // F
+    parameter real vin_dc = 0.64;                   // self-bias of RFIN
+
+    // GAIN
+    // gain is the small-signal gain at the code that the fit was made at, with two real poles
+    parameter real gain = -4.5;
+    parameter real pole1 = 10e9 from (0:inf);       // Hz
+    parameter real pole2 = 20e9 from (0:inf);       // Hz
+    parameter real k3 = 0;                          // 1/V^2, v - k3 v^3 at the input
+    parameter real vout_dc = 0.42;
+
+    // TRIM
+    // code_db holds the 27 C, 1.2 V gain of each code less that of fit_code
+    parameter integer code = 4 from [0:7];
+    parameter integer fit_code = 4 from [0:7];
+    parameter real code0_db = 0;
+    parameter real code1_db = 0;
+    parameter real code2_db = 0;
+    parameter real code3_db = 0;
+    parameter real code4_db = 0;
+    parameter real code5_db = 0;
+    parameter real code6_db = 0;
+    parameter real code7_db = 0;
+
+    // NOISE AND SUPPLY
+    parameter real en = 1e-9 from [0:inf);          // V/sqrt(Hz) in series with the input
+    parameter real in = 1e-12 from [0:inf);         // A/sqrt(Hz) into RFIN
+    parameter real idd = 9e-3 from [0:inf);         // A
+
+    real step_db, vd, drive;
+
+    analog begin
+        case (code)
+            0: step_db = code0_db;
+            1: step_db = code1_db;
+            2: step_db = code2_db;
+            3: step_db = code3_db;
+            4: step_db = code4_db;
+            5: step_db = code5_db;
+            6: step_db = code6_db;
+            default: step_db = code7_db;
+        endcase
+        case (fit_code)
+            0: step_db = step_db - code0_db;
+            1: step_db = step_db - code1_db;
+            2: step_db = step_db - code2_db;
+            3: step_db = step_db - code3_db;
+            4: step_db = step_db - code4_db;
+            5: step_db = step_db - code5_db;
+            6: step_db = step_db - code6_db;
+            default: step_db = step_db - code7_db;
+        endcase
+
+        // input admittance and noise current
+        I(rfin, vss) <+ (V(rfin, vss) - vin_dc) / rin + cin * ddt(V(rfin, vss));
+        I(rfin, vss) <+ white_noise(in * in, "input current");
+
+        // noise voltage across one ohm
+        I(noise_node, vss) <+ V(noise_node, vss);
+        I(noise_node, vss) <+ white_noise(en * en, "input voltage");
+
+        // cubic at the input, then the two poles as unit RC sections
+        vd = V(rfin, vss) - vin_dc + V(noise_node, vss);
+        drive = gain * pow(10, step_db / 20) * (vd - k3 * vd * vd * vd);
+        I(pole1_node, vss) <+ V(pole1_node, vss) - drive;
+        I(pole1_node, vss) <+ ddt(V(pole1_node, vss)) / (`M_TWO_PI * pole1);
+        I(pole2_node, vss) <+ V(pole2_node, vss) - V(pole1_node, vss);
+        I(pole2_node, vss) <+ ddt(V(pole2_node, vss)) / (`M_TWO_PI * pole2);
+
+        // output fitted into the mixer load, and the supply current
+        V(rfout, vss) <+ vout_dc + V(pole2_node, vss);
+        I(vdd, vss) <+ idd;
+    end
+endmodule
