@@ -73,9 +73,9 @@ def small_figure():
     return figure, axis
 
 
-def save(figure, axis, path, title, heading):
+def save(figure, axis, path, title, heading, **legend):
     axis.set_title(heading, fontsize=10)
-    axis.legend(fontsize=8)
+    axis.legend(**({"fontsize": 8} | legend))
     figure.suptitle(title, fontsize=7)
     figure.tight_layout()
     figure.savefig(path)
@@ -133,7 +133,8 @@ def plot_startup(run, path, title):
     axis.set_xlim(0, 3)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    save(figure, axis, path, title, "start-up from the 100 ns supply ramp")
+    axis.set_ylim(0, 1.6)
+    save(figure, axis, path, title, "start-up from the 100 ns supply ramp", fontsize=6, ncol=4, loc="upper center")
 
 
 if __name__ == "__main__":

@@ -67,6 +67,13 @@ counted), drives the trim pins from the supply and loads RFOUT with 250 fF and
      - ``settle_us``, from the supply at 90% until RFIN and RFOUT stay
        within 10 mV of their final values
      - ``trim_code``
+   * - ``model``
+     - .op, .ac 0.1 to 5 GHz, .noise and 1 GHz transients at -25 to -10 dBm
+       on the core at its trimmed code, the fit, then .ac and a two-tone
+       transient at 2.4 and 2.41 GHz on the compiled Verilog-A view
+     - ``gain_error_db``, ``iip3_dbm``
+     - each fitted parameter (``fit_*``), the worst fit error of the gain over
+       the band, and the 1 GHz gain of the core and of the view
    * - ``op``
      - operating point at code 4, for the sizing notes
      - none
@@ -117,7 +124,10 @@ The trim routine and the readers in ``kasplen/`` are product code, tested by
 and tables with known answers (a tie, unequal values in both orders, a table
 that is not monotonic, a resistive pad and an active two-port written by
 ngspice with known K and mu, the port order swapped), and missing or garbled
-inputs, which must fail.
+inputs, which must fail. The model fit in ``kasplen/model.py`` is tested the
+same way, with a response of known gain and poles in both orders, known R and
+C, known noise sources, a known cubic term and a tone with its product, and
+with garbled tables, an active input and figures that no noise fits.
 
 Planted faults
 --------------
@@ -138,6 +148,12 @@ with ``make layout``, and the run must turn a passing item into a failing one.
      - ``spec:power`` of ``signoff/kasplen.toml`` (19.2 mW at tt in
        ``signoff sim signoff/kasplen.toml power --corner tt`` on the patched
        copy)
+   * - ``fault_rf_double_length.patch``
+     - Rf at twice its length in the netlist and in the drawing
+     - ``spec:s11`` of ``signoff/kasplen.toml`` (-6.64 dB at tt), while the
+       model bench's fitted input resistance moves from 39.5 to 57.9 ohm and
+       its first pole from 5.55 to 3.61 GHz at tt (``signoff sim`` runs of
+       ``sp`` and ``model`` on the patched copy)
    * - ``fault_bleed_source.patch``
      - the drawn 4-unit bleed segment with its source on the 2-unit switch
      - ``lvs`` of ``signoff/kasplen_core.toml``
@@ -147,8 +163,9 @@ The trim moved to code 6 and the typical tone gain stayed at 13.19 dB, so
 the trim hides slips of a few dB in the gain, and the power row is the one
 that a mirror ratio breaks.
 
-Not yet run
------------
+Outside CI
+----------
 
-The model and its bench are not built yet, and they are listed in
-``signoff/pending`` with the third planted fault, which comes with the model.
+The crossings (``make -j4 crossings``, ``doc/crossings.rst``) and the
+linearity sweep on the model (``make linearity``, ``doc/datasheet.rst``) were
+run once and are not part of CI.

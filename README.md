@@ -45,9 +45,9 @@ stable there.
 
 | port | direction | level | function |
 | --- | --- | --- | --- |
-| RFIN | input | self-biased, 0.61 to 0.70 V over the corners | RF input, DC-coupled; the DC block is off the macro |
-| RFOUT | output | DC 0.35 to 0.54 V over the corners | into the mixer, 250 fF in parallel with 2 kohm to VSS |
-| IBIAS | input | VDD less the VSG of MPREF, 0.31 to 0.52 V over the corners | 100 uA drawn out of the pin by the bias generator, which must stay saturated down to 0.3 V |
+| RFIN | input | self-biased, 0.62 to 0.71 V over the corners | RF input, DC-coupled; the DC block is off the macro |
+| RFOUT | output | DC 0.31 to 0.50 V over the corners | into the mixer, 250 fF in parallel with 2 kohm to VSS |
+| IBIAS | input | VDD less the VSG of MPREF, 0.30 to 0.50 V over the corners | 100 uA drawn out of the pin by the bias generator, which must stay saturated down to 0.29 V |
 | TRIM2, TRIM1, TRIM0 | input | CMOS, 0 or VDD | trim code, TRIM2 most significant; a pin at VDD adds its segment |
 | VDD | supply | 1.14 to 1.26 V | |
 | VSS | ground | 0 V | substrate and every NMOS bulk |
@@ -56,9 +56,10 @@ stable there.
 
 Every figure is from the extracted core: the drawn layout, extracted by
 signoff with Magic with wire capacitance and every finger as its own device.
-They come from `signoff run signoff/kasplen.toml` as `.ci/run` runs it on
-this commit (verdict SIGNOFF OPEN), taken from its `spec/table.md` and
-`spec/values.csv`. The trimmed code is found by each bench at 27 C and 1.2 V,
+They come from `signoff run signoff/kasplen.toml` as `.ci/run` runs it
+(commit 6401096, verdict SIGNOFF OPEN), taken from its `spec/table.md` and
+`spec/values.csv`. The model rows come from the Verilog-A view that the
+`model` bench fits to the extracted core at each corner. The trimmed code is found by each bench at 27 C and 1.2 V,
 so the corner columns hold the gain at the code that production trim would
 pick (code 5 at tt and fast_cold, 4 at the slow corners).
 
@@ -75,8 +76,8 @@ pick (code 5 at tt and fast_cold, 4 at the slow corners).
 | tone gain, -40 dBm at 1 GHz (dB) | 12.5 to 13.5 at tt, at least 10 | 13.10 | 12.47 | 12.39 | 13.23 | met |
 | start-up settling (us) | at most 2 | 0.93 | 1.14 | 1.44 | 0.72 | met |
 | noise figure at 2.4 GHz (dB), stretch | at most 3.8 | 3.45 | 3.74 | 3.18 | 3.50 | met |
-| IIP3 at 2.4 GHz from the model (dBm), stretch | at least -10 | | | | | model not built |
-| model against transistors at 1 GHz (dB) | at most 0.5 | | | | | model not built, pending |
+| IIP3 at 2.4 GHz from the model (dBm), stretch | at least -10 | 8.69 | 1.89 | 1.79 | 0.33 | met |
+| model against transistors at 1 GHz (dB) | at most 0.5 | 0.00003 | 0.00003 | 0.00001 | 0.00001 | met |
 | repeated code against its first run, 90 trim runs (dB) | at most 0.001 | 0 | 0 | | 0 | met (project row) |
 | reference noise factor term at 0.1 GHz | at most 0.05 | 0.0035 | 0.0042 | 0.0033 | 0.029 | met (project row) |
 | bleed noise factor term at 5 GHz | at most 0.45 | 0.21 | 0.22 | 0.18 | 0.21 | met (project row) |
@@ -107,6 +108,12 @@ with dummies, with the bleed row below and the three MIM capacitors above.
 
 ![Drawn core](doc/img/layout.png)
 
+The datasheet, `doc/datasheet.rst`, gives the operating conditions, every
+row with its minimum, typical and maximum, the curves, the layout, the
+Verilog-A view and the trim routine. Kasplen has no logic function: the trim
+pins are static levels, so the project has no logic bench, timing or digital
+flow.
+
 ## Set-up and use
 
 Two commands do all of the set-up on a fresh machine. The first draws the
@@ -121,7 +128,7 @@ make check
 
 Both install the Python packages that the project imports (numpy, scipy,
 scikit-rf, matplotlib, pytest) and the project's own `kasplen` package. They
-need these tools on the machine: ngspice 45 with OpenVAF, KLayout, the IHP SG13G2 PDK
+need these tools on the machine: ngspice 45, OpenVAF, KLayout, the IHP SG13G2 PDK
 under `PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of
 `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every
 failure is on the pending list, `signoff/pending`, which `make check` prints
@@ -131,8 +138,10 @@ While designing, `make sim BENCH=ac CORNER=tt` runs one bench at one corner on
 the schematic, `make layout` draws the core into `build/layout/kasplen.gds`,
 `make layout-plot` redraws `doc/img/layout.png` from it, `make gmid`
 regenerates the gm/ID tables, and `make plots` redraws `doc/img/curves.png`
-from the last full run. `make -j4 crossings` runs the crossings of
-`doc/crossings.rst`, once and outside CI.
+from the last full run, with the datasheet's other curves. `make -j4
+crossings` runs the crossings of `doc/crossings.rst`, and `make linearity`
+sweeps IIP3 and P1dB over the band on the fitted model of the last full run
+(into `build/linearity/` and `doc/img/linearity.png`); CI runs neither.
 
 ## Layout of the project
 
@@ -140,10 +149,11 @@ from the last full run. `make -j4 crossings` runs the crossings of
 | --- | --- |
 | `circuits/kasplen.sp` | the core, one subcircuit with the reasons for its sizes |
 | `layout/` | the script that draws the core from the kit's PCells, and its plot |
+| `models/` | the Verilog-A view and the linearity sweep on it |
 | `benches/` | ngspice testbenches, the shared fixture and trim search, the trim, noise and op bench scripts |
 | `crossings/` | the corners of the crossings run |
-| `kasplen/` | production trim routine, S-parameter, tone and compression readers, the device classifier of the noise and op benches |
+| `kasplen/` | production trim routine, S-parameter, tone and compression readers, the device classifier of the noise and op benches, the model fit |
 | `gmid/` | gm/ID table generator, its tables, and the sizing-condition script |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `doc/` | sizing notes, verification, the design review table, design failures, crossings |
+| `doc/` | the datasheet, sizing notes, verification, the design review table, design failures, crossings |
 | `tests/` | pytest tests, with their inputs and the planted faults in `tests/cases/` |
