@@ -295,9 +295,9 @@ than the gap of 0.93 dB. Most of that metal is inside the devices.
 The row stays in ``signoff/pending`` with these figures. The size levers
 left are small. By hand, running the load at a VSG near 0.95 V would halve
 its width and take about 30 fF off X, worth about 0.3 dB at 5 GHz, but the
-IBIAS pin would fall below 0.2 V at the slow corners. The issue's probe of
-20% more reference current gave 0.3 dB at slow_hot, and the supply power
-(11.8 mW at tt) leaves no room for it. Closing the row needs a change to the
+IBIAS pin would fall below 0.2 V at the slow corners. On the first cut's
+schematic, 20% more reference current raised the floor at slow_hot by only
+0.3 dB, and the supply power (11.8 mW at tt) leaves no room for it. Closing the row needs a change to the
 circuit rather than to its sizes: an output node that holds less than the
 bleed's trimmed segments and M2 put beside the mixer, or a bias whose
 transconductance holds at 85 C.
