@@ -80,8 +80,8 @@ XMW1 SB1 T1B VDD VDD sg13_lv_pmos w=92.92u l=0.13u ng=23
 XMW2 SB2 T2B VDD VDD sg13_lv_pmos w=185.84u l=0.13u ng=46
 
 * OUTPUT
-* 7 ohm in series keeps mu at 1.17 or more up to 20 GHz with 50-ohm ports, where no resistor
-* gives 1.02 at fast_cold; its noise term is 0.1 at 5 GHz at slow_hot
+* 7 ohm in series keeps mu at 1.15 or more up to 20 GHz with 50-ohm ports on the extraction, where no resistor
+* gave 1.02 at fast_cold on the schematic; its noise term is 0.11 at 5 GHz at slow_hot
 XRO OUT RFOUT VSS rsil w=4u l=3u
 
 .ends kasplen

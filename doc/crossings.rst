@@ -8,7 +8,8 @@ shortest benches of the core: ``ac`` with its trim search and ``tone``. The
 corners are in ``crossings/kasplen.toml``, and ``make -j4 crossings`` runs
 them on the extracted core and writes each output to
 ``build/crossings/BENCH.CORNER.txt``. The figures below are from that run, on
-the drawn core of the commit that brought this note.
+the drawn core of commit 7d1f018, whose circuit and drawing are unchanged
+since.
 
 The trim code is the one that each bench's search picks at 27 C and 1.2 V
 for the corner's process and resistor and capacitor corners, as production

@@ -311,8 +311,8 @@ The first cut settled 2.34 us after the supply reached 90% at slow_cold
 resistor was halved to 100 kohm. The high-pass corner of the bleed gate moves
 to about 0.9 MHz, still far below the 0.1 GHz band edge, and the start-up
 falls to 1.45 us at slow_cold on the schematic. On the extracted core it is
-0.94, 1.14, 1.46 and 0.73 us at tt, slow_hot, slow_cold and fast_cold
-(``signoff sim`` runs of ``startup``).
+0.93, 1.14, 1.44 and 0.72 us at tt, slow_hot, slow_cold and fast_cold, in
+the ``signoff run`` of ``.ci/run`` on commit 6401096.
 
 Reference term with the switches
 --------------------------------

@@ -7,7 +7,7 @@ simulation could show a case, against the first-cut circuit. The table keeps
 each failing case, how serious it was, what was done and the run that covers
 it. Runs named here are benches of ``signoff/kasplen.toml`` unless a script is
 named. Figures of the present circuit are from the ``signoff run`` of
-``.ci/run`` on this commit. The K and mu of the first cut are from a
+``.ci/run`` on commit 6401096, on the extracted core. The K and mu of the first cut are from a
 ``signoff sim`` run of the ``sp`` bench at tt and scratch runs at the other
 corners, and the flat trim of R4 from a ``signoff sim`` run of the ``ac``
 bench on that version.
@@ -221,7 +221,7 @@ D1, D2 and D4. D5 to D8 were hand calculations.
      - minor
      - The term is printed. The resistor is now 7 ohm, the least that keeps
        mu near 1.17 at fast_cold, where no resistor gives 1.02.
-     - ``noise`` (``term_5g_ro``, 0.095 at slow_hot); ``sp`` (mu)
+     - ``noise`` (``term_5g_ro``, 0.11 at slow_hot); ``sp`` (mu)
    * - D7
      - The reference term held only MPREF and the bench's sink, not the
        44 kohm filter resistor or the trim switches.

@@ -103,7 +103,7 @@ first-stage pole at X, which acts like a series inductance and returns part of
 the match at 5 GHz. Counted the same way, the present point has about 1.1 pF
 of gate capacitance on RFIN (M1, M2 and the bleed through its coupling
 capacitor), and with 50-ohm ports it still reaches -7.57 dB at tt on the
-extracted core (``signoff sim signoff/kasplen.toml sp --corner tt``).
+extracted core, in the ``signoff run`` of ``.ci/run`` on commit 6401096.
 
 Chosen point
 ------------
@@ -119,7 +119,8 @@ the project. The sizes and the reason for each are beside the devices in
 
 The present point at tt, 27 C, 1.2 V and code 4 is below. The currents and
 transconductances are from ``signoff sim signoff/kasplen.toml op --corner tt``
-on the extracted core of this commit. ``op`` is a design-time bench that no
+on the extracted core of commit 7d1f018, whose circuit and drawing are
+those of this note. ``op`` is a design-time bench that no
 row reads (``make sim BENCH=op`` runs it on the schematic), and the bleed and
 load figures are those of their segments that are on at code 4. The gate
 voltages follow from its node voltages (RFIN 0.64 V, VBP 0.40 V, OUT 0.42 V,
@@ -167,7 +168,7 @@ with G3 at VDD).
 
 The auxiliary transconductance over that of the follower, (53.2 + 19.0) /
 16.6 = 4.3, sits above the cancelling ratio 1 + Rf/Rs = 4.0. In
-the ``signoff run`` of ``.ci/run`` on the extracted core the M1 and load
+the ``signoff run`` of ``.ci/run`` on commit 6401096 the M1 and load
 terms are 0.008 and 0.009 at 0.1 GHz and 0.03 and 0.04 at 5 GHz at tt, so
 the cancellation holds over the band, and the supply power at code 4 is
 11.8 mW.
