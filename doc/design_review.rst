@@ -220,7 +220,7 @@ D1, D2 and D4. D5 to D8 were hand calculations.
        5 GHz at slow_hot by hand).
      - minor
      - The term is printed. The resistor is now 7 ohm, the least that keeps
-       mu near 1.17 at fast_cold, where no resistor gives 1.02.
+       mu at 1.15 at fast_cold on the extraction, where no resistor gave 1.02 on the schematic.
      - ``noise`` (``term_5g_ro``, 0.11 at slow_hot); ``sp`` (mu)
    * - D7
      - The reference term held only MPREF and the bench's sink, not the
