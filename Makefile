@@ -31,9 +31,17 @@ linearity: model
 	$(PYTHON) models/linearity.py
 
 # DRAWN CORE
+# The kit's PCell library writes each preprocessed PCell module to the
+# temporary folder under a fixed name and deletes it after loading, so two
+# builds at once (signoff builds its faults' copies side by side) remove each
+# other's files. Each build gets a temporary folder of its own, and a lock in
+# /tmp runs the kit's PCells one build at a time on this machine.
+LAYOUT_LOCK ?= /tmp/kasplen-pcells.lock
 layout:
 	@command -v klayout >/dev/null || { echo "klayout is missing"; exit 1; }
-	klayout -b -r layout/kasplen.py
+	@command -v flock >/dev/null || { echo "flock is missing"; exit 1; }
+	mkdir -p build/layout/tmp
+	TMPDIR="$(CURDIR)/build/layout/tmp" flock "$(LAYOUT_LOCK)" klayout -b -r layout/kasplen.py
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py

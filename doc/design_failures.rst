@@ -323,3 +323,20 @@ it came to 0.12 at fast_cold at 0.1 GHz against the project row's 0.05, and
 segment gate below about 1 GHz while the cancelling is weakest at fast_cold.
 The series switches were widened to 8 um, and the term is 0.033 at fast_cold
 on the schematic (``signoff sim`` run of ``noise``).
+
+Fault builds side by side
+-------------------------
+
+The project's CI run of commit bec2180 ended SIGNOFF FAIL on the faults item:
+the build of ``fault_mpref_half_width`` stopped in ``make layout`` with
+``FileNotFoundError: /tmp/bondpad_code_pre.py``. ``signoff run`` builds the
+faults' copies side by side, and the kit's PCell library (its
+``sg13g2_pycell_lib/__init__.py``, read here) writes each preprocessed PCell
+module to the temporary folder under a fixed name, loads it and deletes it, so
+one build removed the other's file. The run of the same commit on a clone here
+had passed, as the collision depends on timing. ``make layout`` now gives each
+build a temporary folder of its own under ``build/layout/tmp`` and takes a lock
+in ``/tmp`` around KLayout, so the kit's PCells run one build at a time. Three
+clones built side by side with it, and five rounds of three unlocked builds
+side by side did not show the collision here, so the fix rests on the reading
+of the kit's code and on the next CI run.
