@@ -292,6 +292,16 @@ schematic it is 10.12 dB (scratch runs). The finger-by-finger devices of
 the final drawing cost only 0.07 dB, and the drawn metal costs 1.0 dB, more
 than the gap of 0.93 dB. Most of that metal is inside the devices.
 
+A scratch AC deck on the extracted netlist of commit c5aac8e at slow_hot and
+code 4 shows where the droop sits. From 1.1 to 5.1 GHz the gain falls
+3.47 dB (12.43 to 8.96 dB), and the matching stage's own gain from RFIN to
+X falls 2.65 dB of it (8.38 to 5.73 dB), a pole near 5.3 GHz set by Rf
+against the capacitance on X. The follower's coupling from X to its gate
+stays within 0.02 dB. An ideal capacitance of -50 fF added to X lifts the
+5.1 GHz gain by 0.40 dB, and the same on the output node by 0.30 dB, so X
+is the stronger lever, and about 120 fF would have to leave X to close the
+row by that node alone.
+
 The row stays in ``signoff/pending`` with these figures. The size levers
 left are small. By hand, running the load at a VSG near 0.95 V would halve
 its width and take about 30 fF off X, worth about 0.3 dB at 5 GHz, but the
