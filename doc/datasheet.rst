@@ -13,7 +13,9 @@ Every figure below is from the extracted core unless it says otherwise. The
 run behind the table and the curves is the ``signoff run
 signoff/kasplen.toml`` of ``.ci/run`` on commit 6401096 (verdict SIGNOFF
 OPEN), read from its ``spec/values.csv``, its bench folders and its model
-bench logs.
+bench logs. The same run on commit 16306fb, with the circuit and layout
+unchanged, wrote the same row values in its ``spec/values.csv``, and its
+bench folders and logs were not compared.
 
 Block diagram
 -------------

@@ -58,7 +58,8 @@ Every figure is from the extracted core: the drawn layout, extracted by
 signoff with Magic with wire capacitance and every finger as its own device.
 They come from `signoff run signoff/kasplen.toml` as `.ci/run` runs it
 (commit 6401096, verdict SIGNOFF OPEN), taken from its `spec/table.md` and
-`spec/values.csv`. The model rows come from the Verilog-A view that the
+`spec/values.csv`. The same run on commit 16306fb, whose circuit and layout
+are unchanged, wrote the same values in its `spec/values.csv`. The model rows come from the Verilog-A view that the
 `model` bench fits to the extracted core at each corner. The trimmed code is found by each bench at 27 C and 1.2 V,
 so the corner columns hold the gain at the code that production trim would
 pick (code 5 at tt and fast_cold, 4 at the slow corners).
