@@ -67,6 +67,10 @@ CROSSINGS := ss_cold_high ff_hot_low ss_hot_low_pbcs ss_cold_low_pbcs ff_cold_hi
 	sf_hot_low sf_hot_high sf_cold_low sf_cold_high fs_hot_low fs_hot_high fs_cold_low fs_cold_high
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,ac tone,build/crossings/$(bench).$(corner).txt))
 
+# the trim with its 30 mismatch samples at 27 C and 1.2 V, at sf and fs with both passives corners
+TRIM_CROSSINGS := sf_hot_low sf_cold_low fs_hot_low fs_cold_low
+CROSSING_RUNS += $(foreach corner,$(TRIM_CROSSINGS),build/crossings/trim.$(corner).txt)
+
 crossings: $(CROSSING_RUNS)
 	@grep -h "^row" $(CROSSING_RUNS)
 
@@ -75,6 +79,13 @@ build/crossings/%.txt: | build layout
 	@mkdir -p build/crossings
 	-signoff sim crossings/kasplen.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 	  --out build/crossings/$* > $@.part 2>&1
+	@mv $@.part $@
+	@grep -q "^row .*, \(met\|missed\)" $@ && ! grep -q "not measured" $@ || { cat $@; rm $@; exit 1; }
+
+build/crossings/trim.%.txt: | build layout
+	@mkdir -p build/crossings
+	-signoff sim crossings/kasplen.toml trim --corner $* --samples 30 -j 2 \
+	  --out build/crossings/trim.$* > $@.part 2>&1
 	@mv $@.part $@
 	@grep -q "^row .*, \(met\|missed\)" $@ && ! grep -q "not measured" $@ || { cat $@; rm $@; exit 1; }
 
