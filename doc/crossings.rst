@@ -11,6 +11,10 @@ them on the extracted core and writes each output to
 the drawn core of commit 7d1f018, whose circuit and drawing are unchanged
 since.
 
+The trim bench with its 30 mismatch samples was run later at the four
+crossings of sf and fs at the low supply, one with each passives corner
+(section Trim at sf and fs below).
+
 The trim code is the one that each bench's search picks at 27 C and 1.2 V
 for the corner's process and resistor and capacitor corners, as production
 trim would. The ``tone`` gain is judged against the every-corner limit of
@@ -130,3 +134,61 @@ still holds. At fs it is 12.78 dB, inside the trim row's 12.5 to 13.5 dB
 but under 13 dB, so the range is used up there. The trim row itself is judged
 at tt, slow_hot and fast_cold only. A load unit more at code 0 would centre
 the range again.
+
+Trim at sf and fs
+-----------------
+
+The ``trim`` bench was added to the crossings with the same entry as in the
+sign-off configuration, and ``make crossings`` runs it with 30 mismatch
+samples at sf_hot_low and fs_hot_low (wcs resistors and capacitors) and at
+sf_cold_low and fs_cold_low (bcs). The gain_trim row's operating point puts
+every run at 27 C and 1.2 V whatever the corner's own supply and
+temperature. In all 120 runs the header that signoff wrote holds ``.temp 27``
+and ``.param vdd=1.2``, the deck's supply source is 1.2 V, and ngspice logs
+each of the nine analyses at 27 C. The netlist is the extracted core.
+
+The four runs were made once, on commit 4edcf8c, through the Makefile's
+rules (``make -o build -o layout build/crossings/trim.CORNER.txt`` for the
+four corners, each running ``signoff sim crossings/kasplen.toml trim
+--corner CORNER --samples 30 -j 2``). The ``ac`` and ``tone`` runs above
+were not repeated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, res and cap
+     - Codes picked in 30 samples
+     - Gain after trim (dB)
+     - Samples outside 12.5 to 13.5 dB
+     - Worst sample (dB)
+   * - sf_hot_low
+     - sf, wcs
+     - 3 in 27, 2 in 3
+     - 12.72 to 13.29
+     - 0
+     - 13.29
+   * - sf_cold_low
+     - sf, bcs
+     - 4 in 30
+     - 12.89 to 13.02
+     - 0
+     - 12.89
+   * - fs_hot_low
+     - fs, wcs
+     - 5 in 30
+     - 12.96 to 13.07
+     - 0
+     - 13.07
+   * - fs_cold_low
+     - fs, bcs
+     - 7 in 30
+     - 12.74 to 12.84
+     - 0
+     - 12.74
+
+Every sample meets 12.5 to 13.5 dB at all four corners. At fs with bcs
+passives every sample picks code 7, the top of the range, so the trim has
+no code left there and the least gain is 0.24 dB above the lower limit. At
+sf with wcs passives codes 2 and 3 lie almost equally far from 13 dB
+(12.63 to 12.74 dB and 13.20 to 13.31 dB), and the pick splits between them.
