@@ -198,6 +198,14 @@ at every corner (``signoff sim`` runs of ``sp``: -7.87, -7.57, -8.24 and
 slow_hot was 9.56 dB at code 4 (``signoff sim`` run of ``ac``). The drawn
 core's figures are in the next section.
 
+Each of the three attempts has a record of its own with its figures at every
+corner where it was run:
+
+- Band floor attempt 1: corner-closure sizing
+- Band floor attempt 2: corner-closure sizing with the load length free
+- Band floor attempt 3: the drawn core and its shape changes, which holds the
+  third point, the drawing steps and the peaking circuits above
+
 Wiring of the drawn core
 ------------------------
 
@@ -276,7 +284,8 @@ slow_cold does not (see below). Extracting the devices alone showed that most
 of what remains lies in their own metal, not in the wires between them:
 about 55 fF of OUT's 66 fF is drain-to-source coupling inside M2, the bleed
 and M3, and on X about 20 fF is inside the load, 8 fF inside M1 and 8 fF is
-Cc's top plate.
+Cc's top plate. The figures of the drawn core at the four corners are in
+Band floor attempt 3.
 
 Band floor on the extraction
 ----------------------------
@@ -300,11 +309,14 @@ against the capacitance on X. The follower's coupling from X to its gate
 stays within 0.02 dB. An ideal capacitance of -50 fF added to X lifts the
 5.1 GHz gain by 0.40 dB, and the same on the output node by 0.30 dB, so X
 is the stronger lever, and about 120 fF would have to leave X to close the
-row by that node alone.
+row by that node alone. A capacitor from OUT to X, which X sees as a
+negative capacitance for the signal, raised the floor at slow_hot by only
+0.06 dB at 100 fF and took S11 above its limit (Band floor attempt 3).
 
-The row stays in ``signoff/pending`` with these figures. The size levers
-left are small. By hand, running the load at a VSG near 0.95 V would halve
-its width and take about 30 fF off X, worth about 0.3 dB at 5 GHz, but the
+The locked row names the three attempt records as out of reach, and it
+stays in ``signoff/pending`` with its best figure, 9.07 dB at slow_hot. The
+size levers left are small. By hand, running the load at a VSG near 0.95 V
+would halve its width and take about 30 fF off X, worth about 0.3 dB at 5 GHz, but the
 IBIAS pin would fall below 0.2 V at the slow corners. On the first cut's
 schematic, 20% more reference current raised the floor at slow_hot by only
 0.3 dB, and the supply power (11.8 mW at tt) leaves no room for it. Closing the row needs a change to the
