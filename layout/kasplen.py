@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from collections import Counter, defaultdict
 
@@ -10,6 +11,10 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "layout", "kasplen.gds")
+LEF = os.path.splitext(GDS)[0] + ".lef"
+PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+TECH_LEF = os.path.join(PDK, "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
+LAYER_MAP = os.path.join(PDK, "libs.tech", "klayout", "tech", "sg13g2.map")
 
 # DEVICES
 # Instance: kit cell, w (um), l (um), fingers, nets. MOS nets are drain, gate and source, a
@@ -122,6 +127,13 @@ JUMPERS = [
 # Ports in the order of the subcircuit, each labelled on its track in a channel or on its ring
 PORTS = [("RFIN", 2), ("RFOUT", 2), ("IBIAS", 3), ("TRIM2", 2), ("TRIM1", 2), ("TRIM0", 2),
          ("VDD", "ring"), ("VSS", "ring")]
+
+# Direction and use of each labelled port in the LEF abstract, in the order of the subcircuit
+PINS = {
+    "RFIN": ("INPUT", "ANALOG"), "RFOUT": ("OUTPUT", "ANALOG"), "IBIAS": ("INPUT", "ANALOG"),
+    "TRIM2": ("INPUT", "SIGNAL"), "TRIM1": ("INPUT", "SIGNAL"), "TRIM0": ("INPUT", "SIGNAL"),
+    "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"),
+}
 
 # RULES
 GRID = 0.005
@@ -595,9 +607,100 @@ for layer, space in SPACE.items():
 if clashes:
     raise RuntimeError("nets too close:\n" + "\n".join(clashes[:40]))
 
+
+# ABSTRACT
+def kit_metals():
+    """{routing layer of the kit's LEF: ([GDS layer and datatype of its metal], those of its labels)}."""
+    with open(TECH_LEF) as lef:
+        names = re.findall(r"\bLAYER\s+(\S+)\s+TYPE\s+ROUTING\b", lef.read())
+    shapes, labels = defaultdict(list), {}
+    with open(LAYER_MAP) as mapping:
+        for words in (line.split() for line in mapping):
+            if len(words) != 4 or not (words[2] + words[3]).isdigit():
+                continue
+            layer, purposes, number = words[0], words[1].split(","), (int(words[2]), int(words[3]))
+            if layer == "NAME" and purposes[0].endswith("/PIN"):
+                labels[purposes[0][:-4]] = number
+            elif "PIN" in purposes:
+                shapes[layer].append(number)
+    missing = [name for name in names if not shapes[name] or name not in labels]
+    if not names or missing:
+        missing = missing or "any routing layer"
+        raise RuntimeError(f"the kit's layer map gives no metal or label layer for {missing}")
+    return {name: (shapes[name], labels[name]) for name in names}
+
+
+def metal(numbers):
+    region = pya.Region()
+    for number in numbers:
+        index = layout.find_layer(pya.LayerInfo(*number))
+        if index is not None:
+            region.insert(top.begin_shapes_rec(index))
+    return region.merged()
+
+
+def lef_shapes(region, indent):
+    """RECT for every box of a Manhattan region, POLYGON for what is left."""
+    found = []
+    for polygon in region.each():
+        for piece in polygon.decompose_trapezoids(pya.Polygon.TD_htrapezoids):
+            if piece.is_box():
+                box = piece.bbox()
+                points = [box.left, box.bottom, box.right, box.top]
+                found.append(indent + "RECT " + " ".join(um(value) for value in points) + " ;")
+            else:
+                points = [value for point in piece.each_point() for value in (point.x, point.y)]
+                found.append(indent + "POLYGON " + " ".join(um(value) for value in points) + " ;")
+    return found
+
+
+def um(value):
+    return f"{value * layout.dbu:.3f}"
+
+
+metals = {name: (metal(numbers), label) for name, (numbers, label) in kit_metals().items()}
+
+# Each labelled port is the metal under its label, on the label's own layer, and every other
+# piece of metal goes into OBS.
+pins = defaultdict(lambda: defaultdict(pya.Region))
+for name, (region, label) in metals.items():
+    index = layout.find_layer(pya.LayerInfo(*label))
+    for shape in top.shapes(index).each() if index is not None else ():
+        if not shape.is_text():
+            continue
+        port = shape.text_string
+        if port not in PINS:
+            raise RuntimeError(f"the port {port} labelled on {name} has no direction and use in PINS")
+        under = region.interacting(pya.Region(shape.bbox().enlarged(1)))
+        if under.is_empty():
+            raise RuntimeError(f"the label {port} at {shape.dbbox().center()} lies on no {name}")
+        pins[port][name] += under
+
+# The GDS cell keeps its own origin, so ORIGIN moves the bounding box to the placement point and
+# the shapes below are in the coordinates of the GDS.
+outline = top.bbox()
+lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", f"MACRO {top.name}",
+         "  CLASS BLOCK ;", f"  ORIGIN {um(-outline.left)} {um(-outline.bottom)} ;", f"  FOREIGN {top.name} 0 0 ;",
+         f"  SIZE {um(outline.width())} BY {um(outline.height())} ;", "  SYMMETRY X Y ;"]
+for port in sorted(pins, key=list(PINS).index):
+    direction, use = PINS[port]
+    lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
+    for name, region in pins[port].items():
+        lines += [f"      LAYER {name} ;"] + lef_shapes(region.merged(), "        ")
+    lines += ["    END", f"  END {port}"]
+lines.append("  OBS")
+for name, (region, _) in metals.items():
+    rest = region - sum((layers[name] for layers in pins.values() if name in layers), pya.Region())
+    if not rest.is_empty():
+        lines += [f"    LAYER {name} ;"] + lef_shapes(rest, "      ")
+lines += ["  END", f"END {top.name}", "", "END LIBRARY"]
+
 # OUTPUT
 bounds = top.dbbox()
 rect("prBoundary", bounds.left, bounds.bottom, bounds.right, bounds.top)
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
 print(f"wrote {os.path.relpath(GDS, ROOT)}: {bounds.width():.1f} um x {bounds.height():.1f} um")
+with open(LEF, "w") as lef:
+    lef.write("\n".join(lines) + "\n")
+print(f"wrote {os.path.relpath(LEF, ROOT)}: {len(pins)} pins")

@@ -136,7 +136,8 @@ failure is on the pending list, `signoff/pending`, which `make check` prints
 before the run.
 
 While designing, `make sim BENCH=ac CORNER=tt` runs one bench at one corner on
-the schematic, `make layout` draws the core into `build/layout/kasplen.gds`,
+the schematic, `make layout` draws the core into `build/layout/kasplen.gds`
+and writes its LEF abstract `build/layout/kasplen.lef` beside it,
 `make layout-plot` redraws `doc/img/layout.png` from it, `make gmid`
 regenerates the gm/ID tables, and `make plots` redraws `doc/img/curves.png`
 from the last full run, with the datasheet's other curves. `make -j4
