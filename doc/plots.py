@@ -7,7 +7,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from kasplen import sparams, tone
+from kasplen import compression, sparams, tone
 
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold"]
 
@@ -87,10 +87,11 @@ def plot_levels(run, path, title):
     figure, axis = small_figure()
     for corner in CORNERS:
         folder = os.path.join(run, "p1db", corner)
-        levels = sorted(-int(name[6:-4]) for name in os.listdir(folder) if name.startswith("tone_m"))
-        if not levels:
+        files = compression.tone_files([folder])
+        if not files:
             raise ValueError(f"{folder}: no tone files")
-        gains = [tone.gain_db(os.path.join(folder, f"tone_m{-level}.dat"), 1e9, 4) for level in levels]
+        levels = [level for level, _, _ in files]
+        gains = [tone.gain_db(file, 1e9, 4) for _, _, file in files]
         axis.plot(levels, gains, marker=".", label=corner)
     axis.set_xlabel("available input power (dBm)")
     axis.set_ylabel("gain at 1 GHz (dB)")

@@ -13,7 +13,11 @@ THRESHOLD_DB = 1.0
 
 
 def ip1db(levels_dbm, gains_db):
-    """Return (p1db_dbm, reached, worst_expansion_db) against the gain at the lowest level."""
+    """Return (p1db_dbm, change_db, expansion_db) against the gain at the lowest level.
+
+    change_db is -1 when the gain falls by 1 dB and +1 when it rises by 1 dB, and expansion_db is
+    the largest rise below the P1dB. A table in which the gain never moves by 1 dB raises ValueError.
+    """
     levels = np.asarray(levels_dbm, dtype=float)
     gains = np.asarray(gains_db, dtype=float)
     if levels.ndim != 1 or levels.shape != gains.shape:
@@ -30,18 +34,19 @@ def ip1db(levels_dbm, gains_db):
         raise ValueError(f"duplicate levels in {sorted(levels_dbm)}")
 
     # A 1 dB rise counts as well as a 1 dB fall, to avoid missing gain expansion.
-    # Without either, the highest level is returned and reached is False.
     deviation = gains - gains[0]
     crossed = np.nonzero(np.abs(deviation) >= THRESHOLD_DB - 1e-12)[0]
     if len(crossed) == 0:
-        return float(levels[-1]), False, float(max(0.0, deviation.max()))
+        largest = deviation[np.argmax(np.abs(deviation))]
+        raise ValueError(f"no {THRESHOLD_DB:g} dB gain change up to {levels[-1]:+g} dBm "
+                         f"(largest change {largest:+.3g} dB), so the sweep must go higher")
 
     # interpolate the crossing
     i = crossed[0]
     edge = math.copysign(THRESHOLD_DB, deviation[i])
     fraction = (edge - deviation[i - 1]) / (deviation[i] - deviation[i - 1])
     p1db = levels[i - 1] + fraction * (levels[i] - levels[i - 1])
-    return float(p1db), True, float(max(0.0, deviation[:i].max()))
+    return float(p1db), float(edge), float(max(0.0, deviation[:i].max()))
 
 
 def parse_level(filename):
@@ -89,16 +94,22 @@ def main(argv=None):
             raise ValueError(f"{len(files)} tone file(s) found, need at least 3 levels")
         gains = [tone.gain_db(file, args.frequency, args.periods, args.input, args.output)
                  for _, _, file in files]
-        p1db, reached, expansion = ip1db([level for level, _, _ in files], gains)
     except (OSError, ValueError) as error:
         print(f"kasplen.compression: error: {error}", file=sys.stderr)
         return 1
 
+    # The gains are printed even when no P1dB is found, because they show how far the sweep fell short.
     for (_, token, _), gain in zip(files, gains):
         print(f"gain_at_{token}_db = {gain:.6g}")
     print(f"ss_gain_db = {gains[0]:.6g}")
+    try:
+        p1db, change, expansion = ip1db([level for level, _, _ in files], gains)
+    except ValueError as error:
+        print(f"kasplen.compression: error: {error}", file=sys.stderr)
+        return 1
+
     print(f"ip1db_dbm = {p1db:.6g}")
-    print(f"p1db_reached = {int(reached)}")
+    print(f"gain_change_at_p1db_db = {change:g}")
     print(f"expansion_db = {expansion:.6g}")
     return 0
 

@@ -67,8 +67,8 @@ def sweep(card, osdi, frequency, folder):
         vin, vout = model.tones(data[:, 0], data[:, 1], [frequency], SETTLE)[0], \
             model.tones(data[:, 0], data[:, 2], [frequency], SETTLE)[0]
         gains.append(20 * math.log10(abs(vout) / abs(vin)))
-    p1db, reached, _ = compression.ip1db(LEVELS_DBM, gains)
-    return iip3, p1db, reached
+    p1db, change, _ = compression.ip1db(LEVELS_DBM, gains)
+    return iip3, p1db, change
 
 
 def main():
@@ -89,13 +89,13 @@ def main():
             folder = os.path.join(args.out, corner, f"{frequency / 1e9:g}g")
             os.makedirs(folder, exist_ok=True)
             try:
-                iip3, p1db, reached = sweep(card, os.path.abspath(args.osdi), frequency, folder)
+                iip3, p1db, change = sweep(card, os.path.abspath(args.osdi), frequency, folder)
             except (OSError, ValueError) as error:
                 sys.exit(f"linearity: {corner} at {frequency:g} Hz: {error}")
             rows.append({"corner": corner, "frequency_ghz": frequency / 1e9, "iip3_dbm": round(iip3, 2),
-                         "p1db_dbm": round(p1db, 2), "p1db_reached": reached})
+                         "p1db_dbm": round(p1db, 2), "p1db_change_db": change})
             print(f"{corner} {frequency / 1e9:g} GHz: IIP3 {iip3:.2f} dBm, P1dB {p1db:.2f} dBm"
-                  + ("" if reached else " (not reached)"))
+                  + (" (a 1 dB rise)" if change > 0 else ""))
 
     with open(os.path.join(args.out, "linearity.csv"), "w", newline="") as f:
         writer = csv.DictWriter(f, fieldnames=list(rows[0]))
