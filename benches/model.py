@@ -12,8 +12,9 @@ CORE_DECK = """Kasplen model bench, transistors
 .include {netlist}
 .include {root}/benches/fixture.inc
 xdut rfin rfout ibias trim2 trim1 trim0 vdd 0 kasplen
-.param vpeak=1m
-vs src 0 dc 0 ac 1 sin(0 {{vpeak}} 1e9)
+.param vpeak=0 tone1=1e9 tone2=1.05e9
+vs src mid dc 0 ac 1 sin(0 {{vpeak}} {{tone1}})
+vs2 mid 0 sin(0 {{vpeak}} {{tone2}})
 rs src blk 50 temp=16.85
 cblk blk probe 1n
 vprobe probe rfin 0
@@ -48,8 +49,10 @@ echo "core_nf_1g_db = $&core_nf_1g"
 echo "core_nf_5g_db = $&core_nf_5g"
 setplot const
 
-* LEVELS FOR THE CUBIC TERM
-{levels}
+* TWO TONES
+{two_tones}
+* CODES AT THE CORNER
+{codes}
 .endc
 .end
 """
@@ -64,35 +67,68 @@ setplot const
 """
 SWEEPS = {"model_ac.dat": "dec 20 1e8 5e9", "model_ac1g.dat": "lin 1 1e9 1e9"}
 
-LEVEL = """alterparam vpeak = {vpeak}
+TWO_TONE = """alterparam vpeak = {vpeak}
+alterparam tone1 = {tone1}
+alterparam tone2 = {tone2}
 reset
-tran 2p 8n 0 2p
-wrdata model_tone_{index}.dat v(rfin) v(rfout)
+tran {step} {stop} 0 {step}
+wrdata model_two_tone_{name}.dat v(rfin) v(rfout)
+setplot const
+"""
+
+CODE = """alterparam code = {code}
+reset
+ac lin 1 1e9 1e9
+let core_code = db(v(rfout)/v(rfin))
+echo "core_gain_code{code}_db = $&core_code"
 setplot const
 """
 
 MODEL_DECK = """Kasplen model bench, fitted model
 .include {header}
 .model kasplen_fit kasplen {parameters}
+{code_models}
 vdd vdd 0 {{vdd}}
 vs src mid dc 0 ac 1 sin(0 {vpeak} {tone1})
 vs2 mid 0 sin(0 {vpeak} {tone2})
-{fixture}ac lin 1 1e9 1e9
+{code_instances}{fixture}ac lin 1 1e9 1e9
 let model_gain_1g = db(v(rfout)/v(rfin))
 echo "model_gain_1g_db = $&model_gain_1g"
+{code_gains}
 setplot const
-tran 5p {stop} 0 5p
-wrdata model_tones.dat v(rfout)
+tran {step} {stop} 0 {step}
+wrdata model_two_tone.dat v(rfin) v(rfout)
 .endc
 .end
 """
 
-# 1 GHz available power of each level (dBm), and the two tones at 2.4 GHz
-LEVELS_DBM = (-25, -20, -15, -10)
-TONES = (2.4e9, 2.41e9)
-TONE_DBM = -20
-SETTLE, WINDOW = 20e-9, 100e-9  # the window holds whole periods of every tone and product
+CODE_GAIN = """let model_code = db(v(rfout_code{code})/v(rfin_code{code}))
+echo "model_gain_code{code}_db = $&model_code"
+"""
+
+# The third-order terms are fitted from two-tone runs at 1 and 4 GHz, and the view is then
+# judged on its own at 2.4 GHz against a third transistor run, which the fit never sees.
+SPACING = 50e6
+FIT_TONES = {"1g": 1e9, "4g": 4e9}
+CHECK_TONE = 2.4e9
+TONE_DBM = -30
+STEP, SETTLE, WINDOW = 2e-12, 10e-9, 40e-9  # the window holds two periods of the 50 MHz spacing
+CODES = (0, 7)
 OSDI = "build/models/kasplen.osdi"
+
+
+def model_card(parameters):
+    return " ".join(f"{name}={value:.9g}" if isinstance(value, float) else f"{name}={value}"
+                    for name, value in parameters.items())
+
+
+def two_tone(path, tone1, start=SETTLE):
+    """Complex amplitudes at the input and output of a two-tone file, with their frequencies."""
+    frequencies = [tone1, tone1 + SPACING, tone1 - SPACING, tone1 + 2 * SPACING]
+    names, data = tone.read_wrdata(path)
+    columns = [names.index("v(rfin)"), names.index("v(rfout)")]
+    vin, vout = (model.tones(data[:, 0], data[:, column], frequencies, start) for column in columns)
+    return vin, vout, frequencies
 
 
 def main():
@@ -103,66 +139,73 @@ def main():
         sys.exit(f"model: {OSDI} is missing; build it with 'make model'")
 
     # TRANSISTORS
-    levels = "".join(LEVEL.format(vpeak=model.source_peak(level), index=n) for n, level in enumerate(LEVELS_DBM))
-    stdout = spice.run("model_core", run_dir,
-                       CORE_DECK.format(header=header, netlist=netlist, root=root, levels=levels,
-                                        sweeps="".join(SWEEP.format(sweep=sweep, file=file)
-                                                       for file, sweep in SWEEPS.items())))
+    runs = dict(FIT_TONES, check=CHECK_TONE)
+    two_tones = "".join(TWO_TONE.format(vpeak=model.source_peak(TONE_DBM), tone1=tone1, tone2=tone1 + SPACING,
+                                        step=STEP, stop=SETTLE + WINDOW, name=name)
+                        for name, tone1 in runs.items())
+    stdout = spice.run("model_core", run_dir, CORE_DECK.format(
+        header=header, netlist=netlist, root=root, two_tones=two_tones,
+        codes="".join(CODE.format(code=code) for code in CODES),
+        sweeps="".join(SWEEP.format(sweep=sweep, file=file) for file, sweep in SWEEPS.items())))
     expected = ["trim_code", "core_vin_dc", "core_vout_dc", "core_idd", "core_nf_1g_db", "core_nf_5g_db"]
-    expected += [f"trim_gain_{code}" for code in range(8)]
+    expected += [f"trim_gain_{code}" for code in range(8)] + [f"core_gain_code{code}_db" for code in CODES]
     core = spice.figures("model_core", run_dir, stdout, expected)
 
     # FIT
+    # The gain and poles come from the decade sweep alone, and 1 GHz, where they are judged, is
+    # left out of it.
     try:
-        sweep = np.hstack([model.read_table(os.path.join(run_dir, "model_ac.dat"), 5),
-                           model.read_table(os.path.join(run_dir, "model_ac1g.dat"), 5, least=1)])
-        frequency, h_re, h_im, y_re, y_im = sweep[:, np.argsort(sweep[0])]
+        frequency, h_re, h_im, y_re, y_im = model.read_table(os.path.join(run_dir, "model_ac.dat"), 5)
         response, admittance = h_re + 1j * h_im, y_re + 1j * y_im
-        gain, pole1, pole2 = model.fit_gain(frequency, response)
+        gain, pole1, pole2 = model.fit_gain(frequency, response, leave_out=1e9)
         rin, cin = model.fit_input(frequency, admittance)
         en, inoise = model.fit_noise([1e9, 5e9], [core["core_nf_1g_db"], core["core_nf_5g_db"]], rin, cin)
-        amplitudes, gains = [], []
-        for n in range(len(LEVELS_DBM)):
-            names, data = tone.read_wrdata(os.path.join(run_dir, f"model_tone_{n}.dat"))
-            vin = tone.fundamental(data[:, 0], data[:, names.index("v(rfin)")], 1e9, 4)
-            vout = tone.fundamental(data[:, 0], data[:, names.index("v(rfout)")], 1e9, 4)
-            amplitudes.append(abs(vin))
-            gains.append(abs(vout) / abs(vin))
-        k3, _ = model.fit_cubic(amplitudes, gains)
+        points = []
+        for name, tone1 in FIT_TONES.items():
+            points += model.products(*two_tone(os.path.join(run_dir, f"model_two_tone_{name}.dat"), tone1))
+        k3, k3d, pole3 = model.fit_third_order([f for f, _ in points], [k for _, k in points])
+        _, check_out, _ = two_tone(os.path.join(run_dir, "model_two_tone_check.dat"), CHECK_TONE)
+        iip3_core = model.two_tone_iip3_dbm(TONE_DBM, check_out)
+        one_ghz = model.read_table(os.path.join(run_dir, "model_ac1g.dat"), 5, least=1)
     except (OSError, ValueError) as error:
         sys.exit(f"model: fit failed: {error}")
 
     code = int(core["trim_code"])
     parameters = {
         "rin": rin, "cin": cin, "vin_dc": core["core_vin_dc"], "gain": gain, "pole1": pole1,
-        "pole2": pole2, "k3": k3, "vout_dc": core["core_vout_dc"], "code": code, "fit_code": code,
-        "en": en, "in": inoise, "idd": core["core_idd"],
+        "pole2": pole2, "k3": k3, "k3d": k3d, "pole3": pole3, "vout_dc": core["core_vout_dc"], "code": code,
+        "fit_code": code, "en": en, "in": inoise, "idd": core["core_idd"],
     }
     parameters |= {f"code{n}_db": core[f"trim_gain_{n}"] - core[f"trim_gain_{code}"] for n in range(8)}
     with open(os.path.join(run_dir, "model_parameters.json"), "w") as f:
         json.dump(parameters, f, indent=1)
-    card = " ".join(f"{name}={value:.9g}" if isinstance(value, float) else f"{name}={value}"
-                    for name, value in parameters.items())
+    card = model_card(parameters)
     with open(os.path.join(run_dir, "model_parameters.inc"), "w") as f:
         f.write(f".model kasplen_fit kasplen {card}\n")
 
     # MODEL
+    code_card = {n: model_card(parameters | {"code": n}) for n in CODES}
     stdout = spice.run("model_view", run_dir, MODEL_DECK.format(
-        header=header, parameters=card, vpeak=model.source_peak(TONE_DBM), tone1=TONES[0], tone2=TONES[1],
-        fixture=model.VIEW_FIXTURE.format(osdi=osdi), stop=SETTLE + WINDOW))
-    view = spice.figures("model_view", run_dir, stdout, ["model_gain_1g_db"])
+        header=header, parameters=card,
+        code_models="\n".join(f".model kasplen_fit_code{n} kasplen {code_card[n]}" for n in CODES),
+        code_instances="".join(f"vs_code{n} src_code{n} 0 dc 0 ac 1\n"
+                               + model.VIEW_INSTANCE.format(suffix=f"_code{n}", model=f"kasplen_fit_code{n}")
+                               for n in CODES),
+        code_gains="".join(CODE_GAIN.format(code=n) for n in CODES),
+        vpeak=model.source_peak(TONE_DBM), tone1=CHECK_TONE, tone2=CHECK_TONE + SPACING,
+        fixture=model.VIEW_FIXTURE.format(osdi=osdi), step=STEP, stop=SETTLE + WINDOW))
+    view = spice.figures("model_view", run_dir, stdout,
+                         ["model_gain_1g_db"] + [f"model_gain_code{n}_db" for n in CODES])
     try:
-        names, data = tone.read_wrdata(os.path.join(run_dir, "model_tones.dat"))
-        low, high = TONES
-        fundamental, intermod = model.tones(data[:, 0], data[:, 1], [low, high, 2 * low - high, 2 * high - low],
-                                            SETTLE)[0::2]
-        iip3 = model.iip3_dbm(TONE_DBM, abs(fundamental), abs(intermod))
+        _, view_out, _ = two_tone(os.path.join(run_dir, "model_two_tone.dat"), CHECK_TONE)
+        iip3 = model.two_tone_iip3_dbm(TONE_DBM, view_out)
     except (OSError, ValueError) as error:
-        sys.exit(f"model: two-tone run failed: {error}")
+        sys.exit(f"model: two-tone run of the view failed: {error}")
     band = (frequency >= 1e8) & (frequency <= 5e9)
     fitted = gain * model.two_poles(frequency[band], pole1, pole2)
     band_error = float(np.max(np.abs(20 * np.log10(np.abs(fitted) / np.abs(response[band])))))
-    core_gain_1g = 20 * math.log10(abs(response[np.isclose(frequency, 1e9, rtol=1e-9, atol=0)][0]))
+    core_gain_1g = 20 * math.log10(abs(complex(one_ghz[1][0], one_ghz[2][0])))
+    code_errors = {n: abs(view[f"model_gain_code{n}_db"] - core[f"core_gain_code{n}_db"]) for n in CODES}
 
     # FIGURES
     figures = {
@@ -175,11 +218,21 @@ def main():
         "fit_en_nv": en * 1e9,
         "fit_in_pa": inoise * 1e12,
         "fit_k3": k3,
+        "fit_k3d": k3d,
+        "fit_pole3_ghz": pole3 / 1e9,
         "fit_band_error_db": band_error,
         "core_gain_1g_db": core_gain_1g,
         "model_gain_1g_db": view["model_gain_1g_db"],
         "gain_error_db": abs(view["model_gain_1g_db"] - core_gain_1g),
+    }
+    for n in CODES:
+        figures |= {f"core_gain_code{n}_db": core[f"core_gain_code{n}_db"],
+                    f"model_gain_code{n}_db": view[f"model_gain_code{n}_db"]}
+    figures |= {
+        "code_error_db": max(code_errors.values()),
+        "iip3_core_dbm": iip3_core,
         "iip3_dbm": iip3,
+        "iip3_error_db": abs(iip3 - iip3_core),
     }
     for name, value in figures.items():
         if not math.isfinite(value):

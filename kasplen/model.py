@@ -8,17 +8,19 @@ T0 = 290.0
 
 # The fitted view between the 50-ohm source at src and the mixer load, for an ngspice deck that
 # names its .model kasplen_fit and loads the OSDI file.
-VIEW_FIXTURE = """rs src blk 50
-cblk blk rfin 1n
-nkasplen rfin rfout vdd 0 kasplen_fit
-cmix rfout 0 250f
-rmix rfout 0 2k
-.control
+VIEW_INSTANCE = """rs{suffix} src{suffix} blk{suffix} 50
+cblk{suffix} blk{suffix} rfin{suffix} 1n
+nkasplen{suffix} rfin{suffix} rfout{suffix} vdd 0 {model}
+cmix{suffix} rfout{suffix} 0 250f
+rmix{suffix} rfout{suffix} 0 2k
+"""
+VIEW_CONTROL = """.control
 pre_osdi {osdi}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 """
+VIEW_FIXTURE = VIEW_INSTANCE.format(suffix="", model="kasplen_fit") + VIEW_CONTROL
 
 
 def source_peak(level_dbm, source=50.0):
@@ -60,23 +62,24 @@ def two_poles(frequency, pole1, pole2):
 
 
 # GAIN
-def fit_gain(frequency, response, at=1e9):
+def fit_gain(frequency, response, leave_out=1e9):
     """Return (gain, pole1, pole2) with gain * two_poles(f) fitted to the complex response.
 
-    The poles come from a least-squares fit of log-magnitude and phase, and gain is then set so
-    that the model equals the response at `at`, a point of the sweep, in magnitude.
-    pole1 <= pole2.
+    Gain and poles come from one least-squares fit of log-magnitude and phase over the points
+    given, less any point within 1% of leave_out, where the fit is judged. pole1 <= pole2.
     """
     f, = _vectors(frequency)
     h, = _vectors(response, complex_ok=True)
-    if len(f) < 4:
-        raise ValueError("need 4 points or more")
+    if len(f) != len(h):
+        raise ValueError("frequencies and response differ in length")
     if np.any(np.diff(f) <= 0) or f[0] <= 0:
         raise ValueError("frequencies must be positive and rising")
-    if not np.any(np.isclose(f, at, rtol=1e-9, atol=0)):
-        raise ValueError(f"{at:g} Hz is not a point of the sweep")
     if np.any(np.abs(h) == 0):
         raise ValueError("zero response")
+    kept = np.abs(f / leave_out - 1) > 0.01
+    f, h = f[kept], h[kept]
+    if len(f) < 4:
+        raise ValueError("need 4 points or more")
 
     sign = -1.0 if h[0].real < 0 else 1.0
     target = np.log(h * sign)
@@ -92,10 +95,7 @@ def fit_gain(frequency, response, at=1e9):
     if not fit.success:
         raise ValueError(f"gain fit failed: {fit.message}")
     pole1, pole2 = sorted(math.exp(x) for x in fit.x[1:])
-
-    level = abs(h[np.isclose(f, at, rtol=1e-9, atol=0)][0])
-    gain = sign * level / abs(two_poles(at, pole1, pole2))
-    return gain, pole1, pole2
+    return sign * math.exp(fit.x[0]), pole1, pole2
 
 
 # INPUT
@@ -146,23 +146,68 @@ def noise_figure_db(frequency, en, inoise, rin, cin, source=50.0):
     return 10 * np.log10(1 + voltage * en ** 2 + current * inoise ** 2)
 
 
-# CUBIC TERM
-def fit_cubic(amplitudes, gains):
-    """Return (k3, small-signal gain) in v - k3 v^3 from the fundamental gain at each amplitude.
+# THIRD ORDER
+def products(vin, vout, frequencies):
+    """Third-order coefficients of a two-tone run, referred to the input.
 
-    The fundamental of a tone of amplitude A through g (v - k3 v^3) has the gain
-    g (1 - 0.75 k3 A^2), a straight line in A^2.
+    vin and vout hold the complex amplitudes at f1, f2, 2 f1 - f2 and 2 f2 - f1. Each product
+    gives the complex k of v - k v^3 that would make it in front of the linear response, which
+    is interpolated to the product from the two tones. Returns [(2 f1 - f2, k), (2 f2 - f1, k)].
     """
-    a, g = _vectors(amplitudes, gains)
-    if len(a) < 2:
-        raise ValueError("need 2 levels or more")
-    if np.any(a <= 0) or len(set(a.tolist())) < 2:
-        raise ValueError("amplitudes must be positive and not all equal")
-    x = 0.75 * a ** 2
-    slope, intercept = np.polyfit(x, g, 1)
-    if intercept == 0:
-        raise ValueError("zero small-signal gain")
-    return float(-slope / intercept), float(intercept)
+    f1, f2, low, high = (float(value) for value in frequencies)
+    a1, a2 = (complex(value) for value in vin[:2])
+    b1, b2, product_low, product_high = (complex(value) for value in vout[:4])
+    values = [f1, f2, low, high, a1, a2, b1, b2, product_low, product_high]
+    if not all(np.isfinite(values)):
+        raise ValueError("non-finite amplitude or frequency")
+    if f1 <= 0 or f2 <= f1 or not (math.isclose(low, 2 * f1 - f2) and math.isclose(high, 2 * f2 - f1)):
+        raise ValueError("frequencies must be f1 < f2, 2 f1 - f2 and 2 f2 - f1")
+    if 0 in (a1, a2, b1, b2):
+        raise ValueError("a tone is missing")
+    h1, h2 = b1 / a1, b2 / a2
+    slope = (h2 - h1) / (f2 - f1)
+    h_low, h_high = h1 + slope * (low - f1), h2 + slope * (high - f2)
+    return [(float(low), complex(-product_low / (0.75 * h_low * a1 * a1 * np.conj(a2)))),
+            (float(high), complex(-product_high / (0.75 * h_high * a2 * a2 * np.conj(a1))))]
+
+
+def third_order(frequency, k3, k3d, pole3):
+    """Coefficient at a product frequency of an instantaneous cubic and one behind a pole."""
+    f = np.asarray(frequency, dtype=float)
+    return k3 + k3d / (1 + 1j * f / pole3)
+
+
+def fit_third_order(frequency, coefficient, lowest=0.1e9, highest=100e9):
+    """Return (k3, k3d, pole3) fitted to complex coefficients at two or more frequencies.
+
+    For each pole on a grid from lowest to highest the two real terms are a linear least-squares
+    fit, and the best pole is then refined between its neighbours.
+    """
+    f, = _vectors(frequency)
+    k, = _vectors(coefficient, complex_ok=True)
+    if len(f) != len(k):
+        raise ValueError("frequencies and coefficients differ in length")
+    if len(set(np.round(f, 3).tolist())) < 2:
+        raise ValueError("need products at two frequencies or more")
+    if np.any(f <= 0):
+        raise ValueError("frequencies must be positive")
+
+    def terms(pole):
+        basis = np.column_stack([np.ones_like(f), 1 / (1 + 1j * f / pole)])
+        matrix = np.vstack([basis.real, basis.imag])
+        target = np.concatenate([k.real, k.imag])
+        solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+        return solution, float(np.sum((matrix @ solution - target) ** 2))
+
+    grid = np.logspace(math.log10(lowest), math.log10(highest), 241)
+    errors = [terms(pole)[1] for pole in grid]
+    best = int(np.argmin(errors))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+    refined = optimize.minimize_scalar(lambda x: terms(math.exp(x))[1], bounds=(math.log(low), math.log(high)),
+                                       method="bounded", options={"xatol": 1e-6})
+    pole = math.exp(refined.x) if refined.fun <= errors[best] else grid[best]
+    (k3, k3d), _ = terms(pole)
+    return float(k3), float(k3d), pole
 
 
 def tones(time, values, frequencies, start):
@@ -190,3 +235,10 @@ def iip3_dbm(level_dbm, fundamental, intermod):
     if fundamental <= 0 or intermod <= 0:
         raise ValueError("tone and intermodulation amplitudes must be positive")
     return level_dbm + 10 * math.log10(fundamental / intermod)
+
+
+def two_tone_iip3_dbm(level_dbm, vout):
+    """Mean input IP3 of the lower and upper products, from the output amplitudes at f1, f2,
+    2 f1 - f2 and 2 f2 - f1 of a two-tone run at level_dbm a tone."""
+    first, second, low, high = (abs(complex(value)) for value in vout)
+    return (iip3_dbm(level_dbm, first, low) + iip3_dbm(level_dbm, second, high)) / 2

@@ -5,7 +5,7 @@
 module kasplen(rfin, rfout, vdd, vss);
     inout rfin, rfout, vdd, vss;
     electrical rfin, rfout, vdd, vss;
-    electrical pole1_node, pole2_node, noise_node;
+    electrical pole1_node, pole2_node, noise_node, cube_node;
 
     // INPUT
     parameter real rin = 50 from (0:inf);          // ohm
@@ -17,7 +17,10 @@ module kasplen(rfin, rfout, vdd, vss);
     parameter real gain = -4.5;
     parameter real pole1 = 10e9 from (0:inf);       // Hz
     parameter real pole2 = 20e9 from (0:inf);       // Hz
-    parameter real k3 = 0;                          // 1/V^2, v - k3 v^3 at the input
+    // third order: v - k3 v^3 - k3d (v^3 through one pole at pole3), at the input
+    parameter real k3 = 0;                          // 1/V^2
+    parameter real k3d = 0;                         // 1/V^2
+    parameter real pole3 = 2e9 from (0:inf);        // Hz
     parameter real vout_dc = 0.42;
 
     // TRIM
@@ -70,9 +73,14 @@ module kasplen(rfin, rfout, vdd, vss);
         I(noise_node, vss) <+ V(noise_node, vss);
         I(noise_node, vss) <+ white_noise(en * en, "input voltage");
 
-        // cubic at the input, then the two poles as unit RC sections
+        // The circuit's third-order products lag its signal, so part of the cubic passes a
+        // pole of its own before it joins the drive.
         vd = V(rfin, vss) - vin_dc + V(noise_node, vss);
-        drive = gain * pow(10, step_db / 20) * (vd - k3 * vd * vd * vd);
+        I(cube_node, vss) <+ V(cube_node, vss) - vd * vd * vd;
+        I(cube_node, vss) <+ ddt(V(cube_node, vss)) / (`M_TWO_PI * pole3);
+
+        // drive, then the two poles as unit RC sections
+        drive = gain * pow(10, step_db / 20) * (vd - k3 * vd * vd * vd - k3d * V(cube_node, vss));
         I(pole1_node, vss) <+ V(pole1_node, vss) - drive;
         I(pole1_node, vss) <+ ddt(V(pole1_node, vss)) / (`M_TWO_PI * pole1);
         I(pole2_node, vss) <+ V(pole2_node, vss) - V(pole1_node, vss);

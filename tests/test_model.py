@@ -25,11 +25,23 @@ def test_gain_fit_keeps_a_non_inverting_sign():
     assert gain == pytest.approx(3.0, rel=1e-6)
 
 
-def test_gain_fit_matches_at_one_gigahertz_when_the_poles_cannot_fit_exactly():
+def test_gain_fit_leaves_out_one_gigahertz():
+    # a 3 dB bump at 1 GHz alone is left out, and the fit still finds the true response
+    h = response(-4.5, 6e9, 30e9)
+    bumped = h.copy()
+    bumped[20] *= 10 ** (3 / 20)
+    gain, pole1, pole2 = model.fit_gain(FREQUENCY, bumped)
+    assert gain == pytest.approx(-4.5, rel=1e-6)
+    assert (pole1, pole2) == pytest.approx((6e9, 30e9), rel=1e-4)
+    kept, _, _ = model.fit_gain(FREQUENCY, bumped, leave_out=5e9)
+    assert abs(kept) > 4.5 * 1.005
+
+
+def test_gain_fit_is_least_squares_over_the_band():
+    # a ripple that two poles cannot follow leaves the gain between the ripple's extremes
     h = response(-4.5, 6e9, 30e9) * (1 + 0.05 * np.sin(np.log(FREQUENCY)))
-    gain, pole1, pole2 = model.fit_gain(FREQUENCY, h)
-    target = abs(h[20])
-    assert abs(gain * model.two_poles(1e9, pole1, pole2)) == pytest.approx(target, rel=1e-9)
+    gain, _, _ = model.fit_gain(FREQUENCY, h)
+    assert 4.5 * 0.95 < abs(gain) < 4.5 * 1.05
 
 
 @pytest.mark.parametrize("frequency, h", [
@@ -38,7 +50,7 @@ def test_gain_fit_matches_at_one_gigahertz_when_the_poles_cannot_fit_exactly():
     (FREQUENCY, np.zeros(len(FREQUENCY))),
     (FREQUENCY, np.full(len(FREQUENCY), np.nan)),
     (FREQUENCY[:-1], response(-4, 6e9, 30e9)),
-    (np.logspace(9.5, 10, 10), response(-4, 6e9, 30e9, np.logspace(9.5, 10, 10))),
+    (np.array([0.6e9, 0.995e9, 1e9, 1.005e9, 1.2e9]), response(-4, 6e9, 30e9, [0.6e9, 0.995e9, 1e9, 1.005e9, 1.2e9])),
 ])
 def test_gain_fit_refuses_bad_input(frequency, h):
     with pytest.raises(ValueError):
@@ -73,19 +85,64 @@ def test_noise_fit_refuses_bad_figures(nf):
         model.fit_noise([1e9, 5e9][:len(nf)], nf, 40.0, 700e-15)
 
 
-# CUBIC TERM
-@pytest.mark.parametrize("k3", [2.0, -2.5])
-def test_cubic_fit_finds_a_known_term(k3):
-    amplitudes = np.array([0.01, 0.02, 0.04, 0.08])
-    gains = 4.5 * (1 - 0.75 * k3 * amplitudes ** 2)
-    found, small = model.fit_cubic(amplitudes, gains)
-    assert found == pytest.approx(k3, rel=1e-9)
-    assert small == pytest.approx(4.5)
+# THIRD ORDER
+def two_tone_amplitudes(k, frequency, spacing=50e6, amplitude=0.02, gain=-4.0, pole=8e9):
+    """Input and output phasors of v - k v^3 (k complex at each product) ahead of one pole."""
+    f = np.array([frequency, frequency + spacing, frequency - spacing, frequency + 2 * spacing])
+    h = gain / (1 + 1j * f / pole)
+    a1, a2 = amplitude, amplitude * np.exp(0.7j)
+    k_low, k_high = k(f[2]), k(f[3])
+    vin = [a1, a2, 0, 0]
+    vout = [h[0] * a1, h[1] * a2, -0.75 * k_low * h[2] * a1 * a1 * np.conj(a2),
+            -0.75 * k_high * h[3] * a2 * a2 * np.conj(a1)]
+    return vin, vout, f
 
 
-def test_cubic_fit_refuses_one_level():
+@pytest.mark.parametrize("k", [3.0, -5.0 + 2.0j])
+def test_products_find_a_known_coefficient(k):
+    vin, vout, f = two_tone_amplitudes(lambda _: k, 2.4e9)
+    (low, k_low), (high, k_high) = model.products(vin, vout, f)
+    assert (low, high) == pytest.approx((2.35e9, 2.5e9))
+    # the pole's slope over 50 MHz is interpolated, so the answer is close but not exact
+    assert k_low == pytest.approx(k, rel=2e-3) and k_high == pytest.approx(k, rel=2e-3)
+
+
+def test_products_sign_follows_compression():
+    # a compressing cubic (k > 0) gives a product in antiphase with the linear response
+    vin, vout, f = two_tone_amplitudes(lambda _: 2.0, 1e9)
+    (_, k_low), _ = model.products(vin, vout, f)
+    assert k_low.real > 0
+
+
+@pytest.mark.parametrize("vin, frequencies", [
+    ([0, 0.02, 0, 0], [1e9, 1.05e9, 0.95e9, 1.1e9]),
+    ([0.02, 0.02, 0, 0], [1e9, 1.05e9, 0.9e9, 1.1e9]),
+    ([0.02, float("nan"), 0, 0], [1e9, 1.05e9, 0.95e9, 1.1e9]),
+])
+def test_products_refuse_bad_input(vin, frequencies):
     with pytest.raises(ValueError):
-        model.fit_cubic([0.02, 0.02], [4.5, 4.5])
+        model.products(vin, [0.1, 0.1, 1e-5, 1e-5], frequencies)
+
+
+@pytest.mark.parametrize("k3, k3d, pole3", [(3.8, -16.2, 1.7e9), (-0.3, -33.0, 1.9e9), (8.0, 2.0, 6e9)])
+def test_third_order_fit_finds_known_terms(k3, k3d, pole3):
+    f = np.array([0.95e9, 1.1e9, 3.95e9, 4.1e9])
+    k = model.third_order(f, k3, k3d, pole3)
+    found = model.fit_third_order(f, k)
+    assert found == pytest.approx((k3, k3d, pole3), rel=1e-4)
+
+
+def test_third_order_fit_predicts_between_its_points():
+    f = np.array([0.95e9, 1.1e9, 3.95e9, 4.1e9])
+    terms = model.fit_third_order(f, model.third_order(f, 3.8, -16.2, 1.7e9))
+    assert model.third_order(2.35e9, *terms) == pytest.approx(model.third_order(2.35e9, 3.8, -16.2, 1.7e9),
+                                                              rel=1e-4)
+
+
+@pytest.mark.parametrize("f, k", [([1e9, 1e9], [1.0, 2.0]), ([1e9, 4e9], [1.0, np.nan]), ([-1e9, 4e9], [1.0, 2.0])])
+def test_third_order_fit_refuses_bad_input(f, k):
+    with pytest.raises(ValueError):
+        model.fit_third_order(f, k)
 
 
 # TONES
@@ -101,6 +158,21 @@ def test_iip3_from_amplitudes():
     assert model.iip3_dbm(-20, 1.0, 1e-3) == pytest.approx(10.0)
     with pytest.raises(ValueError):
         model.iip3_dbm(-20, 1.0, 0.0)
+
+
+def test_two_tone_iip3_is_the_mean_of_both_products():
+    # 60 dB and 40 dB below the tones give 10 and 0 dBm at -20 dBm a tone, in either order
+    assert model.two_tone_iip3_dbm(-20, [1.0, 0.1, 1e-3, 1e-3]) == pytest.approx(5.0)
+    assert model.two_tone_iip3_dbm(-20, [0.1, 1.0, 1e-3, 1e-3]) == pytest.approx(5.0)
+
+
+def test_two_tone_iip3_of_a_known_cubic():
+    # v - k v^3 has an input IP3 amplitude of sqrt(4 / (3 k)) at the input
+    k, amplitude = 2.0, 0.02
+    vin, vout, _ = two_tone_amplitudes(lambda _: k, 1e9, amplitude=amplitude, pole=1e15)
+    level_dbm = 10 * np.log10(amplitude ** 2 / 2 / 50 / 1e-3)
+    expected = 10 * np.log10((4 / (3 * k)) / 2 / 50 / 1e-3)
+    assert model.two_tone_iip3_dbm(level_dbm, vout) == pytest.approx(expected, abs=1e-6)
 
 
 # TABLES
