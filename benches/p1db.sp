@@ -1,8 +1,33 @@
 Kasplen p1db bench
 .include benches/fixture.inc
 xdut rfin rfout ibias trim2 trim1 trim0 vdd 0 kasplen
-.param vpeak=1m
-vs src 0 dc 0 ac 1 sin(0 {vpeak} 1e9)
+
+* STEPPED TONE
+* The source steps up through the levels in one transient, and each step's gain is read over its
+* last 8 ns. The gates of M3 and the bleed are biased through 100 kohm, so a large tone pumps them
+* with a time constant near 150 ns at tt and 270 ns at slow_cold. Read 8 ns after a cold start, the
+* gain at -8 dBm at tt was 0.65 dB high. The steps from -12 to -2 dBm, where the gain moves by 1 dB,
+* last 800 ns, which leaves about 0.03 dB of the pumping at slow_cold.
+.param first=40n hold=400n long=800n rise=2n
+.func emf(dbm) {sqrt(0.4*10^(dbm/10))}
+.param t1={first} t2={t1+hold} t3={t2+hold} t4={t3+hold} t5={t4+long} t6={t5+long} t7={t6+long}
+.param t8={t7+long} t9={t8+long} t10={t9+long} t11={t10+hold} t12={t11+hold} t13={t12+hold} t14={t13+hold}
+venv env 0 pwl(0 {emf(-35)} {t1} {emf(-35)}
++ {t1+rise} {emf(-25)} {t2} {emf(-25)}
++ {t2+rise} {emf(-20)} {t3} {emf(-20)}
++ {t3+rise} {emf(-16)} {t4} {emf(-16)}
++ {t4+rise} {emf(-12)} {t5} {emf(-12)}
++ {t5+rise} {emf(-10)} {t6} {emf(-10)}
++ {t6+rise} {emf(-8)} {t7} {emf(-8)}
++ {t7+rise} {emf(-6)} {t8} {emf(-6)}
++ {t8+rise} {emf(-4)} {t9} {emf(-4)}
++ {t9+rise} {emf(-2)} {t10} {emf(-2)}
++ {t10+rise} {emf(0)} {t11} {emf(0)}
++ {t11+rise} {emf(2)} {t12} {emf(2)}
++ {t12+rise} {emf(4)} {t13} {emf(4)}
++ {t13+rise} {emf(5)} {t14} {emf(5)})
+vs src mid dc 0 ac 1
+btone mid 0 v = v(env)*sin(2*pi*1e9*time)
 rs src blk 50
 cblk blk rfin 1n
 cmix rfout 0 250f
@@ -11,18 +36,8 @@ rmix rfout 0 2k
 .control
 set wr_singlescale
 set wr_vecnames
-* available input power below 0 dBm, and the file of each level
-setplot const
-compose level_loss values 35 30 27 25 23 22 21 20 19 18 16 14 12 10
-let level_index = 0
-foreach tonefile tone_m35.dat tone_m30.dat tone_m27.dat tone_m25.dat tone_m23.dat tone_m22.dat tone_m21.dat tone_m20.dat tone_m19.dat tone_m18.dat tone_m16.dat tone_m14.dat tone_m12.dat tone_m10.dat
-  let vpeak_now = sqrt(0.4*10^(-level_loss[level_index]/10))
-  alterparam vpeak = $&vpeak_now
-  reset
-  tran 2p 8n 0 2p
-  wrdata $tonefile v(rfin) v(rfout)
-  setplot const
-  let level_index = level_index + 1
-end
+* the stop is t14, and a 50 ps step reads the gain at -8 dBm within 0.01 dB of a 25 ps step at tt
+tran 50p 7640n 0 50p
+wrdata p1db.dat v(env) v(rfin) v(rfout)
 .endc
 .end

@@ -83,16 +83,12 @@ def save(figure, axis, path, title, heading, **legend):
 
 
 def plot_levels(run, path, title):
-    """Gain at 1 GHz against the available input power, from the tone files of the p1db bench."""
+    """Gain at 1 GHz against the available input power, from the stepped tone of the p1db bench."""
     figure, axis = small_figure()
     for corner in CORNERS:
-        folder = os.path.join(run, "p1db", corner)
-        files = compression.tone_files([folder])
-        if not files:
-            raise ValueError(f"{folder}: no tone files")
-        levels = [level for level, _, _ in files]
-        gains = [tone.gain_db(file, 1e9, 4) for _, _, file in files]
-        axis.plot(levels, gains, marker=".", label=corner)
+        table = compression.staircase(os.path.join(run, "p1db", corner, "p1db.dat"), 1e9, 8)
+        axis.plot([level for level, _ in sorted(table)], [gain for _, gain in sorted(table)], marker=".",
+                  label=corner)
     axis.set_xlabel("available input power (dBm)")
     axis.set_ylabel("gain at 1 GHz (dB)")
     save(figure, axis, path, title, "gain against input level")

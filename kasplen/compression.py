@@ -1,14 +1,11 @@
 import argparse
 import math
-import os
-import re
 import sys
 
 import numpy as np
 
 from kasplen import tone
 
-LEVEL_PATTERN = re.compile(r"^tone_(m?)(\d+)(?:p(\d+))?\.dat$")
 THRESHOLD_DB = 1.0
 
 
@@ -49,61 +46,79 @@ def ip1db(levels_dbm, gains_db):
     return float(p1db), float(edge), float(max(0.0, deviation[:i].max()))
 
 
-def parse_level(filename):
-    """Return the level in dBm of a name like tone_m22p5.dat (m for minus, p for the point)."""
-    match = LEVEL_PATTERN.match(os.path.basename(filename))
-    if not match:
-        raise ValueError(f"{filename}: name is not tone_<level>.dat (e.g. tone_m22p5.dat)")
-    value = float(match.group(2) + ("." + match.group(3) if match.group(3) else ""))
-    return -value if match.group(1) else value
+def level_dbm(peak, source=50.0):
+    """Available power in dBm of a source with this EMF peak."""
+    return 10 * math.log10(peak * peak / (8 * source * 1e-3))
 
 
-def tone_files(paths):
-    """Return sorted (level, token, path) tuples, a directory giving its tone_*.dat files."""
-    files = []
-    for path in paths:
-        if os.path.isdir(path):
-            files += [os.path.join(path, name) for name in sorted(os.listdir(path))
-                      if name.startswith("tone_") and name.endswith(".dat")]
-        elif os.path.isfile(path):
-            files.append(path)
-        else:
-            raise ValueError(f"{path}: no such file or directory")
+def token(level):
+    """Name of a level in a figure: m22p5 for -22.5 dBm, 5 for +5 dBm."""
+    return ("m" if level < 0 else "") + f"{abs(level):.4g}".replace(".", "p")
 
+
+def steps(time, envelope, shortest):
+    """Return (first, last) row of each flat step of the envelope that lasts shortest or more."""
+    t = np.asarray(time, dtype=float)
+    e = np.asarray(envelope, dtype=float)
+    change = np.abs(np.diff(e)) > 1e-9 * np.maximum(np.abs(e[1:]), 1e-12)
+    edges = np.concatenate([[0], np.nonzero(change)[0] + 1, [len(e)]])
     found = []
-    for file in files:
-        token = os.path.basename(file)[len("tone_"):-len(".dat")]
-        found.append((parse_level(file), token, file))
-    return sorted(found)
+    for first, end in zip(edges[:-1], edges[1:]):
+        last = end - 1
+        if t[last] - t[first] >= shortest and e[first] > 0:
+            found.append((int(first), int(last)))
+    return found
+
+
+def staircase(path, frequency, periods, envelope="v(env)", input="v(rfin)", output="v(rfout)"):
+    """Return (level_dbm, gain_db) of each step of a tone whose source amplitude is stepped.
+
+    The envelope is the source's EMF peak. Each step's gain is fitted over its last whole
+    periods, where the bias nodes have had the whole step to settle.
+    """
+    names, data = tone.read_wrdata(path)
+    t = data[:, 0]
+    columns = [tone.column(names, data, name, path) for name in (envelope, input, output)]
+    table = []
+    for first, last in steps(t, columns[0], periods / frequency):
+        window = slice(first, last + 1)
+        vin = tone.fundamental(t[window], columns[1][window], frequency, periods)
+        vout = tone.fundamental(t[window], columns[2][window], frequency, periods)
+        if abs(vin) == 0 or abs(vout) == 0:
+            raise ValueError(f"{path}: no tone at {frequency:g} Hz in the step ending at {t[last]:g} s")
+        table.append((round(level_dbm(columns[0][first]), 6) + 0.0, 20 * math.log10(abs(vout) / abs(vin))))
+    levels = [round(level, 3) for level, _ in table]
+    if len(set(levels)) != len(levels):
+        raise ValueError(f"{path}: a level is repeated among {levels}")
+    return table
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kasplen.compression",
                                      description="Print the input P1dB of a p1db run.")
-    parser.add_argument("paths", nargs="+",
-                        help="run directory or tone_<level>.dat files (tone_m22p5.dat is -22.5 dBm)")
+    parser.add_argument("file", help="wrdata file of the stepped tone, with its source envelope")
     parser.add_argument("--frequency", type=float, default=1e9, help="tone frequency in Hz (1e9)")
-    parser.add_argument("--periods", type=int, default=4, help="whole periods fitted (4)")
+    parser.add_argument("--periods", type=int, default=8, help="whole periods fitted at the end of each step (8)")
+    parser.add_argument("--envelope", default="v(env)", help="EMF peak of the source")
     parser.add_argument("--input", default="v(rfin)")
     parser.add_argument("--output", default="v(rfout)")
     args = parser.parse_args(argv)
 
     try:
-        files = tone_files(args.paths)
-        if len(files) < 3:
-            raise ValueError(f"{len(files)} tone file(s) found, need at least 3 levels")
-        gains = [tone.gain_db(file, args.frequency, args.periods, args.input, args.output)
-                 for _, _, file in files]
+        table = staircase(args.file, args.frequency, args.periods, args.envelope, args.input, args.output)
+        if len(table) < 3:
+            raise ValueError(f"{len(table)} step(s) found, need at least 3 levels")
     except (OSError, ValueError) as error:
         print(f"kasplen.compression: error: {error}", file=sys.stderr)
         return 1
 
     # The gains are printed even when no P1dB is found, because they show how far the sweep fell short.
-    for (_, token, _), gain in zip(files, gains):
-        print(f"gain_at_{token}_db = {gain:.6g}")
-    print(f"ss_gain_db = {gains[0]:.6g}")
+    table.sort()
+    for level, gain in table:
+        print(f"gain_at_{token(level)}_db = {gain:.6g}")
+    print(f"ss_gain_db = {table[0][1]:.6g}")
     try:
-        p1db, change, expansion = ip1db([level for level, _, _ in files], gains)
+        p1db, change, expansion = ip1db([level for level, _ in table], [gain for _, gain in table])
     except ValueError as error:
         print(f"kasplen.compression: error: {error}", file=sys.stderr)
         return 1

@@ -82,7 +82,7 @@ def fundamental(time, values, frequency, periods):
     return complex(a, -b) * np.exp(-2j * np.pi * frequency * t0)
 
 
-def _column(names, data, name, path):
+def column(names, data, name, path):
     lowered = [item.lower() for item in names]
     if name.lower() not in lowered:
         raise ValueError(f"{path}: no vector {name!r} (have {names})")
@@ -93,8 +93,8 @@ def gain_db(path, frequency, periods, input="v(rfin)", output="v(rfout)"):
     """Return 20 log10 |V_out(f) / V_in(f)| of a wrdata file."""
     names, data = read_wrdata(path)
     t = data[:, 0]
-    vin = fundamental(t, _column(names, data, input, path), frequency, periods)
-    vout = fundamental(t, _column(names, data, output, path), frequency, periods)
+    vin = fundamental(t, column(names, data, input, path), frequency, periods)
+    vout = fundamental(t, column(names, data, output, path), frequency, periods)
     if abs(vin) == 0:
         raise ValueError(f"{path}: no input tone at {frequency:g} Hz")
     if abs(vout) == 0:

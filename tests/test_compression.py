@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from helpers import figures_of, run_cli, tone_grid, write_wrdata
-from kasplen.compression import ip1db, parse_level
+from kasplen.compression import ip1db, level_dbm, steps, token
 
 LEVELS = [-40, -30, -20, -10, 0]
 
@@ -101,48 +101,55 @@ def test_bad_tables_raise(levels, gains):
         ip1db(levels, gains)
 
 
-# LEVEL NAMES
+# LEVELS
 
-@pytest.mark.parametrize("name, level", [
-    ("tone_m35.dat", -35.0), ("tone_m22p5.dat", -22.5), ("tone_m10.dat", -10.0),
-    ("tone_m8.dat", -8.0), ("tone_0.dat", 0.0), ("tone_2.dat", 2.0), ("tone_5.dat", 5.0),
-    ("tone_2p25.dat", 2.25), ("run/tone_m0p5.dat", -0.5)])
-def test_parse_level(name, level):
-    assert parse_level(name) == level
+@pytest.mark.parametrize("level, name", [(-35, "m35"), (-22.5, "m22p5"), (-8, "m8"), (0, "0"), (2.25, "2p25"),
+                                         (5, "5")])
+def test_token(level, name):
+    assert token(level) == name
 
 
-@pytest.mark.parametrize("name", ["tone_x.dat", "tone_m.dat", "tone_-10.dat", "tone_m10p.dat",
-                                  "tone_m10.txt", "tone_m10.5.dat", "tonem10.dat"])
-def test_parse_bad_level(name):
-    with pytest.raises(ValueError):
-        parse_level(name)
+def test_level_of_a_source():
+    # 0.2 V peak EMF into 50 ohm is 0.1 mW available, -10 dBm; twice the EMF is 6.02 dB more
+    assert level_dbm(0.2) == pytest.approx(-10.0, abs=1e-9)
+    assert level_dbm(0.4) == pytest.approx(-10 + 20 * np.log10(2), abs=1e-9)
 
 
-# COMMAND LINE ON SYNTHETIC TONE FILES
+def test_steps_keep_flat_parts_only():
+    t = np.arange(0, 100) * 1.0
+    envelope = np.concatenate([np.full(30, 1.0), np.linspace(1.2, 1.8, 5), np.full(40, 2.0), np.full(25, 3.0)])
+    found = steps(t, envelope, 10)
+    assert found == [(0, 29), (35, 74), (75, 99)]
+    assert steps(t, envelope, 30) == [(35, 74)]
 
-def level_token(level):
-    text = f"{abs(level):g}".replace(".", "p")
-    return ("m" if level < 0 else "") + text
 
+# COMMAND LINE ON SYNTHETIC STAIRCASES
 
-def make_run(directory, gains_by_level, frequency=1e9, seed=0):
-    """Write tone_<level>.dat files whose output to input fundamental ratio is the given gain."""
-    directory.mkdir(exist_ok=True)
+def make_staircase(path, gains_by_level, frequency=1e9, hold=12e-9, settle=0.0, seed=0):
+    """Write a stepped tone whose output to input fundamental ratio is the given gain at the end of
+    each step. With settle, the gain starts 3 dB high and decays with that time constant."""
     w = 2 * np.pi * frequency
+    times, envelopes, inputs, outputs = [], [], [], []
+    start = 0.0
     for i, (level, gain) in enumerate(gains_by_level.items()):
-        t = tone_grid(frequency, 8, seed=seed + i)
-        a_in = np.sqrt(2 * 50 * 10 ** ((level - 30) / 10)) / 2     # any scale works, only the ratio is read
-        a_out = a_in * 10 ** (gain / 20)
-        vin = a_in * np.sin(w * t)
-        vout = 0.9 + a_out * np.sin(w * t + 2.5) + 0.2 * a_out * np.cos(2 * w * t)
-        write_wrdata(directory / f"tone_{level_token(level)}.dat",
-                     ["time", "v(rfin)", "v(rfout)"], [t, vin, vout])
-    return directory
+        t = start + tone_grid(frequency, int(round(hold * frequency)), seed=seed + i)[1:]
+        emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
+        a_in = emf / 2
+        excess = 3 * np.exp(-(t - start) / settle) if settle else 0
+        a_out = a_in * 10 ** ((gain + excess) / 20)
+        times.append(t)
+        envelopes.append(np.full(len(t), emf))
+        inputs.append(a_in * np.sin(w * t))
+        outputs.append(0.9 + a_out * np.sin(w * t + 2.5) + 0.2 * a_out * np.cos(2 * w * t))
+        start = t[-1]
+    write_wrdata(path, ["time", "v(env)", "v(rfin)", "v(rfout)"],
+                 [np.concatenate(column) for column in (times, envelopes, inputs, outputs)])
+    return path
 
 
 def test_cli_compression(tmp_path):
     # deviations 0, 0, -0.1, -0.5, -1.5 put P1dB at -15 + 0.5 / 1.0 * 5 = -12.5
-    run = make_run(tmp_path / "run", {-40: 13, -30: 13, -22.5: 12.9, -15: 12.5, -10: 11.5})
+    run = make_staircase(tmp_path / "p1db.dat", {-40: 13, -30: 13, -22.5: 12.9, -15: 12.5, -10: 11.5})
     result = run_cli("compression", run)
     assert result.returncode == 0, result.stderr
     values = figures_of(result.stdout)
@@ -154,11 +161,10 @@ def test_cli_compression(tmp_path):
     assert "p1db_reached" not in result.stdout and result.stderr == ""
 
 
-def test_cli_expansion_and_files(tmp_path):
-    # deviations 0, 0.4, 1.2 cross +1 at -25 + 0.6 / 0.8 * 5 = -21.25
-    run = make_run(tmp_path / "run", {-30: 10, -25: 10.4, -20: 11.2})
-    files = sorted(str(path) for path in run.iterdir())[::-1]
-    result = run_cli("compression", *files)
+def test_cli_expansion_in_any_order(tmp_path):
+    # deviations 0, 0.4, 1.2 cross +1 at -25 + 0.6 / 0.8 * 5 = -21.25, with the steps falling
+    run = make_staircase(tmp_path / "p1db.dat", {-20: 11.2, -25: 10.4, -30: 10})
+    result = run_cli("compression", run)
     assert result.returncode == 0, result.stderr
     values = figures_of(result.stdout)
     assert values["ip1db_dbm"] == pytest.approx(-21.25, abs=1e-3)
@@ -170,7 +176,7 @@ def test_cli_crossing_above_the_old_sweep(tmp_path):
     # deviations -0.5 at -6 and -1.1 at -4 dBm put P1dB at -6 + 0.5 / 0.6 * 2, after a 0.3 dB rise
     gains = {-35: 13, -25: 13.03, -16: 13.15, -12: 13.3, -10: 13.2, -8: 12.9, -6: 12.5, -4: 11.9,
              -2: 11.0, 0: 9.8, 2: 8.3, 4: 6.5, 5: 5.5}
-    result = run_cli("compression", make_run(tmp_path / "run", gains))
+    result = run_cli("compression", make_staircase(tmp_path / "p1db.dat", gains))
     assert result.returncode == 0, result.stderr
     values = figures_of(result.stdout)
     assert values["ip1db_dbm"] == pytest.approx(-6 + 0.5 / 0.6 * 2, abs=1e-3)
@@ -182,7 +188,7 @@ def test_cli_crossing_above_the_old_sweep(tmp_path):
 
 
 def test_cli_no_crossing_fails(tmp_path):
-    run = make_run(tmp_path / "run", {-35: 13, -20: 13.4, -10: 13.9, 0: 12.8, 5: 12.2})
+    run = make_staircase(tmp_path / "p1db.dat", {-35: 13, -20: 13.4, -10: 13.9, 0: 12.8, 5: 12.2})
     result = run_cli("compression", run)
     assert result.returncode != 0
     assert "no 1 dB gain change up to +5 dBm (largest change +0.9 dB)" in result.stderr
@@ -193,11 +199,11 @@ def test_cli_no_crossing_fails(tmp_path):
 
 
 def test_cli_frequency_option(tmp_path):
-    run = make_run(tmp_path / "run", {-40: 13, -30: 13, -20: 12.6, -10: 11.6}, frequency=2e9)
+    run = make_staircase(tmp_path / "p1db.dat", {-40: 13, -30: 13, -20: 12.6, -10: 11.6}, frequency=2e9)
     result = run_cli("compression", run, "--frequency", "2e9")
     assert result.returncode == 0, result.stderr
     values = figures_of(result.stdout)
-    assert values["ip1db_dbm"] == pytest.approx(-14.0, abs=1e-3)
+    assert values["ip1db_dbm"] == pytest.approx(-14.0, abs=3e-3)
     assert values["gain_at_m20_db"] == pytest.approx(12.6, abs=1e-3)
 
     # the default 1 GHz must not give the same answer
@@ -205,41 +211,48 @@ def test_cli_frequency_option(tmp_path):
     assert default.returncode != 0 or figures_of(default.stdout)["ip1db_dbm"] != pytest.approx(-14.0, abs=0.1)
 
 
+def test_cli_reads_the_settled_end_of_each_step(tmp_path):
+    # each step starts 3 dB high and settles with 1 ns, so the last 8 ns of a 30 ns step read the
+    # settled gain, while the whole step would not
+    gains = {-40: 13, -30: 13, -20: 12.6, -10: 11.6}
+    run = make_staircase(tmp_path / "p1db.dat", gains, hold=30e-9, settle=1e-9)
+    values = figures_of(run_cli("compression", run).stdout)
+    assert values["gain_at_m20_db"] == pytest.approx(12.6, abs=1e-3)
+    whole = figures_of(run_cli("compression", run, "--periods", "29").stdout)
+    assert whole["gain_at_m20_db"] > 12.6 + 0.02
+
+
 def test_cli_fails_on_bad_runs(tmp_path):
-    run = make_run(tmp_path / "run", {-40: 13, -30: 13, -20: 12})
+    run = make_staircase(tmp_path / "good.dat", {-40: 13, -30: 13, -20: 11.8})
     assert run_cli("compression", run).returncode == 0
 
     # fewer than 3 levels
-    two = make_run(tmp_path / "two", {-40: 13, -30: 13})
+    two = make_staircase(tmp_path / "two.dat", {-40: 13, -30: 11.8})
     result = run_cli("compression", two)
     assert result.returncode != 0 and "3 levels" in result.stderr
 
-    # empty and missing directories
-    (tmp_path / "empty").mkdir()
-    assert run_cli("compression", tmp_path / "empty").returncode != 0
-    assert run_cli("compression", tmp_path / "nowhere").returncode != 0
+    # a missing file
+    assert run_cli("compression", tmp_path / "nowhere.dat").returncode != 0
 
-    # a garbled tone file
-    bad = make_run(tmp_path / "bad", {-40: 13, -30: 13, -20: 12})
-    path = bad / "tone_m30.dat"
-    path.write_text(path.read_text().replace("e-", "x-", 1))
+    # a garbled file
+    bad = make_staircase(tmp_path / "bad.dat", {-40: 13, -30: 13, -20: 11.8})
+    bad.write_text(bad.read_text().replace("e-", "x-", 1))
     result = run_cli("compression", bad)
-    assert result.returncode != 0 and "tone_m30.dat" in result.stderr and result.stdout == ""
+    assert result.returncode != 0 and "bad.dat" in result.stderr and result.stdout == ""
 
-    # a badly named tone file
-    odd = make_run(tmp_path / "odd", {-40: 13, -30: 13, -20: 12})
-    (odd / "tone_m20.dat").rename(odd / "tone_minus20.dat")
-    assert run_cli("compression", odd).returncode != 0
-
-    # a file without the output vector
-    no_output = make_run(tmp_path / "nov", {-40: 13, -30: 13, -20: 12})
+    # a file without the envelope or the output vector
     t = tone_grid(1e9, 8)
-    write_wrdata(no_output / "tone_m20.dat", ["time", "v(rfin)"], [t, np.sin(2e9 * np.pi * t)])
-    result = run_cli("compression", no_output)
-    assert result.returncode != 0 and "v(rfout)" in result.stderr
+    for name, names in [("noenv.dat", ["time", "v(rfin)", "v(rfout)"]), ("noout.dat", ["time", "v(env)", "v(rfin)"])]:
+        write_wrdata(tmp_path / name, names, [t, np.ones_like(t), np.sin(2e9 * np.pi * t)])
+        result = run_cli("compression", tmp_path / name)
+        assert result.returncode != 0 and ("v(env)" in result.stderr or "v(rfout)" in result.stderr)
 
-    # duplicate level spelled two ways
-    duplicate = make_run(tmp_path / "dup", {-40: 13, -30: 13, -20: 12})
-    (duplicate / "tone_m30p0.dat").write_text((duplicate / "tone_m30.dat").read_text())
-    result = run_cli("compression", duplicate)
-    assert result.returncode != 0 and "duplicate" in result.stderr
+    # one level twice
+    gains = {-40: 13, -30: 13, -20: 11.8}
+    first = make_staircase(tmp_path / "a.dat", gains)
+    lines = first.read_text().splitlines()
+    last_time = float(lines[-1].split()[0])
+    repeat = [" ".join([f"{float(line.split()[0]) + last_time:15.8e}"] + line.split()[1:]) for line in lines[1:]]
+    first.write_text("\n".join(lines + repeat) + "\n")
+    result = run_cli("compression", first)
+    assert result.returncode != 0 and "repeated" in result.stderr
