@@ -345,8 +345,10 @@ It has the ports RFIN, RFOUT, VDD and VSS, and reads like its equations:
 
 - an input resistance and capacitance to the self-bias level, with a white
   noise current into RFIN;
-- a white noise voltage in series with the input, and the cubic term
-  v - k3 v^3;
+- a white noise voltage in series with the input;
+- the third-order terms v - k3 v^3 - k3d w, where w is v^3 through a
+  single pole at pole3, because the core's third-order product lags its
+  signal more as the frequency rises;
 - the gain at the fitted code, with two real poles, and a parameter ``code``
   that moves it by the 27 C step of the trim table;
 - the output as a source at the DC level of RFOUT, fitted into the mixer

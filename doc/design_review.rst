@@ -239,6 +239,92 @@ D1, D2 and D4. D5 to D8 were hand calculations.
        pin's level.
      - ``op`` at slow_cold (``sink_margin_v``)
 
+Review of the drawn core
+------------------------
+
+The drawn core of commit 4b06511 was read against the specification with its
+netlist, benches, layout, model and results, and probes ran the extracted
+decks of its CI run with ngspice. The figures in the last column are from
+the release run named in the README unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - The model's gain was set to equal the transistors at 1 GHz, and
+       model_gain compared them at 1 GHz, so the row (3e-5 dB) checked only
+       the Verilog-A arithmetic.
+     - serious
+     - Gain and poles are one least-squares fit of the decade sweep, with
+       any point within 1% of 1 GHz left out, and the model is compared at
+       1 GHz at the trimmed code. The code table is taken at 27 C and
+       1.2 V, so codes 0 and 7 are also simulated at the corner on both.
+       E1_GAIN
+     - ``model``: row ``model_gain``; project row ``model_codes``
+       (``code_error_db`` at most 0.5 dB)
+   * - E2
+     - The model's cubic came from 1 GHz compression between -25 and
+       -10 dBm, where the gain expands, and gave an IIP3 at 2.4 GHz of
+       8.69 dBm at tt against 3.98 dBm from a transistor two-tone.
+     - serious
+     - A two-tone sweep of the extracted core at tt (0.3 to 4.5 GHz, 50 MHz
+       apart, -30 dBm) showed that the third-order product lags the signal
+       more as the frequency rises, as if part of it passed a pole near
+       1.7 GHz, so the IIP3 rises from 0.9 to 6.7 dBm over the band. The
+       model holds an instantaneous cubic and a cubic behind a pole of its
+       own, fitted from two-tone runs at 1 and 4 GHz, and is judged against
+       the core's two-tone at 2.4 GHz. E2_IIP3
+     - ``model``: project row ``model_iip3`` (``iip3_error_db`` at most
+       1 dB) and stretch row ``iip3_core``
+   * - E3
+     - The P1dB sweep ended at -10 dBm with no 1 dB move, so the printed
+       -10 dBm was a bound.
+     - minor
+     - The tone steps up to +5 dBm in one transient, in 2 dB steps from
+       -12 dBm, and each step settles before it is read, because the slow
+       gates of M3 and the bleed are pumped by a large tone. The crossing is
+       interpolated, and a sweep with none fails the run. E3_P1DB
+     - ``p1db`` at every corner; ``tests/test_compression.py``
+   * - E4
+     - The band floor stays at 9.07 dB at slow_hot after three sizing
+       attempts, three drawing steps and three shape changes, the last a
+       capacitor from OUT to X (+0.06 dB, S11 to -6.81 dB).
+     - serious
+     - Recorded out of reach in the locked row, with the three attempt
+       records in ``doc/attempts/``. It stays printed as unmet with its best
+       figure and in ``signoff/pending``.
+     - ``ac`` at every corner; release run
+   * - E5
+     - The supply power is 11.79 mW at tt, twice the headline of about
+       6 mW, and no change that adds current has room.
+     - minor
+     - None in this release. A low-power operating point at a lower
+       reference current is the next step.
+     - ``power`` at tt
+   * - E6
+     - At fs the trim picks code 7, the top of its range, and the trim row
+       is judged at tt, ss and ff only.
+     - minor
+     - The trim bench ran once with 30 samples at sf and fs with both
+       passives corners (``doc/crossings.rst``). Every sample lies within
+       12.5 to 13.5 dB, and at fs with bcs passives every sample picks
+       code 7, 12.74 dB the lowest.
+     - ``make crossings``
+   * - E7
+     - The hard macro had no LEF abstract, so a digital flow could not place
+       it.
+     - minor
+     - ``layout/kasplen.py`` writes ``build/layout/kasplen.lef`` from the
+       drawing: a CLASS BLOCK macro of the drawn size, each port a pin on the
+       metal under its label, and the other metal under OBS.
+     - ``lef`` of ``signoff/kasplen_core.toml``
+
 Architecture changes
 --------------------
 

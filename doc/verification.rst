@@ -49,10 +49,13 @@ counted), drives the trim pins from the supply and loads RFOUT with 250 fF and
        reference (MPREF, the VBP filter, the bench mirror and the trim
        switches and inverters) at 0.1, 2.4 and 5 GHz
    * - ``p1db``
-     - one 8 ns transient at 1 GHz for each available input power from -35
-       to -10 dBm, read by ``kasplen.compression``
+     - one 7.6 us transient at 1 GHz whose available input power steps from
+       -35 to +5 dBm (2 dB steps from -12 dBm, 800 ns a step from -12 to
+       -2 dBm and 400 ns elsewhere), each step read over its last 8 ns by
+       ``kasplen.compression``
      - ``ip1db_dbm``
-     - gain at each level, ``expansion_db``, ``p1db_reached``
+     - gain at each level, ``gain_change_at_p1db_db`` (-1 for a fall, +1
+       for a rise), ``expansion_db``
    * - ``power``
      - 3 us transient from a 100 ns supply ramp at code 4
      - ``power_mw``
@@ -68,12 +71,14 @@ counted), drives the trim pins from the supply and loads RFOUT with 250 fF and
        within 10 mV of their final values
      - ``trim_code``
    * - ``model``
-     - .op, .ac 0.1 to 5 GHz, .noise and 1 GHz transients at -25 to -10 dBm
-       on the core at its trimmed code, the fit, then .ac and a two-tone
-       transient at 2.4 and 2.41 GHz on the compiled Verilog-A view
-     - ``gain_error_db``, ``iip3_dbm``
+     - .op, .ac 0.1 to 5 GHz, .noise and two-tone transients (tones 50 MHz
+       apart at -30 dBm each, from 1, 2.4 and 4 GHz) on the core at its
+       trimmed code, and .ac at 1 GHz at codes 0 and 7, the fit, then .ac at
+       the three codes and the 2.4 GHz two-tone on the compiled Verilog-A view
+     - ``gain_error_db``, ``code_error_db``, ``iip3_error_db``,
+       ``iip3_dbm``, ``iip3_core_dbm``
      - each fitted parameter (``fit_*``), the worst fit error of the gain over
-       the band, and the 1 GHz gain of the core and of the view
+       the band, and the 1 GHz gain of the core and of the view at each code
    * - ``op``
      - operating point at code 4, for the sizing notes
      - none
@@ -113,8 +118,19 @@ Some rules are coded twice, and a change to one must go into the other:
 The P1dB is the first input power at which the gain has moved 1 dB from its
 small-signal value in either direction. A follower that cuts off raises the
 gain instead of lowering it, so a search for compression alone would miss it.
-When no level moves the gain by 1 dB, the highest level (-10 dBm) is reported
-as a lower bound.
+It is interpolated between the two levels around the crossing. When no
+level up to +5 dBm moves the gain by 1 dB, the reader prints the gains and
+fails the run. The slow bias nodes (the gates of M3 and of the bleed) are
+pumped by a large tone, so each step is read only after it has settled for
+400 or 800 ns.
+
+The model is judged where it was not fitted. Its gain and poles are a
+least-squares fit of the decade sweep, which does not hold 1 GHz, and it is
+compared with the core at 1 GHz at the trimmed code (``gain_error_db``), and
+at codes 0 and 7 at the corner (``code_error_db``), where its code table
+still comes from 27 C and 1.2 V. Its third-order terms are fitted from the
+two-tone runs at 1 and 4 GHz, and its IIP3 is compared with the core's own
+two-tone at 2.4 GHz (``iip3_error_db``), which the fit never sees.
 
 Measurement code
 ----------------
@@ -126,8 +142,9 @@ that is not monotonic, a resistive pad and an active two-port written by
 ngspice with known K and mu, the port order swapped), and missing or garbled
 inputs, which must fail. The model fit in ``kasplen/model.py`` is tested the
 same way, with a response of known gain and poles in both orders, known R and
-C, known noise sources, a known cubic term and a tone with its product, and
-with garbled tables, an active input and figures that no noise fits.
+C, known noise sources, known third-order terms with and without their pole,
+two-tone products of a known cubic in both orders, a tone with its product,
+and with garbled tables, an active input and figures that no noise fits.
 
 Planted faults
 --------------
