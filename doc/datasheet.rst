@@ -10,12 +10,10 @@ common-source stage (M1, Rf and a trimmed PMOS load), and an auxiliary path
 noise of M1 and its load while the signal adds at the output.
 
 Every figure below is from the extracted core unless it says otherwise. The
-run behind the table and the curves is the ``signoff run
-signoff/kasplen.toml`` of ``.ci/run`` on commit 6401096 (verdict SIGNOFF
-OPEN), read from its ``spec/values.csv``, its bench folders and its model
-bench logs. The same run on commit 16306fb, with the circuit and layout
-unchanged, wrote the same row values in its ``spec/values.csv``, and its
-bench folders and logs were not compared.
+run behind the table, the curves and the model's values is the release run
+``signoff run signoff/kasplen.toml --release`` on a clean clone of commit
+b345a38 (verdict SIGNOFF OPEN), read from its ``spec/values.csv``, its bench
+folders and its model bench logs.
 
 Block diagram
 -------------
@@ -124,7 +122,7 @@ capacitance, and "model" means the Verilog-A view fitted to it.
      - 9.07 (slow_hot)
      - 10.53
      - 11.31
-     - extracted; missed at slow_hot and slow_cold
+     - extracted; missed at slow_hot and slow_cold, recorded out of reach
    * - gain at 1 GHz after trim, 30 mismatch samples at tt, ss and ff (dB)
      - 12.5 to 13.5
      - 12.84
@@ -151,16 +149,22 @@ capacitance, and "model" means the Verilog-A view fitted to it.
      - extracted
    * - input P1dB at 1 GHz (dBm)
      - at least -22
-     - -10 or more
-     - -10 or more
-     - -10 or more
-     - extracted, the sweep's top level
+     - -11.54 (slow_hot)
+     - -8.04
+     - -5.99
+     - extracted, a 1 dB fall at every corner
    * - IIP3 at 2.4 GHz (dBm), stretch
      - at least -10
-     - 0.33 (fast_cold)
-     - 8.69
-     - 8.69
+     - 0.49 (fast_cold)
+     - 3.64
+     - 3.64
      - model
+   * - IIP3 at 2.4 GHz (dBm), stretch
+     - at least -10
+     - 0.71 (fast_cold)
+     - 3.98
+     - 3.98
+     - extracted, two tones 50 MHz apart at -30 dBm
    * - Rollett K, lowest from 10 MHz to 20 GHz
      - above 1
      - 1.44
@@ -193,15 +197,23 @@ capacitance, and "model" means the Verilog-A view fitted to it.
      - extracted
    * - model against transistors at 1 GHz (dB)
      - at most 0.5
-     - 0.00001
-     - 0.00003
-     - 0.00003
+     - 0.0004
+     - 0.0004
+     - 0.0012
      - model and extracted
 
 The project's own rows from the design reviews hold too: the repeated trim
 code differs from its first run by 0 dB in all 90 trim runs, the reference
-noise factor term at 0.1 GHz is 0.0033 to 0.029 (limit 0.05), and the bleed's
-term at 5 GHz is 0.18 to 0.22 (limit 0.45).
+noise factor term at 0.1 GHz is 0.0033 to 0.029 (limit 0.05), the bleed's
+term at 5 GHz is 0.18 to 0.22 (limit 0.45), the model's 1 GHz gain at codes
+0 and 7 lies within 0.34 dB of the transistors' at every corner (limit
+0.5 dB, fast_cold the worst), and its IIP3 at 2.4 GHz within 0.34 dB of the
+transistors' two-tone (limit 1 dB, tt the worst).
+
+The P1dB is read from a tone that steps from -35 to +5 dBm in one transient,
+in 2 dB steps from -12 dBm, each step settled for 400 or 800 ns before its
+last 8 ns are read. The gain falls by 1 dB at every corner, with at most
+0.18 dB of expansion before it (fast_cold).
 
 The supply power of 11.8 mW is under the 12 mW limit and about twice the
 specification's headline of 6 mW. The crossings of the supply, temperature
@@ -216,7 +228,7 @@ Gain, S11 and noise figure at the trimmed code:
 
 .. image:: img/curves.png
 
-Gain at 1 GHz against the available input power, from the tone files of the
+Gain at 1 GHz against the available input power, from the stepped tone of the
 ``p1db`` bench, and the 1 GHz gain of each code at 27 C and 1.2 V, the mean
 and spread of the 30 mismatch samples of each process:
 
@@ -248,23 +260,27 @@ level where the gain has moved by 1 dB either way.
      - IIP3 at 0.1, 2.4 and 5 GHz (dBm)
      - Input P1dB at 0.1, 2.4 and 5 GHz (dBm)
    * - tt
-     - 8.66, 8.75, 9.46
-     - -0.81, -0.55, 0.20
+     - 1.49, 3.69, 6.04
+     - -7.77, -1.28, 6.03 (rises)
    * - slow_hot
-     - 1.48, 1.91, 2.69
-     - -7.93, -7.73, -7.03
+     - -0.71, 2.05, 2.84
+     - -6.13 (rise), -7.57, -6.87
    * - slow_cold
-     - 1.69, 1.79, 2.45
-     - -7.69, -7.50, -6.86
+     - 1.73, 2.85, 3.91
+     - -7.58 (rise), 1.88 (rise), -4.32
    * - fast_cold
-     - 0.14, 0.31, 1.02
-     - -9.23, -9.00, -8.25
+     - -1.63, 0.60, 3.67
+     - -10.99, -7.09, -2.42 (rises)
 
-The model holds one cubic term fitted between -25 and -10 dBm, so its P1dB is
-an extrapolation past the fit. The transistor ``p1db`` bench, which stops at
--10 dBm, saw less than 1 dB of gain change at every corner. At tt and in the
-cold the cubic term is negative, so the gain expands before it compresses,
-and the model's P1dB at tt is a 1 dB rise.
+The IIP3 over the band is the model's own. Its third-order terms were fitted
+to transistor two-tones at 1 and 4 GHz and agree with the transistors' two-tone
+at 2.4 GHz within 0.34 dB, and a sweep of the core at tt from 0.3 to 4.5 GHz
+(probe runs on the extraction of commit 4b06511) rose from 0.9 to 6.7 dBm as
+the model's does. The model's P1dB is not a prediction. Its third-order
+terms hold only where the products are cubic, and at tt and in the cold they
+make the gain rise, while the transistors' gain falls by 1 dB at 1 GHz
+between -12 and -4 dBm (the ``p1db`` row above). Use the ``p1db`` figures for
+compression.
 
 Layout
 ------
@@ -286,6 +302,36 @@ signoff/kasplen_core.toml``. From the bottom:
 The substrate and the NWell are tied by tap rings around each row. M1 and M2
 share their gate bar, because their ratio sets the cancelling, and the load
 segments share one array with MPREF, because their ratio to it sets I1.
+
+``make layout`` also writes the LEF abstract ``build/layout/kasplen.lef``
+from the drawing, and ``signoff run signoff/kasplen_core.toml`` checks it
+against the layout. It is a CLASS BLOCK macro of 161.26 x 92.43 um. The
+GDS cell's lower left corner lies at (-0.5, 0.8) um, so the LEF carries that
+ORIGIN. Every pin is inside the outline, reached from above, and Metal1 to
+TopMetal1 are under OBS elsewhere, so TopMetal2 is free over the macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Use
+     - Layer
+   * - RFIN, RFOUT, IBIAS
+     - input, output, input
+     - analog
+     - Metal3
+   * - TRIM2, TRIM1, TRIM0
+     - input
+     - signal
+     - Metal3
+   * - VDD, VSS
+     - inout
+     - power, ground
+     - Metal1 (the labelled rings)
+
+The RFOUT pin is a 1.0 x 0.4 um stub, and only the labelled Metal1 ring of
+each supply is its pin.
 
 Figure of merit
 ---------------
@@ -392,25 +438,37 @@ The fitted values of the same run:
      - 5.48, 27.4
      - 6.73, 34.8
    * - worst fit error, 0.1 to 5 GHz (dB)
-     - 0.023
-     - 0.025
+     - 0.022
      - 0.024
-     - 0.021
+     - 0.023
+     - 0.020
    * - input R (ohm) and C (fF)
-     - 39.5, 709
-     - 50.3, 642
-     - 39.7, 672
-     - 32.1, 791
+     - 39.5, 708
+     - 50.3, 641
+     - 39.7, 671
+     - 32.1, 790
    * - noise voltage (nV/sqrt(Hz)) and current (pA/sqrt(Hz))
      - 0.33, 12.7
-     - 0.50, 3.4
+     - 0.51, 3.2
      - 0.33, 10.8
      - 0.15, 18.4
-   * - k3 (1/V2)
-     - -2.5
-     - 9.0
-     - -12.1
-     - -22.0
+   * - k3 and k3d (1/V2)
+     - 3.7, -16.2
+     - 8.6, -27.5
+     - 8.1, -20.0
+     - -0.3, -33.0
+   * - pole3 (GHz)
+     - 1.71
+     - 0.10
+     - 1.53
+     - 1.92
+
+The gain and poles are a least-squares fit of the core's response over
+0.1 to 5 GHz with 1 GHz left out, and the model is compared with the core at
+1 GHz. The third-order terms are fitted to the complex products of two-tone
+runs at 1 and 4 GHz (tones 50 MHz apart at -30 dBm each). At slow_hot the
+product hardly turns with frequency, and the fit puts pole3 at the lowest
+value it searches, 0.1 GHz.
 
 The view is valid into the mixer load that it was fitted with, because its
 output is a source. Its input R and C are a least-squares fit of the input
@@ -421,23 +479,17 @@ white and uncorrelated, fitted to the noise figure at 1 and 5 GHz.
 Open items
 ----------
 
-``signoff/pending`` holds one item:
+``signoff/pending`` holds one item. The gain at 5 GHz misses its 10 dB floor
+at slow_hot (9.07 dB) and slow_cold (9.74 dB), and at four hot crossings.
+Three attempts are recorded in ``doc/attempts/``, and the locked row names
+them as out of reach, so the row stays printed as unmet with its best figure
+and may stand at a release. The analysis is in ``doc/design_failures.rst``.
 
-- The gain at 5 GHz misses its 10 dB floor at slow_hot (9.07 dB) and
-  slow_cold (9.74 dB), and at four hot crossings. The drawn metal costs about
-  1 dB at slow_hot, most of it inside the devices, and closing the row needs a
-  change to the circuit (``doc/design_failures.rst``).
-
-The release checks were run once, outside CI, on commit 6401096:
+The release checks ran once on a clean clone of commit b345a38:
 
 - ``signoff run signoff/kasplen_core.toml --release`` ended with
-  ``SIGNOFF PASS kasplen_core: 5 passed; not applicable: lock, lef, rebuilt,
-  goals``.
-- ``signoff run signoff/kasplen.toml --release`` ended with ``SIGNOFF FAIL
-  kasplen (not signed off): 1 passed; failed: spec; not applicable: lock,
-  logic, liberty, arcs, reference, rebuilt, goals``. At a release nothing may
-  be open, and the one failed item is the band floor above (14 of 15 rows
-  met).
-
-In both runs the lock reads N/A because the clean clone that ran them has no
-shared lock beside it. The lock is compared in the project's own checkout.
+  ``SIGNOFF PASS kasplen_core: 7 passed; not applicable: rebuilt, goals``.
+- ``signoff run signoff/kasplen.toml --release`` ended with ``SIGNOFF OPEN
+  kasplen (not signed off): 2 passed; open: spec; not applicable: logic,
+  liberty, arcs, reference, rebuilt, goals``, with 16 of 17 rows met and the
+  note that gain_band is unmet and recorded as out of reach.

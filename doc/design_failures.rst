@@ -362,3 +362,30 @@ in ``/tmp`` around KLayout, so the kit's PCells run one build at a time. Three
 clones built side by side with it, and five rounds of three unlocked builds
 side by side did not show the collision here, so the fix rests on the reading
 of the kit's code and on the next CI run.
+
+P1dB at the top of the sweep
+----------------------------
+
+The ``p1db`` bench ended at -10 dBm, and at no corner had the gain moved by
+1 dB there, so the printed -10 dBm was a bound. Swept on to +5 dBm with one
+8 ns transient per level, the gain at -8 dBm at tt read 0.65 dB above its
+settled value, because a large tone pumps the gates of M3 and the bleed,
+which are biased through 100 kohm with a time constant near 150 ns at tt and
+270 ns at slow_cold (``signoff sim`` runs and probe runs on the extraction of
+commit 4b06511). The bench now steps one tone from -35 to +5 dBm in a single
+transient and reads each step over its last 8 ns, after 800 ns from -12 to
+-2 dBm and 400 ns elsewhere. The crossing lies between -12 and -4 dBm at
+every corner.
+
+Model IIP3 from compression
+---------------------------
+
+The model's cubic term came from the 1 GHz gain at -25 to -10 dBm, where the
+gain expands first, and its IIP3 at 2.4 GHz was 8.69 dBm at tt against
+3.98 dBm from a transistor two-tone. Probe two-tones on the extraction of
+commit 4b06511 at tt from 0.3 to 4.5 GHz showed that the third-order product
+turns by about 30 degrees a GHz against the signal and falls with it, as if
+part of it passed a pole near 1.7 GHz, so no single memoryless cubic holds
+over the band. The model now has an instantaneous cubic and a cubic behind a
+pole, fitted from two-tones at 1 and 4 GHz, and meets the transistors'
+2.4 GHz two-tone within 0.34 dB at every corner.

@@ -6,8 +6,9 @@ raised against it later. Both were checked against the kit and, where a
 simulation could show a case, against the first-cut circuit. The table keeps
 each failing case, how serious it was, what was done and the run that covers
 it. Runs named here are benches of ``signoff/kasplen.toml`` unless a script is
-named. Figures of the present circuit are from the ``signoff run`` of
-``.ci/run`` on commit 6401096, on the extracted core. The K and mu of the first cut are from a
+named. Figures of the present circuit are from the release run
+``signoff run signoff/kasplen.toml --release`` of commit b345a38, on the
+extracted core. The K and mu of the first cut are from a
 ``signoff sim`` run of the ``sp`` bench at tt and scratch runs at the other
 corners, and the flat trim of R4 from a ``signoff sim`` run of the ``ac``
 bench on that version.
@@ -244,8 +245,8 @@ Review of the drawn core
 
 The drawn core of commit 4b06511 was read against the specification with its
 netlist, benches, layout, model and results, and probes ran the extracted
-decks of its CI run with ngspice. The figures in the last column are from
-the release run named in the README unless a run is named.
+decks of its CI run with ngspice. The figures of the fixes are from the
+release run of commit b345a38 unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +266,8 @@ the release run named in the README unless a run is named.
        any point within 1% of 1 GHz left out, and the model is compared at
        1 GHz at the trimmed code. The code table is taken at 27 C and
        1.2 V, so codes 0 and 7 are also simulated at the corner on both.
-       E1_GAIN
+       The 1 GHz error is 0.0012 dB at worst, and the code error 0.34 dB at
+       fast_cold, where the code steps are wider than at 27 C.
      - ``model``: row ``model_gain``; project row ``model_codes``
        (``code_error_db`` at most 0.5 dB)
    * - E2
@@ -274,12 +276,14 @@ the release run named in the README unless a run is named.
        8.69 dBm at tt against 3.98 dBm from a transistor two-tone.
      - serious
      - A two-tone sweep of the extracted core at tt (0.3 to 4.5 GHz, 50 MHz
-       apart, -30 dBm) showed that the third-order product lags the signal
+       apart, -30 dBm, probe runs on the extraction of commit 4b06511) showed that the third-order product lags the signal
        more as the frequency rises, as if part of it passed a pole near
        1.7 GHz, so the IIP3 rises from 0.9 to 6.7 dBm over the band. The
        model holds an instantaneous cubic and a cubic behind a pole of its
        own, fitted from two-tone runs at 1 and 4 GHz, and is judged against
-       the core's two-tone at 2.4 GHz. E2_IIP3
+       the core's two-tone at 2.4 GHz. The model gives 3.64, 2.10, 2.83 and
+       0.49 dBm at tt, slow_hot, slow_cold and fast_cold against 3.98, 1.81,
+       3.00 and 0.71 dBm on the transistors, 0.34 dB apart at worst.
      - ``model``: project row ``model_iip3`` (``iip3_error_db`` at most
        1 dB) and stretch row ``iip3_core``
    * - E3
@@ -289,7 +293,9 @@ the release run named in the README unless a run is named.
      - The tone steps up to +5 dBm in one transient, in 2 dB steps from
        -12 dBm, and each step settles before it is read, because the slow
        gates of M3 and the bleed are pumped by a large tone. The crossing is
-       interpolated, and a sweep with none fails the run. E3_P1DB
+       interpolated, and a sweep with none fails the run. The gain falls by
+       1 dB at -8.04, -11.54, -8.54 and -5.99 dBm at tt, slow_hot, slow_cold
+       and fast_cold.
      - ``p1db`` at every corner; ``tests/test_compression.py``
    * - E4
      - The band floor stays at 9.07 dB at slow_hot after three sizing

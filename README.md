@@ -56,54 +56,82 @@ stable there.
 
 Every figure is from the extracted core: the drawn layout, extracted by
 signoff with Magic with wire capacitance and every finger as its own device.
-They come from `signoff run signoff/kasplen.toml` as `.ci/run` runs it
-(commit 6401096, verdict SIGNOFF OPEN), taken from its `spec/table.md` and
-`spec/values.csv`. The same run on commit 16306fb, whose circuit and layout
-are unchanged, wrote the same values in its `spec/values.csv`. The model rows come from the Verilog-A view that the
-`model` bench fits to the extracted core at each corner. The trimmed code is found by each bench at 27 C and 1.2 V,
-so the corner columns hold the gain at the code that production trim would
-pick (code 5 at tt and fast_cold, 4 at the slow corners).
+They come from the release run `signoff run signoff/kasplen.toml --release`
+on a clean clone of commit b345a38 (verdict SIGNOFF OPEN), taken from its
+`spec/table.md` and `spec/values.csv`. The model rows come from the
+Verilog-A view that the `model` bench fits to the extracted core at each
+corner. The trimmed code is found by each bench at 27 C and 1.2 V, so the
+corner columns hold the gain at the code that production trim would pick
+(code 5 at tt and fast_cold, 4 at the slow corners).
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| gain, lowest from 0.1 to 5 GHz (dB) | at least 10 | 10.53 | 9.07 | 9.74 | 11.31 | missed at the slow corners, pending |
+| gain, lowest from 0.1 to 5 GHz (dB) | at least 10 | 10.53 | 9.07 | 9.74 | 11.31 | missed at the slow corners, recorded out of reach |
 | gain at 1 GHz after trim, 30 mismatch samples (dB) | 12.5 to 13.5 | 13.05 to 13.16 | 12.84 to 12.95 | | 13.02 to 13.14 | met |
 | S11, highest from 0.1 to 5 GHz (dB) | at most -7 | -7.57 | -7.11 | -7.88 | -7.33 | met |
 | noise figure, highest from 0.1 to 5 GHz (dB) | at most 5 | 3.92 | 4.19 | 3.56 | 4.20 | met |
-| input P1dB at 1 GHz (dBm) | at least -22 | -10 or more | -10 or more | -10 or more | -10 or more | met |
+| input P1dB at 1 GHz (dBm) | at least -22 | -8.04 | -11.54 | -8.54 | -5.99 | met |
 | Rollett K, lowest from 10 MHz to 20 GHz | above 1 | 1.59 | 1.73 | 1.57 | 1.44 | met |
 | Edwards-Sinsky mu, lowest from 10 MHz to 20 GHz | above 1 | 1.24 | 1.34 | 1.21 | 1.15 | met |
 | supply power at code 4 (mW) | at most 12 | 11.79 | | | | met |
 | tone gain, -40 dBm at 1 GHz (dB) | 12.5 to 13.5 at tt, at least 10 | 13.10 | 12.47 | 12.39 | 13.23 | met |
 | start-up settling (us) | at most 2 | 0.93 | 1.14 | 1.44 | 0.72 | met |
 | noise figure at 2.4 GHz (dB), stretch | at most 3.8 | 3.45 | 3.74 | 3.18 | 3.50 | met |
-| IIP3 at 2.4 GHz from the model (dBm), stretch | at least -10 | 8.69 | 1.89 | 1.79 | 0.33 | met |
-| model against transistors at 1 GHz (dB) | at most 0.5 | 0.00003 | 0.00003 | 0.00001 | 0.00001 | met |
+| IIP3 at 2.4 GHz from the model (dBm), stretch | at least -10 | 3.64 | 2.10 | 2.83 | 0.49 | met |
+| model against transistors at 1 GHz (dB) | at most 0.5 | 0.0004 | 0.0009 | 0.0008 | 0.0012 | met |
+| IIP3 at 2.4 GHz of the transistors (dBm), stretch | at least -10 | 3.98 | 1.81 | 3.00 | 0.71 | met (project row) |
+| model against transistors at 1 GHz, codes 0 and 7 (dB) | at most 0.5 | 0.0004 | 0.20 | 0.21 | 0.34 | met (project row) |
+| model against transistors, IIP3 at 2.4 GHz (dB) | at most 1 | 0.34 | 0.28 | 0.16 | 0.22 | met (project row) |
 | repeated code against its first run, 90 trim runs (dB) | at most 0.001 | 0 | 0 | | 0 | met (project row) |
 | reference noise factor term at 0.1 GHz | at most 0.05 | 0.0035 | 0.0042 | 0.0033 | 0.029 | met (project row) |
 | bleed noise factor term at 5 GHz | at most 0.45 | 0.21 | 0.22 | 0.18 | 0.21 | met (project row) |
 
 The band floor at 5 GHz misses at slow_hot and slow_cold, and at four hot
 crossings of the supply and process ranges (9.41 dB at sf, 85 C, 1.14 V the
-worst, `doc/crossings.rst`). The drawn metal costs about 1 dB of it, mostly
-inside the devices, and `doc/design_failures.rst` records the attempts and
-what would close it. The supply power of 11.8 mW at tt is under the 12 mW
-limit, but above the specification's headline of about 6 mW. The plan's
-budget had already put the 5 GHz rows out of reach at 6 mW.
+worst, `doc/crossings.rst`). Three sizing, drawing and shape attempts are
+recorded in `doc/attempts/`, and the locked row names them as out of reach,
+so it stays printed as unmet with its best figure, 9.07 dB at slow_hot, and
+listed in `signoff/pending`. `doc/design_failures.rst` holds the analysis.
+The supply power of 11.8 mW at tt is under the 12 mW limit, but above the
+specification's headline of about 6 mW. The plan's budget had already put
+the 5 GHz rows out of reach at 6 mW.
 
 ![Gain, S11 and noise figure at the four corners](doc/img/curves.png)
 
-"-10 or more" means that the gain moved by less than 1 dB up to the highest
-level of the sweep. The last three rows are the project's own, kept from the
-design review (`doc/design_review.rst`). Every open item, with its reason, is
-in `signoff/pending`.
+The P1dB is measured by a tone that steps from -35 to +5 dBm, and at every
+corner the gain falls 1 dB between -12 and -4 dBm. The model is judged where
+it was not fitted: its gain at 1 GHz is left out of its fit, its code table
+from 27 C is compared at the corner at codes 0 and 7, and its IIP3 comes
+from third-order terms fitted at 1 and 4 GHz and is compared with a
+transistor two-tone at 2.4 GHz. The project's own rows come from the design
+reviews (`doc/design_review.rst`). Every open item, with its reason, is in
+`signoff/pending`.
+
+### Release
+
+The release checks ran once on a clean clone of commit b345a38, beside the
+locked limits:
+
+- `signoff run signoff/kasplen_core.toml --release` ended with
+  `SIGNOFF PASS kasplen_core: 7 passed; not applicable: rebuilt, goals`,
+  the lock, LEF, LVS, extraction, DRC, the tone row and the planted fault
+  all passing.
+- `signoff run signoff/kasplen.toml --release` ended with `SIGNOFF OPEN
+  kasplen (not signed off): 2 passed; open: spec; not applicable: logic,
+  liberty, arcs, reference, rebuilt, goals`, with 16 of 17 rows met, both
+  planted faults caught, and the note that gain_band is unmet and recorded
+  as out of reach. It took 19 minutes on 8 cores.
+
+Only SIGNOFF PASS is signed off. The single-ended macro is released with the
+band floor at the slow corners as its one recorded miss.
 
 ### Drawn core
 
 The core is 161 x 92 um (14,905 um2), drawn by `layout/kasplen.py` from the
 kit's PCells. `signoff run signoff/kasplen_core.toml` in the same `.ci/run`
 passes DRC with zero errors, matches LVS, and holds the tone row on the
-extraction (SIGNOFF PASS). M1 and M2 are interdigitated in one row with
+extraction (SIGNOFF PASS). The layout script also writes the LEF abstract
+that places the macro, which the same run checks against the drawing. M1 and M2 are interdigitated in one row with
 dummies at its ends, and the load segments sit around MPREF in one array
 with dummies, with the bleed row below and the three MIM capacitors above.
 
