@@ -139,9 +139,11 @@ Second review
      - Held for the plan. The bleed shares the gate-source voltage of M3,
        so M3 takes a share of the M2 current instead of the difference, and
        the bleed segments take the current that the code adds. The P1dB
-       routine takes the first 1 dB deviation in either direction. At
-       slow_cold the gain moves by less than 1 dB up to -10 dBm (its largest
-       rise is 0.98 dB, near -10 dBm).
+       routine takes the first 1 dB deviation in either direction. The
+       0.98 dB rise near -10 dBm that the first cut showed at slow_cold came
+       from reading each level 8 ns after a cold start. With each level
+       settled, the gain at slow_cold does not rise and falls by 1 dB at
+       -8.54 dBm, and only fast_cold expands first, by 0.18 dB.
      - the ``p1db`` row at every corner, whose figure now counts a 1 dB
        rise, with ``expansion_db`` printed
    * - C4
