@@ -71,7 +71,8 @@ Ports
      - substrate and every NMOS bulk
 
 The levels are from ``signoff sim signoff/kasplen.toml op`` at each corner on
-the extracted core of the same commit. Kasplen has no logic function. The trim pins are static levels set once after
+the extracted core of commit 6401096, whose circuit and layout are unchanged
+since. The release run does not run ``op``, because no row reads it. Kasplen has no logic function. The trim pins are static levels set once after
 production trim, so there is no logic bench, no timing and no digital flow.
 
 Operating conditions
