@@ -1,6 +1,6 @@
 Kasplen ac bench
 .include benches/fixture.inc
-xdut rfin rfout ibias trim2 trim1 trim0 vdd 0 kasplen
+xdut rfin rfout ibias trim2 trim1 trim0 pd vdd 0 kasplen
 vs src 0 dc 0 ac 1
 rs src blk 50
 cblk blk rfin 1n

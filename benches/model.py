@@ -11,7 +11,7 @@ CORE_DECK = """Kasplen model bench, transistors
 .include {header}
 .include {netlist}
 .include {root}/benches/fixture.inc
-xdut rfin rfout ibias trim2 trim1 trim0 vdd 0 kasplen
+xdut rfin rfout ibias trim2 trim1 trim0 pd vdd 0 kasplen
 .param vpeak=0 tone1=1e9 tone2=1.05e9
 vs src mid dc 0 ac 1 sin(0 {{vpeak}} {{tone1}})
 vs2 mid 0 sin(0 {{vpeak}} {{tone2}})

@@ -8,7 +8,7 @@ DECK = """Kasplen noise bench
 .include {header}
 .include {netlist}
 .include {root}/benches/fixture.inc
-xdut rfin rfout ibias trim2 trim1 trim0 vdd 0 kasplen
+xdut rfin rfout ibias trim2 trim1 trim0 pd vdd 0 kasplen
 * source resistor at 290 K for the noise figure
 vs src 0 dc 0 ac 1
 rs src blk 50 temp=16.85

@@ -1,6 +1,6 @@
 Kasplen p1db bench
 .include benches/fixture.inc
-xdut rfin rfout ibias trim2 trim1 trim0 vdd 0 kasplen
+xdut rfin rfout ibias trim2 trim1 trim0 pd vdd 0 kasplen
 
 * STEPPED TONE
 * The source steps up through the levels in one transient, and each step's gain is read over its

@@ -1,7 +1,7 @@
 Kasplen power bench
 .include benches/fixture.inc
 vmeter vdd vdd_macro 0
-xdut rfin rfout ibias trim2 trim1 trim0 vdd_macro 0 kasplen
+xdut rfin rfout ibias trim2 trim1 trim0 pd vdd_macro 0 kasplen
 vs src 0 0
 rs src blk 50
 cblk blk rfin 1n

@@ -1,6 +1,6 @@
 Kasplen tone bench
 .include benches/fixture.inc
-xdut rfin rfout ibias trim2 trim1 trim0 vdd 0 kasplen
+xdut rfin rfout ibias trim2 trim1 trim0 pd vdd 0 kasplen
 * -40 dBm available at 1 GHz
 vs src 0 dc 0 ac 1 sin(0 6.325m 1e9)
 rs src blk 50

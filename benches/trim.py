@@ -12,10 +12,11 @@ vdd vdd 0 {vdd}
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
+vpd pd 0 0
 iref vdd nref 100u
 xmref nref nref 0 0 sg13_lv_nmos w=64u l=2u ng=16
 xmout ibias nref 0 0 sg13_lv_nmos w=64u l=2u ng=16
-xdut rfin rfout ibias trim2 trim1 trim0 vdd 0 kasplen
+xdut rfin rfout ibias trim2 trim1 trim0 pd vdd 0 kasplen
 vs src 0 dc 0 ac 1
 rs src blk 50
 cblk blk rfin 1n

@@ -1,5 +1,5 @@
 * Kasplen resistive-feedback noise-cancelling LNA core
-.subckt kasplen RFIN RFOUT IBIAS TRIM2 TRIM1 TRIM0 VDD VSS
+.subckt kasplen RFIN RFOUT IBIAS TRIM2 TRIM1 TRIM0 PD VDD VSS
 
 * MATCHING STAGE
 * M1 at 35 uA/um (gm/ID 8.5, 30 mS at code 4): Rin near 50 ohm at tt with Rf, so that the rise
@@ -20,10 +20,10 @@ XML2 X G1 VDD VDD sg13_lv_pmos w=20.1u l=0.22u ng=6
 XML4 X G2 VDD VDD sg13_lv_pmos w=40.2u l=0.22u ng=12
 
 * REFERENCE AND VBP FILTER
-* 100 uA from IBIAS; the 44 kohm and 1.9 pF corner at 1.8 MHz keeps reference noise off X.
-* MPREF is one finger of the load array.
-XMPREF IBIAS IBIAS VDD VDD sg13_lv_pmos w=3.35u l=0.22u ng=1
-XRV IBIAS VBP VSS rhigh w=0.5u l=15u
+* 100 uA from IBIAS through the power-down switch; the 44 kohm and 1.9 pF corner at 1.8 MHz
+* keeps reference noise off X. MPREF is one finger of the load array.
+XMPREF DREF DREF VDD VDD sg13_lv_pmos w=3.35u l=0.22u ng=1
+XRV DREF VBP VSS rhigh w=0.5u l=15u
 XCV VDD VBP cap_cmim w=36u l=36u
 
 * TRIM SWITCHES
@@ -54,7 +54,7 @@ XM2 OUT RFIN VSS VSS sg13_lv_nmos w=184u l=0.13u ng=40
 * FOLLOWER
 * Cc 2 pF and Rb 100 kohm put the follower high-pass corner at 0.8 MHz
 XCC X G3 cap_cmim w=36u l=36u
-XRB VDD G3 VSS rhigh w=0.5u l=33.7u
+XRB PDB G3 VSS rhigh w=0.5u l=33.7u
 * M3 at 2.6 mA and 16.6 mS, so (gm2 + gm of the bleed) / gm3 is 4.3 against 1 + Rf/Rs of 4.0
 XM3 VDD G3 OUT VSS sg13_lv_nmos w=38u l=0.13u ng=19
 
@@ -64,7 +64,7 @@ XM3 VDD G3 OUT VSS sg13_lv_nmos w=38u l=0.13u ng=19
 * M3 and the split holds over process and temperature. The 1.8 pF from RFIN drives the gates at
 * RF, so their 19 mS add to those of M2. The 100 kohm against the 1.8 pF and the gates settles
 * VB within 1.5 us of power-up at slow_cold.
-XMB0 OUT VB VDD VDD sg13_lv_pmos w=26u l=0.13u ng=13
+XMB0 OUT VB SB3 VDD sg13_lv_pmos w=26u l=0.13u ng=13
 XRVB OUT VB VSS rhigh w=0.5u l=34u
 XCVB RFIN VB cap_cmim w=35u l=35u
 
@@ -75,9 +75,40 @@ XCVB RFIN VB cap_cmim w=35u l=35u
 XMB1 OUT VB SB0 VDD sg13_lv_pmos w=14u l=0.13u ng=7
 XMB2 OUT VB SB1 VDD sg13_lv_pmos w=28u l=0.13u ng=14
 XMB4 OUT VB SB2 VDD sg13_lv_pmos w=56u l=0.13u ng=28
-XMW0 SB0 T0B VDD VDD sg13_lv_pmos w=46.46u l=0.13u ng=23
-XMW1 SB1 T1B VDD VDD sg13_lv_pmos w=92.92u l=0.13u ng=23
-XMW2 SB2 T2B VDD VDD sg13_lv_pmos w=185.84u l=0.13u ng=46
+XMW0 SB0 W0 VDD VDD sg13_lv_pmos w=46.46u l=0.13u ng=23
+XMW1 SB1 W1 VDD VDD sg13_lv_pmos w=92.92u l=0.13u ng=23
+XMW2 SB2 W2 VDD VDD sg13_lv_pmos w=185.84u l=0.13u ng=46
+
+* POWER-DOWN
+* PD at VDD opens every static path. PDB, its complement, feeds the top of Rb, which carries no
+* DC current, so G3 and M3 fall to VSS with it.
+XMIPN PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMIPP PDB PD VDD VDD sg13_lv_pmos w=1u l=0.13u
+* The reference switch sits outside the diode, so its drop does not move the mirror. An NMOS has
+* about 0.8 V of drive where a PMOS would have only the 0.30 to 0.50 V of the node. At 41.4 um
+* it drops 4 mV at 100 uA at the slow corners, where the bench sink's compliance is 0.29 V.
+XMSR DREF PDB IBIAS VSS sg13_lv_nmos w=41.4u l=0.13u ng=9
+* In power-down the diode node, VBP and the load gates go to VDD, and IBIAS is held at VSS.
+XMUR DREF PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMDI IBIAS PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* MB0's source switch. At twice the width per segment width of the trimmed segments' switches
+* it drops 14 mV at MB0's 1 mA, and its degeneration costs 0.07 dB of gain; half the width
+* cost 0.12 dB.
+XMW3 SB3 PD VDD VDD sg13_lv_pmos w=177.76u l=0.13u ng=44
+* The trimmed bleed switches take NAND(TRIMn, PDB), so a trim pin at VDD does not hold its
+* segment on in power-down. Static gates, near minimum size; the series NMOS are 1 um.
+XMN0A W0 TRIM0 N0 VSS sg13_lv_nmos w=1u l=0.13u
+XMN0B N0 PDB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMP0A W0 TRIM0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMP0B W0 PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMN1A W1 TRIM1 N1 VSS sg13_lv_nmos w=1u l=0.13u
+XMN1B N1 PDB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMP1A W1 TRIM1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMP1B W1 PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMN2A W2 TRIM2 N2 VSS sg13_lv_nmos w=1u l=0.13u
+XMN2B N2 PDB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMP2A W2 TRIM2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMP2B W2 PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * OUTPUT
 * 7 ohm in series keeps mu at 1.15 or more up to 20 GHz with 50-ohm ports on the extraction, where no resistor

@@ -3,7 +3,7 @@ import re
 import sys
 from dataclasses import dataclass
 
-PORTS = ("RFIN", "RFOUT", "IBIAS", "TRIM2", "TRIM1", "TRIM0", "VDD", "VSS")
+PORTS = ("RFIN", "RFOUT", "IBIAS", "TRIM2", "TRIM1", "TRIM0", "PD", "VDD", "VSS")
 TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rsil": 3, "rhigh": 3, "cap_cmim": 2}
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 RESISTORS = ("rsil", "rhigh")
@@ -20,40 +20,52 @@ def _rules():
         ("sg13_lv_nmos", "G3", ("VDD", "OUT")): "m3",
         ("sg13_lv_pmos", "VBP", ("X", "VDD")): "load",
         ("sg13_lv_pmos", "VB", ("OUT", "VDD")): "bleed",
-        ("sg13_lv_pmos", "IBIAS", ("IBIAS", "VDD")): "reference",
+        ("sg13_lv_pmos", "DREF", ("DREF", "VDD")): "reference",
+        ("sg13_lv_pmos", "VB", ("OUT", "SB3")): "bleed",
+        ("sg13_lv_pmos", "PD", ("SB3", "VDD")): "bleed_switch",
+        ("sg13_lv_nmos", "PD", ("PDB", "VSS")): "power_down",
+        ("sg13_lv_pmos", "PD", ("PDB", "VDD")): "power_down",
+        ("sg13_lv_nmos", "PDB", ("DREF", "IBIAS")): "power_down",
+        ("sg13_lv_pmos", "PDB", ("DREF", "VDD")): "power_down",
+        ("sg13_lv_nmos", "PD", ("IBIAS", "VSS")): "power_down",
         ("rsil", None, ("X", "RFIN")): "rf",
         ("rsil", None, ("OUT", "RFOUT")): "ro",
-        ("rhigh", None, ("VDD", "G3")): "rb",
+        ("rhigh", None, ("PDB", "G3")): "rb",
         ("rhigh", None, ("OUT", "VB")): "rvb",
-        ("rhigh", None, ("IBIAS", "VBP")): "reference",
+        ("rhigh", None, ("DREF", "VBP")): "reference",
         ("cap_cmim", None, ("X", "G3")): "cc",
         ("cap_cmim", None, ("VDD", "VBP")): "cv",
         ("cap_cmim", None, ("RFIN", "VB")): "cvb",
     }
     for bit in range(3):
         pin, inverted, gate, source = f"TRIM{bit}", f"T{bit}B", f"G{bit}", f"SB{bit}"
+        nand, stack = f"W{bit}", f"N{bit}"
         rules |= {
             ("sg13_lv_pmos", gate, ("X", "VDD")): "load",
             ("sg13_lv_pmos", "VB", ("OUT", source)): "bleed",
-            ("sg13_lv_pmos", inverted, (source, "VDD")): "bleed_switch",
+            ("sg13_lv_pmos", nand, (source, "VDD")): "bleed_switch",
             ("sg13_lv_nmos", pin, (inverted, "VSS")): "reference",
             ("sg13_lv_pmos", pin, (inverted, "VDD")): "reference",
             ("sg13_lv_nmos", pin, ("VBP", gate)): "reference",
             ("sg13_lv_pmos", inverted, ("VBP", gate)): "reference",
             ("sg13_lv_pmos", pin, (gate, "VDD")): "reference",
+            ("sg13_lv_nmos", pin, (nand, stack)): "power_down",
+            ("sg13_lv_nmos", "PDB", (stack, "VSS")): "power_down",
+            ("sg13_lv_pmos", pin, (nand, "VDD")): "power_down",
+            ("sg13_lv_pmos", "PDB", (nand, "VDD")): "power_down",
         }
     return {(model, gate, frozenset(nets)): group for (model, gate, nets), group in rules.items()}
 
 
 RULES = _rules()
-REQUIRED = ("m1", "m2", "m3", "load", "bleed", "bleed_switch", "reference",
+REQUIRED = ("m1", "m2", "m3", "load", "bleed", "bleed_switch", "reference", "power_down",
             "rf", "ro", "rb", "rvb", "cc", "cv", "cvb")
 OPTIONAL = ("wiring", "dummy")
 
 # NOISE TERMS AND OPERATING-POINT SUMS
 NOISE_TERMS = {
     "m1": ("m1",), "load": ("load",), "rf": ("rf",), "m2": ("m2",), "m3": ("m3",),
-    "bleed": ("bleed", "rvb"), "ref": ("reference",), "ro": ("ro",), "rb": ("rb",),
+    "bleed": ("bleed", "rvb"), "ref": ("reference", "power_down"), "ro": ("ro",), "rb": ("rb",),
     "bleed_switch": ("bleed_switch",), "mim": ("cc", "cv", "cvb"),
     "wiring": ("wiring",), "dummy": ("dummy",),
 }

@@ -33,12 +33,17 @@ def test_extraction_fingers_and_swapped_terminals():
     assert names(groups["m3"]) == ["X5", "X6"]
     assert names(groups["load"]) == ["X10", "X11", "X7", "X8", "X9"]
     assert names(groups["bleed"]) == ["X29", "X30", "X31", "X32", "X33"]
-    assert names(groups["bleed_switch"]) == ["X34", "X35", "X36"]
+    assert names(groups["bleed_switch"]) == ["X34", "X35", "X36", "X60", "X61"]
 
 
 def test_extraction_reference_holds_mirror_filter_and_trim():
     groups = read_groups(EXTRACTED)
     assert names(groups["reference"]) == sorted(f"X{n}" for n in range(12, 29))
+
+
+def test_extraction_power_down_holds_switches_and_gates():
+    groups = read_groups(EXTRACTED)
+    assert names(groups["power_down"]) == sorted(f"X{n}" for n in range(62, 80))
 
 
 def test_extraction_passives_wiring_and_dummy():
@@ -91,7 +96,9 @@ def test_schematic_groups():
     assert names(groups["m3"]) == ["XM3"]
     assert names(groups["load"]) == ["XML0", "XML1", "XML2", "XML4"]
     assert names(groups["bleed"]) == ["XMB0", "XMB1", "XMB2", "XMB4"]
-    assert names(groups["bleed_switch"]) == ["XMW0", "XMW1", "XMW2"]
+    assert names(groups["bleed_switch"]) == ["XMW0", "XMW1", "XMW2", "XMW3"]
+    assert names(groups["power_down"]) == sorted(["XMIPN", "XMIPP", "XMSR", "XMUR", "XMDI"] + [
+        f"XM{kind}{bit}{half}" for bit in range(3) for kind in "NP" for half in "AB"])
     assert [names(groups[group]) for group in ("rf", "ro", "rb", "rvb", "cc", "cv", "cvb")] == [
         ["XRF"], ["XRO"], ["XRB"], ["XRVB"], ["XCC"], ["XCV"], ["XCVB"]]
     assert groups["dummy"] == []
@@ -126,7 +133,8 @@ def test_ideal_resistor_of_the_design_fails(tmp_path):
 
 
 @pytest.mark.parametrize("drop, group", [
-    (["X38 "], "ro"), (["X37 "], "rf"), (["X34 ", "X35 ", "X36 "], "bleed_switch")])
+    (["X38 "], "ro"), (["X37 "], "rf"), (["X34 ", "X35 ", "X36 ", "X60 ", "X61 "], "bleed_switch"),
+    ([f"X{n} " for n in range(62, 80)], "power_down")])
 def test_empty_group_fails(tmp_path, drop, group):
     with pytest.raises(ValueError, match=f"no device in group.*{group}"):
         read_groups(edited(tmp_path, drop=drop))
@@ -172,7 +180,7 @@ def test_subcircuit_defined_twice_fails(tmp_path):
 
 @pytest.mark.parametrize("device, vector", [
     (Device("XM1", "sg13_lv_nmos", ("X", "RFIN", "VSS", "VSS"), 1), "onoise_n.xdut.xm1.nsg13_lv_nmos"),
-    (Device("X12", "sg13_lv_pmos", ("IBIAS", "IBIAS", "VDD", "VDD"), 1), "onoise_n.xdut.x12.nsg13_lv_pmos"),
+    (Device("X12", "sg13_lv_pmos", ("DREF", "DREF", "VDD", "VDD"), 1), "onoise_n.xdut.x12.nsg13_lv_pmos"),
     (Device("XRF", "rsil", ("X", "RFIN", "VSS"), 1), "onoise_n.xdut.xrf.nr1"),
     (Device("XCC", "cap_cmim", ("X", "G3"), 1), "onoise_r.xdut.xcc.r1"),
     (Device("Rfloat0", "", ("A", "0"), 1), "onoise_r.xdut.rfloat0"),
