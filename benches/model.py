@@ -11,7 +11,8 @@ CORE_DECK = """Kasplen model bench, transistors
 .include {header}
 .include {netlist}
 .include {root}/benches/fixture.inc
-xdut rfin rfout ibias trim2 trim1 trim0 pd vdd 0 kasplen
+vmeter vdd vdd_macro 0
+xdut rfin rfout ibias trim2 trim1 trim0 pd vdd_macro 0 kasplen
 .param vpeak=0 tone1=1e9 tone2=1.05e9
 vs src mid dc 0 ac 1 sin(0 {{vpeak}} {{tone1}})
 vs2 mid 0 sin(0 {{vpeak}} {{tone2}})
@@ -26,11 +27,10 @@ set wr_singlescale
 set wr_vecnames
 
 * OPERATING POINT
-* the bench supply also feeds the 100 uA of the bias generator's own reference
 op
 let core_vin_dc = v(rfin)
 let core_vout_dc = v(rfout)
-let core_idd = -i(vdd) - 100u
+let core_idd = i(vmeter)
 echo "core_vin_dc = $&core_vin_dc"
 echo "core_vout_dc = $&core_vout_dc"
 echo "core_idd = $&core_idd"
@@ -53,6 +53,15 @@ setplot const
 {two_tones}
 * CODES AT THE CORNER
 {codes}
+* POWER-DOWN
+* the supply current after 10 us in power-down, at the trimmed code and with no input
+alterparam code = $trim_best
+alterparam vpeak = 0
+alterparam pd_up = 0.1u
+reset
+tran 2n 10.1u 0 4n
+meas tran core_ipd avg i(vmeter) from=9.1u to=10.1u
+echo "core_ipd = $&core_ipd"
 .endc
 .end
 """
@@ -98,6 +107,17 @@ echo "model_gain_1g_db = $&model_gain_1g"
 setplot const
 tran {step} {stop} 0 {step}
 wrdata model_two_tone.dat v(rfin) v(rfout)
+setplot const
+
+* POWER-DOWN
+* every view in the deck is turned off, and the supply current is shared out among them
+alter vpd dc = {vdd}
+{code_pd}op
+let model_pd_supply = -i(vdd)/{views}
+echo "model_ipd = $&model_pd_supply"
+ac lin 1 1e9 1e9
+let model_pd_gain = db(v(rfout)/v(rfin))
+echo "model_pd_gain_db = $&model_pd_gain"
 .endc
 .end
 """
@@ -147,7 +167,7 @@ def main():
         header=header, netlist=netlist, root=root, two_tones=two_tones,
         codes="".join(CODE.format(code=code) for code in CODES),
         sweeps="".join(SWEEP.format(sweep=sweep, file=file) for file, sweep in SWEEPS.items())))
-    expected = ["trim_code", "core_vin_dc", "core_vout_dc", "core_idd", "core_nf_1g_db", "core_nf_5g_db"]
+    expected = ["trim_code", "core_vin_dc", "core_vout_dc", "core_idd", "core_ipd", "core_nf_1g_db", "core_nf_5g_db"]
     expected += [f"trim_gain_{code}" for code in range(8)] + [f"core_gain_code{code}_db" for code in CODES]
     core = spice.figures("model_core", run_dir, stdout, expected)
 
@@ -174,7 +194,7 @@ def main():
     parameters = {
         "rin": rin, "cin": cin, "vin_dc": core["core_vin_dc"], "gain": gain, "pole1": pole1,
         "pole2": pole2, "k3": k3, "k3d": k3d, "pole3": pole3, "vout_dc": core["core_vout_dc"], "code": code,
-        "fit_code": code, "en": en, "in": inoise, "idd": core["core_idd"],
+        "fit_code": code, "en": en, "in": inoise, "idd": core["core_idd"], "ipd": core["core_ipd"],
     }
     parameters |= {f"code{n}_db": core[f"trim_gain_{n}"] - core[f"trim_gain_{code}"] for n in range(8)}
     with open(os.path.join(run_dir, "model_parameters.json"), "w") as f:
@@ -193,9 +213,14 @@ def main():
                                for n in CODES),
         code_gains="".join(CODE_GAIN.format(code=n) for n in CODES),
         vpeak=model.source_peak(TONE_DBM), tone1=CHECK_TONE, tone2=CHECK_TONE + SPACING,
-        fixture=model.VIEW_FIXTURE.format(osdi=osdi), step=STEP, stop=SETTLE + WINDOW))
-    view = spice.figures("model_view", run_dir, stdout,
-                         ["model_gain_1g_db"] + [f"model_gain_code{n}_db" for n in CODES])
+        fixture=model.VIEW_FIXTURE.format(osdi=osdi), step=STEP, stop=SETTLE + WINDOW,
+        vdd=os.environ["SIGNOFF_VDD"], views=1 + len(CODES),
+        code_pd="".join(f"alter vpd_code{n} dc = {os.environ['SIGNOFF_VDD']}\n" for n in CODES)))
+    view = spice.figures("model_view", run_dir, stdout, ["model_gain_1g_db", "model_ipd", "model_pd_gain_db"]
+                         + [f"model_gain_code{n}_db" for n in CODES])
+    if view["model_pd_gain_db"] > -60 or abs(view["model_ipd"] - core["core_ipd"]) > 0.01 * core["core_ipd"] + 1e-12:
+        sys.exit(f"model: the view in power-down passes {view['model_pd_gain_db']:.1f} dB and draws "
+                 f"{view['model_ipd']:.4g} A against the transistors' {core['core_ipd']:.4g} A")
     try:
         _, view_out, _ = two_tone(os.path.join(run_dir, "model_two_tone.dat"), CHECK_TONE)
         iip3 = model.two_tone_iip3_dbm(TONE_DBM, view_out)
@@ -233,6 +258,9 @@ def main():
         "iip3_core_dbm": iip3_core,
         "iip3_dbm": iip3,
         "iip3_error_db": abs(iip3 - iip3_core),
+        "core_pd_current_ua": core["core_ipd"] * 1e6,
+        "model_pd_current_ua": view["model_ipd"] * 1e6,
+        "model_pd_gain_db": view["model_pd_gain_db"],
     }
     for name, value in figures.items():
         if not math.isfinite(value):

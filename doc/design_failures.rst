@@ -389,3 +389,35 @@ part of it passed a pole near 1.7 GHz, so no single memoryless cubic holds
 over the band. The model now has an instantaneous cubic and a cubic behind a
 pole, fitted from two-tones at 1 and 4 GHz, and meets the transistors'
 2.4 GHz two-tone within 0.34 dB at every corner.
+
+Reference switch drop
+---------------------
+
+The power-down switch between IBIAS and the MPREF diode was first drawn at
+10 um in the schematic. It dropped 16 to 19 mV at 100 uA over the corners,
+and at slow_hot it left IBIAS at 0.283 V, under the 0.29 V down to which the
+bench's sink stays saturated (``op`` operating points of the ``pd`` decks of
+``signoff sim`` runs on the schematic). At 41.4 um, nine fingers of the M2
+finger width, it drops 4 mV and IBIAS sits at 0.293 V at slow_hot.
+
+Degeneration of the base bleed segment
+--------------------------------------
+
+The source switch of MB0 at the width ratio of the trimmed segments'
+switches (88.9 um) dropped 25 mV at 1.1 mA and lowered the gain by 0.12 dB
+over the band at tt and slow_hot, against the 0.05 dB the plan allowed
+(``signoff sim`` runs of ``ac`` on the schematic). At twice that width it
+drops 14 mV and costs 0.07 dB. MB0 carries more current per finger than
+the trimmed segments because it is on at every code.
+
+Power-down current in the model bench
+-------------------------------------
+
+The model bench read 22.3 nA in power-down at tt as the bench supply less
+the 100 uA of its reference, and 25.3 nA on a meter in the macro's own VDD,
+where the ``pd`` bench read 20.1 nA (``signoff sim`` runs on the schematic).
+The level of the last two-tone fit run stays set through ``alterparam``, so
+the power-down transient ran with two -30 dBm tones at 2.4 GHz on a 4 ns
+step. The level is now set to zero before that run, and the meter stays, so
+that a current of nanoamperes is not read as the difference of two of
+100 uA. Both benches then read 20.14 nA.

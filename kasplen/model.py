@@ -10,7 +10,8 @@ T0 = 290.0
 # names its .model kasplen_fit and loads the OSDI file.
 VIEW_INSTANCE = """rs{suffix} src{suffix} blk{suffix} 50
 cblk{suffix} blk{suffix} rfin{suffix} 1n
-nkasplen{suffix} rfin{suffix} rfout{suffix} vdd 0 {model}
+vpd{suffix} pd{suffix} 0 0
+nkasplen{suffix} rfin{suffix} rfout{suffix} pd{suffix} vdd 0 {model}
 cmix{suffix} rfout{suffix} 0 250f
 rmix{suffix} rfout{suffix} 0 2k
 """

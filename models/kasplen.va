@@ -2,9 +2,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module kasplen(rfin, rfout, vdd, vss);
-    inout rfin, rfout, vdd, vss;
-    electrical rfin, rfout, vdd, vss;
+module kasplen(rfin, rfout, pd, vdd, vss);
+    inout rfin, rfout, pd, vdd, vss;
+    electrical rfin, rfout, pd, vdd, vss;
     electrical pole1_node, pole2_node, noise_node, cube_node;
 
     // INPUT
@@ -41,7 +41,14 @@ module kasplen(rfin, rfout, vdd, vss);
     parameter real in = 1e-12 from [0:inf);         // A/sqrt(Hz) into RFIN
     parameter real idd = 9e-3 from [0:inf);         // A
 
-    real step_db, vd, drive;
+    // POWER-DOWN
+    // PD above half the supply turns the view off. The input then leaks through rin_off, which
+    // only keeps the node defined, and the supply draws the measured power-down current.
+    parameter real ipd = 20e-9 from [0:inf);        // A
+    parameter real rin_off = 1e9 from (0:inf);      // ohm
+    parameter real pd_slope = 20e-3 from (0:inf);   // V
+
+    real step_db, vd, drive, on;
 
     analog begin
         case (code)
@@ -65,9 +72,12 @@ module kasplen(rfin, rfout, vdd, vss);
             default: step_db = step_db - code7_db;
         endcase
 
+        on = 1 / (1 + exp((V(pd, vss) - V(vdd, vss) / 2) / pd_slope));
+
         // input admittance and noise current
-        I(rfin, vss) <+ (V(rfin, vss) - vin_dc) / rin + cin * ddt(V(rfin, vss));
-        I(rfin, vss) <+ white_noise(in * in, "input current");
+        I(rfin, vss) <+ on * (V(rfin, vss) - vin_dc) / rin + (1 - on) * V(rfin, vss) / rin_off;
+        I(rfin, vss) <+ cin * ddt(V(rfin, vss));
+        I(rfin, vss) <+ on * white_noise(in * in, "input current");
 
         // noise voltage across one ohm
         I(noise_node, vss) <+ V(noise_node, vss);
@@ -80,14 +90,14 @@ module kasplen(rfin, rfout, vdd, vss);
         I(cube_node, vss) <+ ddt(V(cube_node, vss)) / (`M_TWO_PI * pole3);
 
         // drive, then the two poles as unit RC sections
-        drive = gain * pow(10, step_db / 20) * (vd - k3 * vd * vd * vd - k3d * V(cube_node, vss));
+        drive = on * gain * pow(10, step_db / 20) * (vd - k3 * vd * vd * vd - k3d * V(cube_node, vss));
         I(pole1_node, vss) <+ V(pole1_node, vss) - drive;
         I(pole1_node, vss) <+ ddt(V(pole1_node, vss)) / (`M_TWO_PI * pole1);
         I(pole2_node, vss) <+ V(pole2_node, vss) - V(pole1_node, vss);
         I(pole2_node, vss) <+ ddt(V(pole2_node, vss)) / (`M_TWO_PI * pole2);
 
         // output fitted into the mixer load, and the supply current
-        V(rfout, vss) <+ vout_dc + V(pole2_node, vss);
-        I(vdd, vss) <+ idd;
+        V(rfout, vss) <+ on * vout_dc + V(pole2_node, vss);
+        I(vdd, vss) <+ on * idd + (1 - on) * ipd;
     end
 endmodule
