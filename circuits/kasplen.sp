@@ -84,17 +84,21 @@ XMW2 SB2 W2 VDD VDD sg13_lv_pmos w=185.84u l=0.13u ng=46
 * DC current, so G3 and M3 fall to VSS with it.
 XMIPN PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMIPP PDB PD VDD VDD sg13_lv_pmos w=1u l=0.13u
+* PDI, PD buffered, drives the large MW3 gate from the macro's own rails. Driven from the pin,
+* that gate put noise on PD into MB0's source, -47 dB to RFOUT at 1 GHz.
+XMIIN PDI PDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMIIP PDI PDB VDD VDD sg13_lv_pmos w=1u l=0.13u
 * The reference switch sits outside the diode, so its drop does not move the mirror. An NMOS has
 * about 0.8 V of drive where a PMOS would have only the 0.30 to 0.50 V of the node. At 41.4 um
 * it drops 4 mV at 100 uA at the slow corners, where the bench sink's compliance is 0.29 V.
 XMSR DREF PDB IBIAS VSS sg13_lv_nmos w=41.4u l=0.13u ng=9
 * In power-down the diode node, VBP and the load gates go to VDD, and IBIAS is held at VSS.
 XMUR DREF PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMDI IBIAS PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMDI IBIAS PDI VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * MB0's source switch. At twice the width per segment width of the trimmed segments' switches
-* it drops 14 mV at MB0's 1 mA, and its degeneration costs 0.07 dB of gain; half the width
-* cost 0.12 dB.
-XMW3 SB3 PD VDD VDD sg13_lv_pmos w=177.76u l=0.13u ng=44
+* it drops 14 mV at MB0's 1 mA, and its degeneration costs 0.05 to 0.16 dB of gain at 1 GHz,
+* the most at code 0; half the width cost 0.12 dB at the trimmed code.
+XMW3 SB3 PDI VDD VDD sg13_lv_pmos w=177.76u l=0.13u ng=44
 * The trimmed bleed switches take NAND(TRIMn, PDB), so a trim pin at VDD does not hold its
 * segment on in power-down. Static gates, near minimum size; the series NMOS are 1 um.
 XMN0A W0 TRIM0 N0 VSS sg13_lv_nmos w=1u l=0.13u

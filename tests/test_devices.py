@@ -43,7 +43,7 @@ def test_extraction_reference_holds_mirror_filter_and_trim():
 
 def test_extraction_power_down_holds_switches_and_gates():
     groups = read_groups(EXTRACTED)
-    assert names(groups["power_down"]) == sorted(f"X{n}" for n in range(62, 80))
+    assert names(groups["power_down"]) == sorted(f"X{n}" for n in range(62, 82))
 
 
 def test_extraction_passives_wiring_and_dummy():
@@ -97,7 +97,7 @@ def test_schematic_groups():
     assert names(groups["load"]) == ["XML0", "XML1", "XML2", "XML4"]
     assert names(groups["bleed"]) == ["XMB0", "XMB1", "XMB2", "XMB4"]
     assert names(groups["bleed_switch"]) == ["XMW0", "XMW1", "XMW2", "XMW3"]
-    assert names(groups["power_down"]) == sorted(["XMIPN", "XMIPP", "XMSR", "XMUR", "XMDI"] + [
+    assert names(groups["power_down"]) == sorted(["XMIPN", "XMIPP", "XMIIN", "XMIIP", "XMSR", "XMUR", "XMDI"] + [
         f"XM{kind}{bit}{half}" for bit in range(3) for kind in "NP" for half in "AB"])
     assert [names(groups[group]) for group in ("rf", "ro", "rb", "rvb", "cc", "cv", "cvb")] == [
         ["XRF"], ["XRO"], ["XRB"], ["XRVB"], ["XCC"], ["XCV"], ["XCVB"]]
@@ -134,7 +134,7 @@ def test_ideal_resistor_of_the_design_fails(tmp_path):
 
 @pytest.mark.parametrize("drop, group", [
     (["X38 "], "ro"), (["X37 "], "rf"), (["X34 ", "X35 ", "X36 ", "X60 ", "X61 "], "bleed_switch"),
-    ([f"X{n} " for n in range(62, 80)], "power_down")])
+    ([f"X{n} " for n in range(62, 82)], "power_down")])
 def test_empty_group_fails(tmp_path, drop, group):
     with pytest.raises(ValueError, match=f"no device in group.*{group}"):
         read_groups(edited(tmp_path, drop=drop))

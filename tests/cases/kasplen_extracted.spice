@@ -46,14 +46,14 @@ X41 X G3 cap_cmim w=36u l=36u
 X42 VDD VBP cap_cmim w=36u l=36u
 X43 RFIN VB cap_cmim w=35u l=35u
 X44 VSS VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 pre_layout=0
-X60 SB3 PD VDD VDD sg13_lv_pmos w=4.04u l=0.13u ng=1 as=1.37e-12 ad=1.37e-12 ps=8.74e-06 pd=8.74e-06 pre_layout=0
-X61 VDD PD SB3 VDD sg13_lv_pmos w=4.04u l=0.13u ng=1 as=1.37e-12 ad=1.37e-12 ps=8.74e-06 pd=8.74e-06 pre_layout=0
+X60 SB3 PDI VDD VDD sg13_lv_pmos w=4.04u l=0.13u ng=1 as=1.37e-12 ad=1.37e-12 ps=8.74e-06 pd=8.74e-06 pre_layout=0
+X61 VDD PDI SB3 VDD sg13_lv_pmos w=4.04u l=0.13u ng=1 as=1.37e-12 ad=1.37e-12 ps=8.74e-06 pd=8.74e-06 pre_layout=0
 X62 PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 pre_layout=0
 X63 PDB PD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 pre_layout=0
 X64 DREF PDB IBIAS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 pre_layout=0
 X65 IBIAS PDB DREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 pre_layout=0
 X66 DREF PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 pre_layout=0
-X67 IBIAS PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 pre_layout=0
+X67 IBIAS PDI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 pre_layout=0
 X68 W0 TRIM0 N0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 pre_layout=0
 X69 VSS PDB N0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 pre_layout=0
 X70 W0 TRIM0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 pre_layout=0
@@ -66,6 +66,8 @@ X76 W2 TRIM2 N2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.
 X77 VSS PDB N2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 pre_layout=0
 X78 W2 TRIM2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 pre_layout=0
 X79 VDD PDB W2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 pre_layout=0
+X80 PDI PDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 pre_layout=0
+X81 VDD PDB PDI VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 pre_layout=0
 Cw0 RFIN VSS 21.3f
 Cw1 X VSS 12.8f
 Cw2 RFIN X 1.94f
