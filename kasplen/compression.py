@@ -1,4 +1,3 @@
-import argparse
 import math
 import sys
 
@@ -94,23 +93,16 @@ def staircase(path, frequency, periods, envelope="v(env)", input="v(rfin)", outp
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m kasplen.compression",
-                                     description="Print the input P1dB of a p1db run.")
-    parser.add_argument("file", help="wrdata file of the stepped tone, with its source envelope")
-    parser.add_argument("--frequency", type=float, default=1e9, help="tone frequency in Hz (1e9)")
-    parser.add_argument("--periods", type=int, default=8, help="whole periods fitted at the end of each step (8)")
-    parser.add_argument("--envelope", default="v(env)", help="EMF peak of the source")
-    parser.add_argument("--input", default="v(rfin)")
-    parser.add_argument("--output", default="v(rfout)")
-    args = parser.parse_args(argv)
+    args = tone.parser("compression", "Print the input P1dB of a p1db run.",
+                       "wrdata file of the stepped tone, with its source envelope", 8,
+                       "whole periods fitted at the end of each step", "EMF peak of the source").parse_args(argv)
 
     try:
         table = staircase(args.file, args.frequency, args.periods, args.envelope, args.input, args.output)
         if len(table) < 3:
             raise ValueError(f"{len(table)} step(s) found, need at least 3 levels")
     except (OSError, ValueError) as error:
-        print(f"kasplen.compression: error: {error}", file=sys.stderr)
-        return 1
+        return tone.failed("compression", error)
 
     # The gains are printed even when no P1dB is found, because they show how far the sweep fell short.
     table.sort()
@@ -120,8 +112,7 @@ def main(argv=None):
     try:
         p1db, change, expansion = ip1db([level for level, _ in table], [gain for _, gain in table])
     except ValueError as error:
-        print(f"kasplen.compression: error: {error}", file=sys.stderr)
-        return 1
+        return tone.failed("compression", error)
 
     print(f"ip1db_dbm = {p1db:.6g}")
     print(f"gain_change_at_p1db_db = {change:g}")

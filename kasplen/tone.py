@@ -41,8 +41,12 @@ def read_wrdata(path):
     return names, np.array(rows)
 
 
-def fundamental(time, values, frequency, periods):
-    """Return A in v(t) ~ c + Re(A exp(j w t)), fitted over the last `periods` whole periods."""
+def fundamental(time, values, frequency, periods, trend=0):
+    """Return A in v(t) ~ c + Re(A exp(j w t)), fitted over the last `periods` whole periods.
+
+    With trend = n the baseline c is a polynomial of degree n over the window, for a record whose
+    DC level still moves. A ramp that is left out of the fit leaks into the sine term.
+    """
     t = np.asarray(time, dtype=float)
     v = np.asarray(values, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
@@ -51,6 +55,8 @@ def fundamental(time, values, frequency, periods):
         raise ValueError("non-finite time or value")
     if frequency <= 0 or periods <= 0 or not math.isfinite(frequency):
         raise ValueError("frequency and periods must be positive")
+    if trend < 0:
+        raise ValueError("trend must be 0 or more")
     if np.any(np.diff(t) < 0):
         raise ValueError("time is not non-decreasing")
 
@@ -76,9 +82,10 @@ def fundamental(time, values, frequency, periods):
 
     # weighted least squares
     x = 2 * np.pi * frequency * (window_t - t0)   # phase from t0 for conditioning
-    basis = np.column_stack([np.cos(x), np.sin(x), np.ones_like(x)])
+    span = x / (2 * np.pi * periods) - 0.5
+    basis = np.column_stack([np.cos(x), np.sin(x)] + [span ** power for power in range(trend + 1)])
     root_weight = np.sqrt(weight)
-    (a, b, _), *_ = np.linalg.lstsq(basis * root_weight[:, None], window_v * root_weight, rcond=None)
+    (a, b, *_), *_ = np.linalg.lstsq(basis * root_weight[:, None], window_v * root_weight, rcond=None)
     return complex(a, -b) * np.exp(-2j * np.pi * frequency * t0)
 
 
@@ -102,21 +109,33 @@ def gain_db(path, frequency, periods, input="v(rfin)", output="v(rfout)"):
     return 20 * math.log10(abs(vout) / abs(vin))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m kasplen.tone",
-                                     description="Print the gain of a tone file.")
-    parser.add_argument("file", help="ngspice wrdata file (set wr_singlescale and wr_vecnames)")
+def parser(module, description, file, periods, periods_help, envelope=None):
+    """Command line of a tone reader. envelope is the help of --envelope, for a file that has one."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m kasplen.{module}", description=description)
+    parser.add_argument("file", help=file)
     parser.add_argument("--frequency", type=float, default=1e9, help="tone frequency in Hz (1e9)")
-    parser.add_argument("--periods", type=int, default=4, help="whole periods fitted (4)")
+    parser.add_argument("--periods", type=int, default=periods, help=f"{periods_help} ({periods})")
+    if envelope:
+        parser.add_argument("--envelope", default="v(env)", help=envelope)
     parser.add_argument("--input", default="v(rfin)")
     parser.add_argument("--output", default="v(rfout)")
-    args = parser.parse_args(argv)
+    return parser
+
+
+def failed(module, error):
+    """Report a reader's error on stderr and return the exit code."""
+    print(f"kasplen.{module}: error: {error}", file=sys.stderr)
+    return 1
+
+
+def main(argv=None):
+    args = parser("tone", "Print the gain of a tone file.",
+                  "ngspice wrdata file (set wr_singlescale and wr_vecnames)", 4, "whole periods fitted").parse_args(argv)
 
     try:
         gain = gain_db(args.file, args.frequency, args.periods, args.input, args.output)
     except (OSError, ValueError) as error:
-        print(f"kasplen.tone: error: {error}", file=sys.stderr)
-        return 1
+        return failed("tone", error)
 
     print(f"gain_db = {gain:.6g}")
     return 0

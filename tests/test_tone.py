@@ -61,6 +61,21 @@ def test_frequency_is_used():
     assert abs(fundamental(t, v, 3 * F0, 12)) == pytest.approx(0.5, abs=2e-3)
 
 
+def test_trend_removes_a_moving_baseline():
+    # A ramp of 0.5 V/us leaks 0.5e6 / (pi f) = 0.16 mV into the sine term, 1.6% of 10 mV, unless
+    # the baseline is fitted with a slope. A baseline that settles with 100 ns (the DC block) leaves
+    # 2.4e-7 with the slope alone and 2.5e-8 with the square term as well.
+    t = tone_grid(F0, 10, per_period=200)
+    ramp = 0.65 - 0.5e6 * t
+    assert abs(fundamental(t, ramp + 0.01 * np.sin(W0 * t), F0, 10)) == pytest.approx(0.01 * 1.016, rel=2e-3)
+    assert fundamental(t, ramp + 0.01 * np.sin(W0 * t), F0, 10, trend=1) == pytest.approx(-0.01j, abs=1e-7)
+    curve = 0.65 - 0.05 * np.exp(-t / 100e-9) + 0.01 * np.sin(W0 * t)
+    assert abs(fundamental(t, curve, F0, 10, trend=1) + 0.01j) > 1e-7
+    assert fundamental(t, curve, F0, 10, trend=2) == pytest.approx(-0.01j, abs=5e-8)
+    with pytest.raises(ValueError, match="trend"):
+        fundamental(t, ramp, F0, 10, trend=-1)
+
+
 def test_too_short_record_raises():
     t = tone_grid(F0, 3)
     with pytest.raises(ValueError, match="periods"):
