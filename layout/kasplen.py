@@ -43,23 +43,38 @@ DEVICES = {
     "ML1": ("pmos", 10.05, 0.22, 3, "X G0 VDD"),
     "ML2": ("pmos", 20.1, 0.22, 6, "X G1 VDD"),
     "ML4": ("pmos", 40.2, 0.22, 12, "X G2 VDD"),
-    "MPREF": ("pmos", 3.35, 0.22, 1, "IBIAS IBIAS VDD"),
-    "MB0": ("pmos", 26, 0.13, 13, "OUT VB VDD"),
+    "MPREF": ("pmos", 3.35, 0.22, 1, "DREF DREF VDD"),
+    "MB0": ("pmos", 26, 0.13, 13, "OUT VB SB3"),
     "MB1": ("pmos", 14, 0.13, 7, "OUT VB SB0"),
     "MB2": ("pmos", 28, 0.13, 14, "OUT VB SB1"),
     "MB4": ("pmos", 56, 0.13, 28, "OUT VB SB2"),
-    "MW0": ("pmos", 46.46, 0.13, 23, "SB0 T0B VDD"),
-    "MW1": ("pmos", 92.92, 0.13, 23, "SB1 T1B VDD"),
-    "MW2": ("pmos", 185.84, 0.13, 46, "SB2 T2B VDD"),
+    "MW0": ("pmos", 46.46, 0.13, 23, "SB0 W0 VDD"),
+    "MW1": ("pmos", 92.92, 0.13, 23, "SB1 W1 VDD"),
+    "MW2": ("pmos", 185.84, 0.13, 46, "SB2 W2 VDD"),
+    "MW3": ("pmos", 177.76, 0.13, 44, "SB3 PD VDD"),
+    "MIPN": ("nmos", 0.5, 0.13, 1, "PDB PD VSS"),
+    "MIPP": ("pmos", 1, 0.13, 1, "PDB PD VDD"),
+    "MSR": ("nmos", 41.4, 0.13, 9, "DREF PDB IBIAS"),
+    "MUR": ("pmos", 0.5, 0.13, 1, "DREF PDB VDD"),
+    "MDI": ("nmos", 0.5, 0.13, 1, "IBIAS PD VSS"),
     "RF": ("rsil", 1, 20.1, 1, "RFIN X"),
     "RO": ("rsil", 4, 3, 1, "OUT RFOUT"),
-    "RV": ("rhigh", 0.5, 15, 1, "VBP IBIAS"),
-    "RB": ("rhigh", 0.5, 33.7, 1, "VDD G3"),
+    "RV": ("rhigh", 0.5, 15, 1, "VBP DREF"),
+    "RB": ("rhigh", 0.5, 33.7, 1, "PDB G3"),
     "RVB": ("rhigh", 0.5, 34, 1, "OUT VB"),
     "CVB": ("cmim", 35, 35, 1, "RFIN VB"),
     "CC": ("cmim", 36, 36, 1, "X G3"),
     "CV": ("cmim", 36, 36, 1, "VDD VBP"),
 }
+
+# NAND gates of the trimmed bleed switches, low only while the bit is set and PD is low
+for bit in range(3):
+    DEVICES |= {
+        f"MN{bit}A": ("nmos", 1, 0.13, 1, f"W{bit} TRIM{bit} N{bit}"),
+        f"MN{bit}B": ("nmos", 1, 0.13, 1, f"N{bit} PDB VSS"),
+        f"MP{bit}A": ("pmos", 0.5, 0.13, 1, f"W{bit} TRIM{bit} VDD"),
+        f"MP{bit}B": ("pmos", 0.5, 0.13, 1, f"W{bit} PDB VDD"),
+    }
 
 # The mirror dummies take the finger and length of the device that they flank, with every
 # terminal on its rail, and are split over both ends of the row.
@@ -71,27 +86,30 @@ for name, (like, count, net) in DUMMIES.items():
 # FLOORPLAN
 # Rows from the bottom, each with its rail (the source net that runs in Metal1 to its tap ring)
 # and the order of its segments. A device named n times is split into n near-equal segments, and
-# "|" leaves a wider gap (2 um, or the width that follows it).
+# "|" leaves a wider gap (2 um, or the width that follows it). The gaps of the input row keep its
+# trim groups under those of the load row and Rf where it was, and RV ends over the reference
+# switch to keep DREF short.
 ROWS = [
-    ("VDD", "MW0 MW1 MW2 |11 MB1 MB2 MB4 MB0"),
-    ("VSS", "MI0N MS0N |8.4 MI1N MS1N |8.7 MI2N MS2N |5.5 RF | DN M2 M1 M2 M1 M2 M1 M2 DN | M3 | RO |1 RVB"),
-    ("VDD", "MI0P MS0P MU0 |7 MI1P MS1P MU1 |7 MI2P MS2P MU2 |30.5 "
+    ("VDD", "MW0 MW1 MW2 |11 MB1 MB2 MB4 MB0 MW3"),
+    ("VSS", "MI0N MS0N MN0B MN0A |1.49 MI1N MS1N MN1B MN1A |1.49 MI2N MS2N MN2B MN2A |1.24 "
+            "MIPN MDI MSR |1.89 RF | DN M2 M1 M2 M1 M2 M1 M2 DN | M3 | RO |1 RVB"),
+    ("VDD", "MI0P MS0P MU0 MP0A MP0B MI1P MS1P MU1 MP1A MP1B MI2P MS2P MU2 MP2A MP2B MIPP MUR |33.42 "
             "DP ML0 ML4 ML0 ML2 ML0 ML1 MPREF ML1 ML0 ML2 ML0 ML4 ML0 DP"),
-    (None, "RV |43 RB"),
+    (None, "|15.22 RV |28.12 RB"),
 ]
 
 # Metal3 tracks below, between and above the rows, as levels from the bottom. The row below a
 # channel takes the lowest level of a net and the row above it the highest, so a net may hold two
 # levels to keep the stubs of the two rows apart.
 CHANNELS = [
-    ["SB0", "SB1", "SB2"],
-    ["VB", "T0B T1B T2B", "VBP OUT"],
-    ["TRIM0 TRIM1 TRIM2 RFIN RFOUT", "T0B T1B T2B G3", "G0 G1 G2", "X VDD"],
-    ["T0B T1B T2B", "TRIM0 TRIM1 TRIM2", "G0", "G1", "G2", "VBP", "IBIAS", "G3"],
+    ["PD", "SB0", "SB1", "SB2 SB3"],
+    ["VB VBP", "W0 W1 W2 PD", "N0 N1 N2 IBIAS OUT"],
+    ["TRIM0 TRIM1 TRIM2 RFIN RFOUT", "T0B T1B T2B W0 W1 W2 DREF G3", "G0 G1 G2 PD", "PDB X VDD"],
+    ["T0B T1B T2B PD", "TRIM0 TRIM1 TRIM2", "G0", "G1", "G2", "VBP", "DREF", "G3 PDB"],
     ["VDD"],
 ]
 WIDTH = {"X": 0.8, "OUT": 2.0, "RFIN": 0.6, "VDD": 1.6,
-         "SB0": 0.5, "SB1": 0.5, "SB2": 0.5}  # Metal3 tracks; others 0.4
+         "SB0": 0.5, "SB1": 0.5, "SB2": 0.5, "SB3": 1.0}  # Metal3 tracks; others 0.4
 
 # The load and bleed drain straps are each bridged into one strap along their row. The X and OUT
 # stubs of the input row run on across the channel to that strap, so the rows meet without a
@@ -106,6 +124,11 @@ RAISED = {"M1", "MB0", "MB1", "MB2", "MB4"}
 # The input and bleed gates are joined by their Metal1 bars along the row, so only the first
 # segment takes a stub and no RFIN track runs over the X stubs.
 JOINED = {(1, "RFIN"), (0, "VB")}
+
+# MW3 takes one gate stub, at its left end, where PD comes up from its track below the bleed row.
+# A PD track over the whole switch would run along VB and OUT in the channel above.
+SINGLE_STUB = {"MW3"}
+
 STRAPPED = (0, 1)  # rows whose rail gets a Metal5 strap
 
 CAPS = {"CVB": 8.0, "CC": 62.0, "CV": 112.0}  # left edges, far enough apart to keep X and RFIN apart
@@ -114,10 +137,13 @@ TABS = {"CVB": (0.95, 0.5), "CC": (0.1, 0.95), "CV": (0.25, 0.75)}  # top and bo
 # Metal4 jumpers join a net's tracks in the channels named by index. An anchor is a segment
 # (x from its left edge), a capacitor plate (CC.0 top, CC.1 bottom) or a side of the tap rings.
 JUMPERS = [
-    ("TRIM0", "MI0N", 0.0, [2, 3]), ("T0B", "MS0N", 0.0, [1, 2, 3]), ("G0", "MS0N", 1.0, [2, 3]),
-    ("TRIM1", "MI1N", 0.0, [2, 3]), ("T1B", "MS1N", 0.0, [1, 2, 3]), ("G1", "MS1N", 1.0, [2, 3]),
-    ("TRIM2", "MI2N", 0.0, [2, 3]), ("T2B", "MS2N", 0.0, [1, 2, 3]), ("G2", "MS2N", 1.0, [2, 3]),
-    ("VBP", "MS2N", 2.0, [1, 3]),
+    ("TRIM0", "MI0N", 0.0, [2, 3]), ("T0B", "MS0N", 0.0, [2, 3]), ("G0", "MS0N", 1.0, [2, 3]),
+    ("TRIM1", "MI1N", 0.0, [2, 3]), ("T1B", "MS1N", 0.0, [2, 3]), ("G1", "MS1N", 1.0, [2, 3]),
+    ("TRIM2", "MI2N", 0.0, [2, 3]), ("T2B", "MS2N", 0.0, [2, 3]), ("G2", "MS2N", 1.0, [2, 3]),
+    ("W0", "MN0A", 1.6, [1, 2]), ("W1", "MN1A", 1.6, [1, 2]), ("W2", "MN2A", 3.95, [1, 2]),
+    ("VBP", "MS0N", 2.0, [1, 3]),  # well away from the VB jumper
+    ("PD", "MIPN", 0.0, [2, 3]), ("PDB", "MDI", 0.46, [2, 3]), ("DREF", "MSR", 2.245, [2, 3]),
+    ("PD", "MSR", 5.5, [0, 2]), ("PD", "MW3", 0.0, [0, 1]),  # under the bleed row, clear of VB
     ("RFIN", "CVB.0", 0, [2]), ("VB", "CVB.1", 0, [1]),
     ("X", "CC.0", 0, [2]), ("G3", "CC.1", 0, [2, 3]),
     ("VDD", "CV.0", 0, [4]), ("VBP", "CV.1", 0, [3]),
@@ -125,14 +151,14 @@ JUMPERS = [
 ]
 
 # Ports in the order of the subcircuit, each labelled on its track in a channel or on its ring
-PORTS = [("RFIN", 2), ("RFOUT", 2), ("IBIAS", 3), ("TRIM2", 2), ("TRIM1", 2), ("TRIM0", 2),
+PORTS = [("RFIN", 2), ("RFOUT", 2), ("IBIAS", 1), ("TRIM2", 2), ("TRIM1", 2), ("TRIM0", 2), ("PD", 2),
          ("VDD", "ring"), ("VSS", "ring")]
 
 # Direction and use of each labelled port in the LEF abstract, in the order of the subcircuit
 PINS = {
     "RFIN": ("INPUT", "ANALOG"), "RFOUT": ("OUTPUT", "ANALOG"), "IBIAS": ("INPUT", "ANALOG"),
     "TRIM2": ("INPUT", "SIGNAL"), "TRIM1": ("INPUT", "SIGNAL"), "TRIM0": ("INPUT", "SIGNAL"),
-    "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"),
+    "PD": ("INPUT", "SIGNAL"), "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"),
 }
 
 # RULES
@@ -142,7 +168,7 @@ BAR_POLY, BAR_METAL = (0.18, 0.48), (0.20, 0.46)  # gate bar above the active ar
 TAP_GAP, RAIL, TAP_TOP, TAP_SIDE = 0.6, {"VSS": 2.0, "VDD": 2.0}, 0.8, 2.0
 MARGIN, LEVEL_GAP = 0.8, 0.35
 GATE_STUB = 0.29  # one Via1 with its end caps
-STUB, STUB_PITCH = {"X": 1.2, "OUT": 0.8, "VDD": 0.8, None: 0.5}, 4.0
+STUB, STUB_PITCH = {"X": 1.2, "OUT": 0.8, "VDD": 0.8, "SB3": 0.8, None: 0.5}, 4.0
 STRAP = {"X": 0.4, None: 0.6}  # drain and source straps
 JUMPER = 0.4
 LAYERS = {
@@ -371,6 +397,8 @@ def mos(row, rail, seg, x, y):
         for strip in shapes["Metal1"]:
             rect("Metal1", strip.left, top_y - 0.01, strip.right, top_y + BAR_METAL[0] + 0.01)
         ends, middle = [], None
+    elif seg["name"] in SINGLE_STUB:
+        ends, middle = [(left, left + GATE_STUB)], None
     elif not up:
         ends, middle = fingers(left, x1, nets["g"]), None
     elif narrow:
