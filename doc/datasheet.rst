@@ -288,17 +288,23 @@ Layout
 
 .. image:: img/layout.png
 
-The core is 161.3 x 92.4 um (14,905 um2), drawn by ``layout/kasplen.py``
+The core is 161.3 x 93.7 um (15,107 um2), drawn by ``layout/kasplen.py``
 from the kit's PCells, with DRC clean and LVS matching in ``signoff run
 signoff/kasplen_core.toml``. From the bottom:
 
-- the bleed row, with the source switches and the trimmed segments;
+- the bleed row, with the source switches and the trimmed segments, and
+  MB0's power-down switch MW3 beside MB0;
 - the input row, with M1 and M2 interdigitated in three and four segments
   between NMOS dummies, Rf beside them, and M3, the output resistor and the
   bleed gate resistor at its right end;
 - the load row, with the load segments around MPREF in one array between
-  PMOS dummies, and the trim inverters and switches at its left;
+  PMOS dummies;
 - the bias resistors, and the three MIM capacitors above.
+
+The trim inverters and switches, the NAND gates of the bleed switches and
+the power-down inverter, reference switch, DREF pull-up and IBIAS hold sit at
+the left end of the input and load rows. PD runs to MW3 below the bleed row,
+away from VB and OUT.
 
 The substrate and the NWell are tied by tap rings around each row. M1 and M2
 share their gate bar, because their ratio sets the cancelling, and the load
@@ -306,7 +312,7 @@ segments share one array with MPREF, because their ratio to it sets I1.
 
 ``make layout`` also writes the LEF abstract ``build/layout/kasplen.lef``
 from the drawing, and ``signoff run signoff/kasplen_core.toml`` checks it
-against the layout. It is a CLASS BLOCK macro of 161.26 x 92.43 um. The
+against the layout. It is a CLASS BLOCK macro of 161.26 x 93.68 um. The
 GDS cell's lower left corner lies at (-0.5, 0.8) um, so the LEF carries that
 ORIGIN. Every pin is inside the outline, reached from above, and Metal1 to
 TopMetal1 are under OBS elsewhere, so TopMetal2 is free over the macro.
@@ -322,7 +328,7 @@ TopMetal1 are under OBS elsewhere, so TopMetal2 is free over the macro.
      - input, output, input
      - analog
      - Metal3
-   * - TRIM2, TRIM1, TRIM0
+   * - TRIM2, TRIM1, TRIM0, PD
      - input
      - signal
      - Metal3

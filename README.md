@@ -127,7 +127,7 @@ band floor at the slow corners as its one recorded miss.
 
 ### Drawn core
 
-The core is 161 x 92 um (14,905 um2), drawn by `layout/kasplen.py` from the
+The core is 161 x 94 um (15,107 um2), drawn by `layout/kasplen.py` from the
 kit's PCells. `signoff run signoff/kasplen_core.toml` in the same `.ci/run`
 passes DRC with zero errors, matches LVS, and holds the tone row on the
 extraction (SIGNOFF PASS). The layout script also writes the LEF abstract
