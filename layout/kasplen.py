@@ -51,12 +51,14 @@ DEVICES = {
     "MW0": ("pmos", 46.46, 0.13, 23, "SB0 W0 VDD"),
     "MW1": ("pmos", 92.92, 0.13, 23, "SB1 W1 VDD"),
     "MW2": ("pmos", 185.84, 0.13, 46, "SB2 W2 VDD"),
-    "MW3": ("pmos", 177.76, 0.13, 44, "SB3 PD VDD"),
+    "MW3": ("pmos", 177.76, 0.13, 44, "SB3 PDI VDD"),
     "MIPN": ("nmos", 0.5, 0.13, 1, "PDB PD VSS"),
     "MIPP": ("pmos", 1, 0.13, 1, "PDB PD VDD"),
+    "MIIN": ("nmos", 0.5, 0.13, 1, "PDI PDB VSS"),
+    "MIIP": ("pmos", 1, 0.13, 1, "PDI PDB VDD"),
     "MSR": ("nmos", 41.4, 0.13, 9, "DREF PDB IBIAS"),
     "MUR": ("pmos", 0.5, 0.13, 1, "DREF PDB VDD"),
-    "MDI": ("nmos", 0.5, 0.13, 1, "IBIAS PD VSS"),
+    "MDI": ("nmos", 0.5, 0.13, 1, "IBIAS PDI VSS"),
     "RF": ("rsil", 1, 20.1, 1, "RFIN X"),
     "RO": ("rsil", 4, 3, 1, "OUT RFOUT"),
     "RV": ("rhigh", 0.5, 15, 1, "VBP DREF"),
@@ -92,8 +94,8 @@ for name, (like, count, net) in DUMMIES.items():
 ROWS = [
     ("VDD", "MW0 MW1 MW2 |11 MB1 MB2 MB4 MB0 MW3"),
     ("VSS", "MI0N MS0N MN0B MN0A |1.49 MI1N MS1N MN1B MN1A |1.49 MI2N MS2N MN2B MN2A |1.24 "
-            "MIPN MDI MSR |1.89 RF | DN M2 M1 M2 M1 M2 M1 M2 DN | M3 | RO |1 RVB"),
-    ("VDD", "MI0P MS0P MU0 MP0A MP0B MI1P MS1P MU1 MP1A MP1B MI2P MS2P MU2 MP2A MP2B MIPP MUR |33.42 "
+            "MIPN MDI MIIN MSR |0.34 RF |1.8 DN M2 M1 M2 M1 M2 M1 M2 DN | M3 | RO |1 RVB"),
+    ("VDD", "MI0P MS0P MU0 MP0A MP0B MI1P MS1P MU1 MP1A MP1B MI2P MS2P MU2 MP2A MP2B MIPP MIIP MUR |31.67 "
             "DP ML0 ML4 ML0 ML2 ML0 ML1 MPREF ML1 ML0 ML2 ML0 ML4 ML0 DP"),
     (None, "|15.22 RV |28.12 RB"),
 ]
@@ -102,9 +104,9 @@ ROWS = [
 # channel takes the lowest level of a net and the row above it the highest, so a net may hold two
 # levels to keep the stubs of the two rows apart.
 CHANNELS = [
-    ["PD", "SB0", "SB1", "SB2 SB3"],
-    ["VB VBP", "W0 W1 W2 PD", "N0 N1 N2 IBIAS OUT"],
-    ["TRIM0 TRIM1 TRIM2 RFIN RFOUT", "T0B T1B T2B W0 W1 W2 DREF G3", "G0 G1 G2 PD", "PDB X VDD"],
+    ["PDI", "SB0", "SB1", "SB2 SB3"],
+    ["VB VBP", "W0 W1 W2 PDI", "N0 N1 N2 IBIAS OUT"],
+    ["TRIM0 TRIM1 TRIM2 RFIN RFOUT", "T0B T1B T2B W0 W1 W2 DREF G3", "G0 G1 G2 PD PDI", "PDB X VDD"],
     ["T0B T1B T2B PD", "TRIM0 TRIM1 TRIM2", "G0", "G1", "G2", "VBP", "DREF", "G3 PDB"],
     ["VDD"],
 ]
@@ -125,8 +127,8 @@ RAISED = {"M1", "MB0", "MB1", "MB2", "MB4"}
 # segment takes a stub and no RFIN track runs over the X stubs.
 JOINED = {(1, "RFIN"), (0, "VB")}
 
-# MW3 takes one gate stub, at its left end, where PD comes up from its track below the bleed row.
-# A PD track over the whole switch would run along VB and OUT in the channel above.
+# MW3 takes one gate stub, at its left end, where PDI comes up from its track below the bleed row.
+# A PDI track over the whole switch would run along VB and OUT in the channel above.
 SINGLE_STUB = {"MW3"}
 
 STRAPPED = (0, 1)  # rows whose rail gets a Metal5 strap
@@ -143,7 +145,7 @@ JUMPERS = [
     ("W0", "MN0A", 1.6, [1, 2]), ("W1", "MN1A", 1.6, [1, 2]), ("W2", "MN2A", 3.95, [1, 2]),
     ("VBP", "MS0N", 2.0, [1, 3]),  # well away from the VB jumper
     ("PD", "MIPN", 0.0, [2, 3]), ("PDB", "MDI", 0.46, [2, 3]), ("DREF", "MSR", 2.245, [2, 3]),
-    ("PD", "MSR", 5.5, [0, 2]), ("PD", "MW3", 0.0, [0, 1]),  # under the bleed row, clear of VB
+    ("PDI", "MSR", 5.5, [0, 2]), ("PDI", "MW3", 0.0, [0, 1]),  # under the bleed row, clear of VB
     ("RFIN", "CVB.0", 0, [2]), ("VB", "CVB.1", 0, [1]),
     ("X", "CC.0", 0, [2]), ("G3", "CC.1", 0, [2, 3]),
     ("VDD", "CV.0", 0, [4]), ("VBP", "CV.1", 0, [3]),
