@@ -9,23 +9,26 @@ common-source stage (M1, Rf and a trimmed PMOS load), and an auxiliary path
 (M2 with a current-reused PMOS bleed, and the follower M3) cancels the channel
 noise of M1 and its load while the signal adds at the output.
 
+A power-down pin turns it off between sensing bursts, and it draws tens of
+nA while off.
+
 Every figure below is from the extracted core unless it says otherwise. The
-run behind the table, the curves and the model's values is the release run
-``signoff run signoff/kasplen.toml --release`` on a clean clone of commit
-b345a38 (verdict SIGNOFF OPEN), read from its ``spec/values.csv``, its bench
-folders and its model bench logs.
+run behind the table, the curves and the model's values is the CI run
+(``.ci/run``, which ends in ``signoff run signoff/kasplen.toml``) on a clean
+clone of commit 0de4890 with an empty HOME (verdict SIGNOFF OPEN), read from
+its ``spec/values.csv``, its bench folders and its model bench logs.
 
 Block diagram
 -------------
 
 ::
 
-                 VDD ──┬───────────────┬────────────────┬───────────────────┐
-                       │               │                │                   │
+                 VDD ──┬───────────────┬────────────────────────────────────┐
+                       │               │               PDB                  │
                     MPREF ── 44k ── ML0..ML4         Rb 100k             MB0..MB4
-                    (diode)  VBP    trimmed load     (rhigh)             bleed, trimmed
-   IBIAS ◄─────────────┘    ┴1.9p      │                │ G3                │ gate VB
-   (100 uA out)                        X ──── Cc 2p ────┤                   │
+                    (diode)  VBP    trimmed load     (rhigh)             bleed, trimmed, with
+   IBIAS ◄── MSR ──────┘    ┴1.9p      │                │ G3                │ gate VB, and the
+   (100 uA out) gate PDB               X ──── Cc 2p ────┤                   │ switches MW0..MW3
                           ┌── Rf ──────┤   (cap_cmim)   M3 follower         │
                           │  (rsil)    M1               │ drain at VDD      │
    RFIN ──────────────────┴────────────┤ gate           ├───────────────────┤── OUT ── 7 ohm ───► RFOUT
@@ -33,6 +36,9 @@ Block diagram
                                ├───────┴── gate of M2 ──┘                   │
                                └── 1.8p ── VB ── 100k ── OUT (low-passed)   │
                  VSS ── sources of M1 and M2, every NMOS bulk
+
+   PD ── inverter ── PDB ── inverter ── PDI     PDB gates MSR, the DREF pull-up and the NANDs, and feeds Rb
+   TRIMn and PDB ── NAND ── gate of MWn         PDI gates MW3 and the IBIAS hold
 
 Ports
 -----
@@ -54,13 +60,18 @@ Ports
      - into the mixer, 250 fF in parallel with 2 kohm to VSS
    * - IBIAS
      - input
-     - VDD less the VSG of MPREF, 0.30 to 0.50 V over the corners
+     - VDD less the VSG of MPREF and the 4 mV of the power-down switch, 0.29
+       to 0.50 V over the corners
      - 100 uA drawn out of the pin by the bias generator, which must stay
-       saturated down to 0.29 V
+       saturated down to 0.29 V; held at VSS in power-down
    * - TRIM2, TRIM1, TRIM0
      - input
      - CMOS, 0 or VDD, static
      - trim code, TRIM2 most significant
+   * - PD
+     - input
+     - CMOS, 0 or VDD, driven from the macro's own supply
+     - power-down at VDD, on at VSS
    * - VDD
      - supply
      - 1.14 to 1.26 V
@@ -71,9 +82,13 @@ Ports
      - substrate and every NMOS bulk
 
 The levels are from ``signoff sim signoff/kasplen.toml op`` at each corner on
-the extracted core of commit 6401096, whose circuit and layout are unchanged
-since. The release run does not run ``op``, because no row reads it. Kasplen has no logic function. The trim pins are static levels set once after
-production trim, so there is no logic bench, no timing and no digital flow.
+the extracted core of commit 0de4890, in the clone of the CI run. The CI run
+does not run ``op``, because no row reads it. At slow_hot the bench's sink
+keeps 0.10 V of VDS above its VDSAT. Kasplen has no logic function. The trim
+pins are static levels set once after production trim, and PD is a static
+enable, so there is no logic bench, no timing and no digital flow. An
+undriven PD floats, and near mid-rail the macro is neither on nor off, so PD
+must always be driven, like the trim pins.
 
 Operating conditions
 --------------------
@@ -91,8 +106,11 @@ Operating conditions
      - 100 uA sunk from IBIAS by an external generator
    * - Trim pins
      - static, set to the code that production trim picks at 27 C and 1.2 V
+   * - PD
+     - VSS for every row of the specification
    * - Source
-     - 50 ohm through an off-macro DC block
+     - 50 ohm through an off-macro DC block of 1 nF, and at most 4.7 nF for
+       the wake-up time
    * - Load
      - the mixer input, 250 fF in parallel with 2 kohm
 
@@ -120,95 +138,113 @@ capacitance, and "model" means the Verilog-A view fitted to it.
      - From
    * - gain, lowest from 0.1 to 5 GHz (dB)
      - at least 10
-     - 9.07 (slow_hot)
-     - 10.53
-     - 11.31
+     - 9.00 (slow_hot)
+     - 10.46
+     - 11.24
      - extracted; missed at slow_hot and slow_cold, recorded out of reach
    * - gain at 1 GHz after trim, 30 mismatch samples at tt, ss and ff (dB)
      - 12.5 to 13.5
-     - 12.84
-     - 13.05 to 13.16
-     - 13.16
+     - 12.82
+     - 13.00 to 13.06
+     - 13.18
      - extracted
    * - S11, highest from 0.1 to 5 GHz (dB)
      - at most -7
-     - -7.88
-     - -7.57
-     - -7.11
+     - -7.90
+     - -7.59
+     - -7.13
      - extracted
    * - noise figure, highest from 0.1 to 5 GHz (dB)
      - at most 5
-     - 3.56
-     - 3.92
-     - 4.20
+     - 3.54
+     - 3.90
+     - 4.22
      - extracted
    * - noise figure at 2.4 GHz (dB), stretch
      - at most 3.8
-     - 3.18
+     - 3.19
      - 3.45
-     - 3.74
+     - 3.76
      - extracted
    * - input P1dB at 1 GHz (dBm)
      - at least -22
-     - -11.54 (slow_hot)
-     - -8.04
-     - -5.99
+     - -11.58 (slow_hot)
+     - -7.99
+     - -5.93
      - extracted, a 1 dB fall at every corner
    * - IIP3 at 2.4 GHz (dBm), stretch
      - at least -10
-     - 0.49 (fast_cold)
-     - 3.64
-     - 3.64
+     - 0.63 (fast_cold)
+     - 3.86
+     - 3.86
      - model
    * - IIP3 at 2.4 GHz (dBm), stretch
      - at least -10
-     - 0.71 (fast_cold)
-     - 3.98
-     - 3.98
+     - 0.85 (fast_cold)
+     - 4.18
+     - 4.18
      - extracted, two tones 50 MHz apart at -30 dBm
    * - Rollett K, lowest from 10 MHz to 20 GHz
      - above 1
-     - 1.44
-     - 1.59
-     - 1.73
+     - 1.45
+     - 1.61
+     - 1.75
      - extracted
    * - Edwards-Sinsky mu, lowest from 10 MHz to 20 GHz
      - above 1
-     - 1.15
+     - 1.16
      - 1.24
-     - 1.34
+     - 1.35
      - extracted
    * - supply power at code 4 (mW)
      - at most 12
      -
-     - 11.79
+     - 11.76
      -
      - extracted, tt only
    * - tone gain, -40 dBm at 1 GHz (dB)
      - 12.5 to 13.5 at tt, at least 10
-     - 12.39
-     - 13.10
-     - 13.23
+     - 12.30
+     - 13.04
+     - 13.16
      - extracted
    * - start-up settling (us)
      - at most 2
-     - 0.72
-     - 0.93
-     - 1.44 (slow_cold)
+     - 0.74
+     - 0.94
+     - 1.47 (slow_cold)
      - extracted
    * - model against transistors at 1 GHz (dB)
      - at most 0.5
      - 0.0004
      - 0.0004
-     - 0.0012
+     - 0.0011
      - model and extracted
+   * - supply current in power-down (uA), project row
+     - at most 2
+     - 0.0011
+     - 0.020
+     - 0.033 (slow_hot)
+     - extracted, at the trimmed code
+   * - wake-up from PD falling (us), project row
+     - at most 2
+     - 0.69
+     - 0.88
+     - 1.27 (slow_cold)
+     - extracted
+   * - recovery from a 0 dBm, 500 ns burst at 1 GHz (us), project row
+     - at most 1
+     - 0.32
+     - 0.35
+     - 0.64 (slow_cold)
+     - extracted
 
 The project's own rows from the design reviews hold too: the repeated trim
 code differs from its first run by 0 dB in all 90 trim runs, the reference
-noise factor term at 0.1 GHz is 0.0033 to 0.029 (limit 0.05), the bleed's
-term at 5 GHz is 0.18 to 0.22 (limit 0.45), the model's 1 GHz gain at codes
-0 and 7 lies within 0.34 dB of the transistors' at every corner (limit
-0.5 dB, fast_cold the worst), and its IIP3 at 2.4 GHz within 0.34 dB of the
+noise factor term at 0.1 GHz is 0.0034 to 0.028 (limit 0.05), the bleed's
+term at 5 GHz is 0.16 to 0.21 (limit 0.45), the model's 1 GHz gain at codes
+0 and 7 lies within 0.35 dB of the transistors' at every corner (limit
+0.5 dB, fast_cold the worst), and its IIP3 at 2.4 GHz within 0.32 dB of the
 transistors' two-tone (limit 1 dB, tt the worst).
 
 The P1dB is read from a tone that steps from -35 to +5 dBm in one transient,
@@ -219,8 +255,8 @@ last 8 ns are read. The gain falls by 1 dB at every corner, with at most
 The supply power of 11.8 mW is under the 12 mW limit and about twice the
 specification's headline of 6 mW. The crossings of the supply, temperature
 and process ranges outside the four corners are in ``doc/crossings.rst``.
-There the band floor misses at four hot crossings, 9.41 dB at sf, 85 C,
-1.14 V the worst, and the tone gain holds at every one.
+There the band floor misses at four hot crossings, 9.32 dB at sf, 85 C,
+1.14 V the worst (the crossings run of commit 0de4890), and the tone gain holds at every one.
 
 Curves
 ------
@@ -242,13 +278,14 @@ with no input:
 
 .. image:: img/startup.png
 
-``doc/plots.py`` draws these from the run folder (``make plots``).
+``doc/plots.py`` draws these, and the power-down plot below, from the run
+folder (``make plots``).
 
 Linearity over the band
 -----------------------
 
 ``make linearity`` sweeps the fitted model of each corner of the same run
-(``models/linearity.py``). IIP3 comes from two tones 10 MHz apart at -20 dBm
+(``models/linearity.py``, run once on the model folders of that CI run). IIP3 comes from two tones 10 MHz apart at -20 dBm
 each, and the input P1dB from single tones from -30 to +10 dBm, as the first
 level where the gain has moved by 1 dB either way.
 
@@ -261,27 +298,96 @@ level where the gain has moved by 1 dB either way.
      - IIP3 at 0.1, 2.4 and 5 GHz (dBm)
      - Input P1dB at 0.1, 2.4 and 5 GHz (dBm)
    * - tt
-     - 1.49, 3.69, 6.04
-     - -7.77, -1.28, 6.03 (rises)
+     - 1.82, 3.92, 6.09
+     - -7.48, -0.68, 6.37 (rises)
    * - slow_hot
-     - -0.71, 2.05, 2.84
-     - -6.13 (rise), -7.57, -6.87
+     - -0.12, 1.77, 2.55
+     - -4.87 (rise), -7.81, -7.16
    * - slow_cold
-     - 1.73, 2.85, 3.91
-     - -7.58 (rise), 1.88 (rise), -4.32
+     - 2.41, 2.98, 3.79
+     - -6.93 (rise), 2.66 (rise), -4.83
    * - fast_cold
-     - -1.63, 0.60, 3.67
-     - -10.99, -7.09, -2.42 (rises)
+     - -1.47, 0.75, 3.81
+     - -10.83, -6.92, -2.15 (rises)
 
 The IIP3 over the band is the model's own. Its third-order terms were fitted
 to transistor two-tones at 1 and 4 GHz and agree with the transistors' two-tone
-at 2.4 GHz within 0.34 dB, and a sweep of the core at tt from 0.3 to 4.5 GHz
+at 2.4 GHz within 0.32 dB, and a sweep of the core at tt from 0.3 to 4.5 GHz
 (probe runs on the extraction of commit 4b06511) rose from 0.9 to 6.7 dBm as
 the model's does. The model's P1dB is not a prediction. Its third-order
 terms hold only where the products are cubic, and at tt and in the cold they
 make the gain rise, while the transistors' gain falls by 1 dB at 1 GHz
 between -12 and -4 dBm (the ``p1db`` row above). Use the ``p1db`` figures for
 compression.
+
+Power-down
+----------
+
+PD at VDD turns the macro off, and every static path
+from VDD opens with the bias generator and the mixer attached:
+
+- the NMOS switch MSR between IBIAS and the MPREF diode opens, a pull-up takes
+  the diode node and VBP to VDD, so the load is off, and a small NMOS holds
+  IBIAS at VSS;
+- Rb hangs from PDB, so G3 and the follower M3 fall to VSS;
+- MB0's source switch MW3 opens, and the trimmed bleed switches take
+  NAND(TRIMn, PDB), so a trim pin at VDD does not hold its segment on;
+- RFIN, X and OUT carry no switch. In power-down RFIN drifts down to near
+  VSS behind the DC block, and RFOUT rests at VSS through the mixer's
+  2 kohm.
+
+PD is buffered twice inside the macro, and the buffered PDI drives the large
+MW3 gate from the macro's own rails. From PD to RFOUT in the on state is
+-104 dB or less from 0.1 to 5 GHz at tt (an AC run of the ``pd`` deck on the
+schematic).
+
+The ``pd`` bench starts on at the trimmed code, raises PD with a 1 ns edge,
+reads the supply current into VDD after 10 us in power-down, and lowers PD
+again. The wake-up time runs from PD crossing half the supply until RFIN and
+RFOUT stay within 10 mV of their final values. The ``recovery`` bench runs a
+-40 dBm tone at 1 GHz and adds a 0 dBm burst of 500 ns in phase with it,
+and the recovery time runs from the burst's end until the tone's gain stays
+within 0.5 dB of its value before the burst. VB, the bleed gate, sets it,
+kicked up by about 0.23 V at slow_cold and settling through its 100 kohm
+(probes of the ``recovery`` deck on the schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - supply current in power-down (nA)
+     - at most 2000
+     - 20.1
+     - 33.4
+     - 1.1
+     - 7.4
+   * - wake-up from PD falling (us)
+     - at most 2
+     - 0.88
+     - 1.07
+     - 1.27
+     - 0.69
+   * - recovery from the burst (us)
+     - at most 1
+     - 0.35
+     - 0.39
+     - 0.64
+     - 0.32
+
+.. image:: img/power_down.png
+
+The wake-up time grows with the off-macro DC block, because RFIN must charge
+it back through about 100 ohm. With the ``pd`` deck at slow_cold on the
+schematic it is 1.26 us with the benches' 1 nF, 1.46 us with 2.2 nF,
+1.54 us with 4.7 nF and 2.62 us with 10 nF, so the block must be 4.7 nF or
+less for 2 us. On waking, RFOUT steps to about 1.2 V for 100 to 250 ns while
+the bleed gate VB charges from VSS (the plot above), so the mixer should be
+enabled after the LNA has woken.
 
 Layout
 ------
@@ -302,9 +408,9 @@ signoff/kasplen_core.toml``. From the bottom:
 - the bias resistors, and the three MIM capacitors above.
 
 The trim inverters and switches, the NAND gates of the bleed switches and
-the power-down inverter, reference switch, DREF pull-up and IBIAS hold sit at
-the left end of the input and load rows. PD runs to MW3 below the bleed row,
-away from VB and OUT.
+the power-down inverters, reference switch, DREF pull-up and IBIAS hold sit
+at the left end of the input and load rows. PDI runs to MW3 below the bleed
+row, away from VB and OUT.
 
 The substrate and the NWell are tied by tap rings around each row. M1 and M2
 share their gate bar, because their ratio sets the cancelling, and the load
@@ -361,9 +467,9 @@ than our voltage gain into the mixer and our worst in-band noise figure.
      - Power (mW)
      - FOM (GHz/mW)
    * - Kasplen, extracted, tt
-     - 13.1 (voltage, 1 GHz)
+     - 13.0 (voltage, 1 GHz)
      - 0.1 to 5
-     - 3.92 (worst)
+     - 3.90 (worst)
      - 11.8
      - 1.28
    * - Chung et al. (2015), noise-cancelling, inverter with feedback resistor
@@ -394,7 +500,7 @@ Simulating with the Verilog-A view
 ----------------------------------
 
 ``models/kasplen.va`` holds the view that a receiver designer simulates.
-It has the ports RFIN, RFOUT, VDD and VSS, and reads like its equations:
+It has the ports RFIN, RFOUT, PD, VDD and VSS, and reads like its equations:
 
 - an input resistance and capacitance to the self-bias level, with a white
   noise current into RFIN;
@@ -405,7 +511,12 @@ It has the ports RFIN, RFOUT, VDD and VSS, and reads like its equations:
 - the gain at the fitted code, with two real poles, and a parameter ``code``
   that moves it by the 27 C step of the trim table;
 - the output as a source at the DC level of RFOUT, fitted into the mixer
-  load, and the supply current drawn from VDD.
+  load, and the supply current drawn from VDD;
+- PD above half the supply turns the view off: it passes no signal, its
+  output and input rest at VSS (the input through 1 Gohm, which only keeps
+  the node defined), and it draws the power-down current that the model
+  bench measures on the transistors. The switch is instantaneous, so the
+  view does not show the wake-up time.
 
 ``make model`` compiles it with OpenVAF into ``build/models/kasplen.osdi``.
 The model bench writes the fitted card of each corner to its run folder as
@@ -414,7 +525,7 @@ The model bench writes the fitted card of each corner to its run folder as
 .. code-block:: spice
 
    .include model_parameters.inc
-   nkasplen rfin rfout vdd 0 kasplen_fit
+   nkasplen rfin rfout pd vdd 0 kasplen_fit
    .control
    pre_osdi build/models/kasplen.osdi
    .endc
@@ -435,68 +546,76 @@ The fitted values of the same run:
      - 4
      - 5
    * - gain at the fitted code (dB)
+     - 13.18
+     - 12.61
+     - 12.45
      - 13.25
-     - 12.68
-     - 12.54
-     - 13.33
    * - poles (GHz)
-     - 5.55, 30.5
-     - 4.56, 25.3
-     - 5.48, 27.4
-     - 6.73, 34.8
+     - 5.56, 30.1
+     - 4.57, 25.0
+     - 5.50, 27.0
+     - 6.75, 34.4
    * - worst fit error, 0.1 to 5 GHz (dB)
      - 0.022
      - 0.024
      - 0.023
      - 0.020
    * - input R (ohm) and C (fF)
-     - 39.5, 708
-     - 50.3, 641
-     - 39.7, 671
-     - 32.1, 790
+     - 39.5, 705
+     - 50.3, 638
+     - 39.7, 668
+     - 32.1, 787
    * - noise voltage (nV/sqrt(Hz)) and current (pA/sqrt(Hz))
-     - 0.33, 12.7
-     - 0.51, 3.2
-     - 0.33, 10.8
-     - 0.15, 18.4
+     - 0.34, 12.2
+     - 0.51, 0
+     - 0.34, 10.3
+     - 0.16, 18.1
    * - k3 and k3d (1/V2)
-     - 3.7, -16.2
-     - 8.6, -27.5
-     - 8.1, -20.0
-     - -0.3, -33.0
+     - 3.9, -15.5
+     - 9.2, -24.6
+     - 8.5, -18.7
+     - -0.1, -32.0
    * - pole3 (GHz)
-     - 1.71
+     - 1.72
      - 0.10
      - 1.53
-     - 1.92
+     - 1.93
+   * - supply current on (mA) and in power-down (nA)
+     - 10.57, 20.1
+     - 8.70, 33.4
+     - 8.35, 1.1
+     - 11.86, 7.4
 
 The gain and poles are a least-squares fit of the core's response over
 0.1 to 5 GHz with 1 GHz left out, and the model is compared with the core at
 1 GHz. The third-order terms are fitted to the complex products of two-tone
 runs at 1 and 4 GHz (tones 50 MHz apart at -30 dBm each). At slow_hot the
 product hardly turns with frequency, and the fit puts pole3 at the lowest
-value it searches, 0.1 GHz.
+value it searches, 0.1 GHz, and the noise fit puts the noise current at
+zero, its lower bound. In power-down the view's gain is -212 dB or less at
+1 GHz, and its supply current equals the transistors' (the model bench stops
+if either fails).
 
 The view is valid into the mixer load that it was fitted with, because its
 output is a source. Its input R and C are a least-squares fit of the input
 admittance over the band, so its S11 follows the core's only roughly (about
--6.9 dB at 5 GHz at tt, against -7.57 dB on the core). Its noise sources are
+-6.9 dB at 5 GHz at tt, against -7.59 dB on the core). Its noise sources are
 white and uncorrelated, fitted to the noise figure at 1 and 5 GHz.
 
 Open items
 ----------
 
 ``signoff/pending`` holds one item. The gain at 5 GHz misses its 10 dB floor
-at slow_hot (9.07 dB) and slow_cold (9.74 dB), and at four hot crossings.
+at slow_hot (9.00 dB) and slow_cold (9.66 dB), and at four hot crossings.
+MB0's power-down switch took 0.07 dB off it (9.07 dB at slow_hot before).
 Three attempts are recorded in ``doc/attempts/``, and the locked row names
 them as out of reach, so the row stays printed as unmet with its best figure
 and may stand at a release. The analysis is in ``doc/design_failures.rst``.
 
-The release checks ran once on a clean clone of commit b345a38:
-
-- ``signoff run signoff/kasplen_core.toml --release`` ended with
-  ``SIGNOFF PASS kasplen_core: 7 passed; not applicable: rebuilt, goals``.
-- ``signoff run signoff/kasplen.toml --release`` ended with ``SIGNOFF OPEN
-  kasplen (not signed off): 2 passed; open: spec; not applicable: logic,
-  liberty, arcs, reference, rebuilt, goals``, with 16 of 17 rows met and the
-  note that gain_band is unmet and recorded as out of reach.
+The CI run of commit 0de4890 ended with ``SIGNOFF PASS kasplen_core: 7
+passed; not applicable: rebuilt, goals`` and ``SIGNOFF OPEN kasplen (not
+signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs,
+reference, rebuilt, goals``, with 19 of 20 rows met, all three planted faults
+caught, and the note that gain_band is unmet and recorded as out of reach.
+The release checks (``--release``) ran on the same clone after it and ended
+with the same two verdicts and the same ``spec/values.csv``.

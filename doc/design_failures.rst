@@ -315,6 +315,8 @@ negative capacitance for the signal, raised the floor at slow_hot by only
 
 The locked row names the three attempt records as out of reach, and it
 stays in ``signoff/pending`` with its best figure, 9.07 dB at slow_hot. The
+power-down pin's source switch on MB0 took 0.07 dB more, to 9.00 dB in the
+CI run of commit 0de4890. The
 size levers left are small. By hand, running the load at a VSG near 0.95 V
 would halve its width and take about 30 fF off X, worth about 0.3 dB at 5 GHz, but the
 IBIAS pin would fall below 0.2 V at the slow corners. On the first cut's

@@ -185,7 +185,7 @@ D1, D2 and D4. D5 to D8 were hand calculations.
      - serious
      - Run at sf and fs at both ends of temperature and supply, with the
        other crossings (``make crossings``, ``doc/crossings.rst``). On the
-       extracted core the floor is 9.41 dB at sf, 85 C, 1.14 V, where the
+       extracted core of commit 0de4890 the floor is 9.32 dB at sf, 85 C, 1.14 V, where the
        trim picks code 3, and it misses at three other hot crossings. These
        are listed with the band floor in ``signoff/pending``.
      - crossings run
@@ -333,6 +333,128 @@ release run of commit b345a38 unless a run is named.
        metal under its label, and the other metal under OBS.
      - ``lef`` of ``signoff/kasplen_core.toml``
 
+Review of the modes
+-------------------
+
+The plan's power-down pin was read before it was built, by a reviewer with
+the specification, the netlist, the README and the plan (M1 to M5). The
+change as built was then read by a second reviewer who had no part in it,
+with only the specification, the netlist before and after, their difference
+and a one-page description of the change (P1 to P7). That reviewer ran probe
+decks of their own on the schematic, with a bench sink of their own, and did
+not see the layout, the project's benches or the model. The figures of the
+fixes are from the CI run of commit 0de4890, on the extracted core, unless a run
+is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - A PMOS series switch between IBIAS and the MPREF diode node has only
+       the node's own 0.30 to 0.50 V of gate drive against a threshold of
+       0.47 to 0.54 V, so it would leave the macro unbiased when on.
+     - serious
+     - The switch MSR is an NMOS gated by PDB, outside the diode so that its
+       drop does not move the mirror. At 41.4 um it drops 4 mV at 100 uA,
+       and the bench sink keeps 0.10 V of VDS above VDSAT at slow_hot
+       (``op`` on the schematic).
+     - ``power`` at tt; ``pd``: project rows ``pd_current`` and ``wakeup``
+   * - M2
+     - The trimmed bleed segments' source switches followed the trim pins, so
+       in power-down a pin at VDD kept its segment on as a diode-connected
+       PMOS into the mixer's 2 kohm (VB follows OUT through a resistor with
+       no DC current), about 0.3 mA at code 4 or 5.
+     - serious
+     - The switch gates come from NAND(TRIMn, PDB). The planted fault that
+       leaves MW2 on its trim inverter draws 301 uA in power-down at
+       slow_hot (``signoff sim`` of ``pd`` on the faulted extraction).
+     - ``pd`` at every corner at the trimmed code; fault
+       ``tests/cases/fault_bleed_nand.patch`` (``spec:pd_current``)
+   * - M3
+     - At the low-power reference current the gain at a fixed code drops by
+       1.0 to 1.5 dB, so trim picks code 6 or 7 and the power at that code
+       is 7.0 to 7.4 mW.
+     - serious
+     - Taken up with the low-power operating point, not in this change.
+     - none yet
+   * - M4
+     - Once its switch opens, nothing holds the IBIAS pin.
+     - minor
+     - A 0.5 um NMOS (MDI) holds IBIAS at VSS in power-down. The bench's own
+       mirror cannot pull the pin below VSS.
+     - ``pd`` with the bench's sink attached
+   * - M5
+     - The MB0 switch degenerates the base bleed segment, so the on-state
+       rows cannot stay exactly as they were.
+     - minor
+     - MW3 is 177.8 um, twice the width per segment width of the trimmed
+       segments' switches (14 mV at 1 mA, design failure "Degeneration of
+       the base bleed segment"). The band floor at slow_hot moved from 9.07
+       to 9.00 dB, and its pending row takes the new figure. Every on-state
+       row that was met is met.
+     - the whole CI run
+   * - P1
+     - In power-down RFIN falls to 0.03 to 0.11 V, so on waking the
+       off-macro DC block must recharge through about 100 ohm, and the
+       wake-up time grows with the block. With the ``pd`` deck at slow_cold
+       on the schematic it is 1.26 us with 1 nF, 1.46 us with 2.2 nF,
+       1.54 us with 4.7 nF and 2.62 us with 10 nF.
+     - serious
+     - The datasheet gives 4.7 nF as the largest DC block for the 2 us
+       wake-up; the benches use 1 nF, 1.6 ohm at 0.1 GHz. Holding RFIN at
+       its level in power-down would need M1 and M2 biased.
+     - ``pd`` with 1 nF in CI; the larger blocks by hand on the schematic,
+       once
+   * - P2
+     - PD drove the 178 um gate of MW3 straight from the pin, so noise on PD
+       modulated MB0's source: -47 dB from PD to RFOUT at 1 GHz (the
+       reviewer's probe), against -64 dB from TRIM2.
+     - minor
+     - PD is buffered twice in the macro, and PDI drives MW3 and MDI from the
+       macro's own rails. From PD to RFOUT is then -104 to -121 dB from 0.1
+       to 5 GHz at tt (AC run of the ``pd`` deck on the schematic).
+     - the AC probe, by hand; ``pd``
+   * - P3
+     - MSR takes 4 mV off the compliance of the bias generator at IBIAS.
+     - minor
+     - None. The bench's sink keeps 0.10 V of VDS above VDSAT at slow_hot
+       and 0.17 V at slow_cold (``op`` on the schematic), and the datasheet
+       gives the pin's level.
+     - ``op`` by hand
+   * - P4
+     - The MB0 switch costs more gain at low codes, 0.10 to 0.16 dB at
+       code 0 against 0.05 to 0.07 dB at code 7 (the reviewer's probe).
+     - note
+     - The netlist gives the range. Trim restores the 1 GHz gain, and the
+       band rows are taken at the trimmed code.
+     - ``ac``, ``trim``
+   * - P5
+     - No row judged the new function.
+     - minor
+     - Project rows ``pd_current`` (at most 2 uA), ``wakeup`` (at most
+       2 us) and ``recovery`` (at most 1 us) at every corner.
+     - ``pd``, ``recovery``
+   * - P6
+     - On waking, RFOUT steps to about 1.2 V within 5 ns and stays 0.2 V
+       above its level for 250 to 310 ns, because VB starts at VSS and the
+       bleed turns fully on when its switches close (the reviewer's probe).
+     - note
+     - The datasheet tells the mixer to be enabled after the LNA has woken.
+     - ``pd`` records RFOUT; ``doc/img/power_down.png``
+   * - P7
+     - An undriven PD floats, and at mid-rail the macro is neither on nor
+       off (9 to 12 mA).
+     - note
+     - The datasheet requires PD to be driven from the macro's own supply,
+       like the trim pins.
+     - none
+
 Architecture changes
 --------------------
 
@@ -358,3 +480,9 @@ and by the runs named.
      - A 12-ohm rsil resistor in series with RFOUT.
      - K and mu above 1 at every corner (``sp``), gain at 5 GHz into the
        mixer load (``ac``).
+   * - A3
+     - The power-down pin PD: an NMOS reference switch outside the MPREF
+       diode, a pull-up on the diode node, an IBIAS hold, Rb's top on PDB,
+       a source switch on MB0, NAND-gated bleed switches, and PD buffered
+       to PDI for the MW3 gate.
+     - M1, M2, M4, M5 and P1 to P7 above; every on-state row in the CI run.

@@ -7,7 +7,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from kasplen import compression, sparams, tone
+from kasplen import compression, recovery, sparams, tone
 
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold"]
 
@@ -64,6 +64,7 @@ def main():
     plot_levels(args.run, os.path.join(args.images, "level.png"), title)
     plot_trim(args.run, os.path.join(args.images, "trim.png"), title)
     plot_startup(args.run, os.path.join(args.images, "startup.png"), title)
+    plot_power_down(args.run, os.path.join(args.images, "power_down.png"), title)
     return 0
 
 
@@ -132,6 +133,43 @@ def plot_startup(run, path, title):
     axis.set_ylabel("V")
     axis.set_ylim(0, 1.6)
     save(figure, axis, path, title, "start-up from the 100 ns supply ramp", fontsize=6, ncol=4, loc="upper center")
+
+
+def plot_power_down(run, path, title):
+    """RFOUT as PD falls, and the 1 GHz gain after the 0 dBm burst, at each corner."""
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.2), dpi=80)
+    for n, corner in enumerate(CORNERS):
+        names, data = tone.read_wrdata(os.path.join(run, "pd", corner, "pd.dat"))
+        columns = [name.lower() for name in names]
+        pd_level = data[:, columns.index("v(pd)")]
+        falling = np.nonzero(pd_level > pd_level.max() / 2)[0][-1]
+        time = (data[:, 0] - data[falling, 0]) * 1e6
+        axes[0].plot(time, data[:, columns.index("v(rfout)")], color=f"C{n}", label=corner)
+
+        names, data = tone.read_wrdata(os.path.join(run, "recovery", corner, "recovery.dat"))
+        columns = [tone.column(names, data, name, corner) for name in ("v(env)", "v(rfin)", "v(rfout)")]
+        start, end = recovery.burst(data[:, 0], columns[0])
+        before = recovery.window_gain(data[:, 0], columns[1], columns[2], start, 1e9, recovery.BEFORE_PERIODS)
+        stops = np.arange(end + 10e-9, data[-1, 0], 10e-9)
+        gains = [recovery.window_gain(data[:, 0], columns[1], columns[2], stop, 1e9, 10) for stop in stops]
+        axes[1].plot((stops - 5e-9 - end) * 1e6, np.array(gains) - before, color=f"C{n}", label=corner)
+    axes[0].set_xlim(-0.5, 3)
+    axes[0].set_xlabel("time from PD falling (us)")
+    axes[0].set_ylabel("RFOUT (V)")
+    axes[0].set_title("wake-up", fontsize=9)
+    for band in (-0.5, 0.5):
+        axes[1].axhline(band, color="k", linewidth=0.8, linestyle="--")
+    axes[1].set_xlim(0, 2)
+    axes[1].set_xlabel("time from the burst's end (us)")
+    axes[1].set_ylabel("gain change (dB)")
+    axes[1].set_title("recovery from a 0 dBm, 500 ns burst", fontsize=9)
+    for axis in axes:
+        axis.grid(True, linewidth=0.3)
+    axes[0].legend(fontsize=7)
+    figure.suptitle(title, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
 
 
 if __name__ == "__main__":

@@ -15,8 +15,10 @@ Testbenches
 
 Every bench drives RFIN from a 50-ohm source through a 1 nF DC block, draws
 100 uA out of IBIAS through a kit NMOS mirror (so the noise of a real sink is
-counted), drives the trim pins from the supply and loads RFOUT with 250 fF and
-2 kohm, except ``sp``. The shared lines are in ``benches/fixture.inc``.
+counted), drives the trim pins from the supply, holds PD at VSS unless the
+bench moves it, and loads RFOUT with 250 fF and 2 kohm, except ``sp``. The
+shared lines are in ``benches/fixture.inc``, where PD's edges are deck
+parameters whose defaults lie past the end of every run.
 
 .. list-table::
    :header-rows: 1
@@ -46,8 +48,9 @@ counted), drives the trim pins from the supply and loads RFOUT with 250 fF and
      - ``nf_1g_db`` and the noise factor term of M1, the load, Rf, M2, M3,
        the bleed with its gate resistor, the bleed's source switches, the
        output resistor, Rb, the MIM capacitors, the mixer load and the
-       reference (MPREF, the VBP filter, the bench mirror and the trim
-       switches and inverters) at 0.1, 2.4 and 5 GHz
+       reference (MPREF, the VBP filter, the bench mirror, the trim
+       switches and inverters, and the power-down switches and gates) at
+       0.1, 2.4 and 5 GHz
    * - ``p1db``
      - one 7.6 us transient at 1 GHz whose available input power steps from
        -35 to +5 dBm (2 dB steps from -12 dBm, 800 ns a step from -12 to
@@ -70,6 +73,24 @@ counted), drives the trim pins from the supply and loads RFOUT with 250 fF and
      - ``settle_us``, from the supply at 90% until RFIN and RFOUT stay
        within 10 mV of their final values
      - ``trim_code``
+   * - ``pd``
+     - 20.2 us transient from the operating point at the trimmed code: PD
+       rises at 0.2 us and falls at 10.2 us, each edge 1 ns long, with no
+       input
+     - ``current_ua``, the supply current into the macro's VDD over the last
+       microsecond of power-down; ``wakeup_us``, from PD falling through half
+       the supply until RFIN and RFOUT stay within 10 mV of their final
+       values
+     - the current over the microsecond before, the supply current on before
+       and after, each node's wake-up time and drift
+   * - ``recovery``
+     - 3.1 us transient at 1 GHz from the operating point at the trimmed
+       code: a -40 dBm tone throughout, and a 0 dBm burst in phase with it
+       from 100 to 600 ns, read by ``kasplen.recovery``
+     - ``recovery_us``, from the burst's end until the tone's gain, read in
+       10-period windows, stays within 0.5 dB of its value before the burst
+     - the gain before the burst and its drift there, the burst's end, the
+       worst deviation after it
    * - ``model``
      - .op, .ac 0.1 to 5 GHz, .noise and two-tone transients (tones 50 MHz
        apart at -30 dBm each, from 1, 2.4 and 4 GHz) on the core at its
@@ -78,7 +99,9 @@ counted), drives the trim pins from the supply and loads RFOUT with 250 fF and
      - ``gain_error_db``, ``code_error_db``, ``iip3_error_db``,
        ``iip3_dbm``, ``iip3_core_dbm``
      - each fitted parameter (``fit_*``), the worst fit error of the gain over
-       the band, and the 1 GHz gain of the core and of the view at each code
+       the band, the 1 GHz gain of the core and of the view at each code, and
+       the power-down current of the core and the view with the view's gain
+       in power-down
    * - ``op``
      - operating point at code 4, for the sizing notes
      - none
@@ -92,7 +115,14 @@ writes each finger on its own. A device that no rule knows, or an empty group,
 fails the run, and the noise terms with the source must add up to the whole
 output noise. The start-up bench takes its final values from the last point of
 the run and fails when they still drift by more than 1 mV over the last 2 us
-or when a node never settles.
+or when a node never settles. The ``pd`` bench does the same after PD falls,
+and it also fails when PD never crosses half the supply, when a node never
+leaves its band after PD falls, or when the power-down current of its last
+two microseconds differs by more than 10% and 1 nA. The ``recovery`` reader
+fails on a record with no burst or more than one, a gain that has not
+settled before the burst, a gain that never returns to its band, and a
+record that ends before the gain has stayed in the band for as long as it
+took to get there, and 0.5 us at least.
 
 Every bench but ``power`` finds its trim code first with
 ``benches/trim_search.inc``. It simulates the 1 GHz gain of every code at 27 C
@@ -145,6 +175,9 @@ same way, with a response of known gain and poles in both orders, known R and
 C, known noise sources, known third-order terms with and without their pole,
 two-tone products of a known cubic in both orders, a tone with its product,
 and with garbled tables, an active input and figures that no noise fits.
+The recovery reader is tested with a known step, an exponential recovery, a
+gain that never recovers, moving DC levels, a burst at either end, two
+bursts, and garbled, short and non-finite files.
 
 Planted faults
 --------------
@@ -171,6 +204,13 @@ with ``make layout``, and the run must turn a passing item into a failing one.
        model bench's fitted input resistance moves from 39.5 to 57.9 ohm and
        its first pole from 5.55 to 3.61 GHz at tt (``signoff sim`` runs of
        ``sp`` and ``model`` on the patched copy)
+   * - ``fault_bleed_nand.patch``
+     - the source switch of the 4-unit bleed segment left on the trim
+       inverter's output instead of NAND(TRIM2, PDB), in the netlist and in
+       the drawing, so the segment stays on in power-down
+     - ``spec:pd_current`` of ``signoff/kasplen.toml`` (301 uA at slow_hot
+       in ``signoff sim signoff/kasplen.toml pd --corner slow_hot`` on the
+       patched copy)
    * - ``fault_bleed_source.patch``
      - the drawn 4-unit bleed segment with its source on the 2-unit switch
      - ``lvs`` of ``signoff/kasplen_core.toml``

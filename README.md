@@ -7,12 +7,12 @@ voltage gain, from 1.2 V, with no inductor. The input match and the noise
 cancelling come from resistive feedback around a common-source stage.
 
 ```
-                 VDD ──┬───────────────┬────────────────┬───────────────────┐
-                       │               │                │                   │
+                 VDD ──┬───────────────┬────────────────────────────────────┐
+                       │               │               PDB                  │
                     MPREF ── 44k ── ML0..ML4         Rb 100k             MB0..MB4
-                    (diode)  VBP    trimmed load     (rhigh)             bleed, trimmed
-   IBIAS ◄─────────────┘    ┴1.9p      │                │ G3                │ gate VB
-   (100 uA out)                        X ──── Cc 2p ────┤                   │
+                    (diode)  VBP    trimmed load     (rhigh)             bleed, trimmed, with
+   IBIAS ◄── MSR ──────┘    ┴1.9p      │                │ G3                │ gate VB, and the
+   (100 uA out) gate PDB               X ──── Cc 2p ────┤                   │ switches MW0..MW3
                           ┌── Rf ──────┤   (cap_cmim)   M3 follower         │
                           │  (rsil)    M1               │ drain at VDD      │
    RFIN ──────────────────┴────────────┤ gate           ├───────────────────┤── OUT ── 7 ohm ───► RFOUT
@@ -20,6 +20,9 @@ cancelling come from resistive feedback around a common-source stage.
                                ├───────┴── gate of M2 ──┘                   │
                                └── 1.8p ── VB ── 100k ── OUT (low-passed)   │
                  VSS ── sources of M1 and M2, every NMOS bulk
+
+   PD ── inverter ── PDB ── inverter ── PDI     PDB gates MSR, the DREF pull-up and the NANDs, and feeds Rb
+   TRIMn and PDB ── NAND ── gate of MWn         PDI gates MW3 and the IBIAS hold
 ```
 
 M1 with its PMOS load and the rsil feedback resistor Rf sets a 50-ohm input
@@ -41,60 +44,84 @@ gain rises with the code. A 7-ohm series resistor at RFOUT keeps Rollett K and
 mu above 1 up to 20 GHz at the four corners, so the macro is unconditionally
 stable there.
 
+PD at VDD turns the macro off. The inverters from PD give PDB and PDI, on
+the macro's own rails. An NMOS switch (MSR) outside the MPREF diode opens
+the reference, a pull-up takes the diode node DREF and with it VBP and the
+load to VDD, and a small NMOS holds IBIAS at VSS. Rb hangs from PDB, so G3
+and M3 fall to VSS with it. MB0 gets a source switch (MW3) on PDI, and the
+trimmed bleed switches take NAND(TRIMn, PDB), so a trim pin at VDD no longer
+holds its segment on. No switch sits on RFIN, X or OUT, so the signal nodes
+see no more capacitance than before.
+
 ## Ports
 
 | port | direction | level | function |
 | --- | --- | --- | --- |
-| RFIN | input | self-biased, 0.62 to 0.71 V over the corners | RF input, DC-coupled; the DC block is off the macro |
+| RFIN | input | self-biased, 0.62 to 0.71 V over the corners | RF input, DC-coupled; the DC block is off the macro, 1 nF in the benches and at most 4.7 nF for the wake-up time |
 | RFOUT | output | DC 0.31 to 0.50 V over the corners | into the mixer, 250 fF in parallel with 2 kohm to VSS |
-| IBIAS | input | VDD less the VSG of MPREF, 0.30 to 0.50 V over the corners | 100 uA drawn out of the pin by the bias generator, which must stay saturated down to 0.29 V |
+| IBIAS | input | VDD less the VSG of MPREF and the 4 mV of the power-down switch, 0.29 to 0.50 V over the corners | 100 uA drawn out of the pin by the bias generator, which must stay saturated down to 0.29 V; held at VSS in power-down |
 | TRIM2, TRIM1, TRIM0 | input | CMOS, 0 or VDD | trim code, TRIM2 most significant; a pin at VDD adds its segment |
+| PD | input | CMOS, 0 or VDD, driven from the macro's own supply | power-down at VDD; the macro is on at VSS |
 | VDD | supply | 1.14 to 1.26 V | |
 | VSS | ground | 0 V | substrate and every NMOS bulk |
+
+The levels are from `signoff sim signoff/kasplen.toml op` at each corner on
+the extracted core of commit 0de4890, at code 4. An undriven PD floats, and
+near mid-rail the macro is neither on nor off, so PD must always be driven.
 
 ## Results
 
 Every figure is from the extracted core: the drawn layout, extracted by
 signoff with Magic with wire capacitance and every finger as its own device.
-They come from the release run `signoff run signoff/kasplen.toml --release`
-on a clean clone of commit b345a38 (verdict SIGNOFF OPEN), taken from its
-`spec/table.md` and `spec/values.csv`. The model rows come from the
-Verilog-A view that the `model` bench fits to the extracted core at each
-corner. The trimmed code is found by each bench at 27 C and 1.2 V, so the
-corner columns hold the gain at the code that production trim would pick
-(code 5 at tt and fast_cold, 4 at the slow corners).
+They come from the CI run (`.ci/run`, with an empty HOME) on a clean clone of
+commit 0de4890 (verdict SIGNOFF OPEN), taken from its `spec/table.md` and
+`spec/values.csv`. The model rows come from the Verilog-A view that the
+`model` bench fits to the extracted core at each corner. The trimmed code is
+found by each bench at 27 C and 1.2 V, so the corner columns hold the gain at
+the code that production trim would pick (code 5 at tt and fast_cold, 4 at
+the slow corners). Every row of the specification is taken with PD at VSS.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| gain, lowest from 0.1 to 5 GHz (dB) | at least 10 | 10.53 | 9.07 | 9.74 | 11.31 | missed at the slow corners, recorded out of reach |
-| gain at 1 GHz after trim, 30 mismatch samples (dB) | 12.5 to 13.5 | 13.05 to 13.16 | 12.84 to 12.95 | | 13.02 to 13.14 | met |
-| S11, highest from 0.1 to 5 GHz (dB) | at most -7 | -7.57 | -7.11 | -7.88 | -7.33 | met |
-| noise figure, highest from 0.1 to 5 GHz (dB) | at most 5 | 3.92 | 4.19 | 3.56 | 4.20 | met |
-| input P1dB at 1 GHz (dBm) | at least -22 | -8.04 | -11.54 | -8.54 | -5.99 | met |
-| Rollett K, lowest from 10 MHz to 20 GHz | above 1 | 1.59 | 1.73 | 1.57 | 1.44 | met |
-| Edwards-Sinsky mu, lowest from 10 MHz to 20 GHz | above 1 | 1.24 | 1.34 | 1.21 | 1.15 | met |
-| supply power at code 4 (mW) | at most 12 | 11.79 | | | | met |
-| tone gain, -40 dBm at 1 GHz (dB) | 12.5 to 13.5 at tt, at least 10 | 13.10 | 12.47 | 12.39 | 13.23 | met |
-| start-up settling (us) | at most 2 | 0.93 | 1.14 | 1.44 | 0.72 | met |
-| noise figure at 2.4 GHz (dB), stretch | at most 3.8 | 3.45 | 3.74 | 3.18 | 3.50 | met |
-| IIP3 at 2.4 GHz from the model (dBm), stretch | at least -10 | 3.64 | 2.10 | 2.83 | 0.49 | met |
-| model against transistors at 1 GHz (dB) | at most 0.5 | 0.0004 | 0.0009 | 0.0008 | 0.0012 | met |
-| IIP3 at 2.4 GHz of the transistors (dBm), stretch | at least -10 | 3.98 | 1.81 | 3.00 | 0.71 | met (project row) |
-| model against transistors at 1 GHz, codes 0 and 7 (dB) | at most 0.5 | 0.0004 | 0.20 | 0.21 | 0.34 | met (project row) |
-| model against transistors, IIP3 at 2.4 GHz (dB) | at most 1 | 0.34 | 0.28 | 0.16 | 0.22 | met (project row) |
+| gain, lowest from 0.1 to 5 GHz (dB) | at least 10 | 10.46 | 9.00 | 9.66 | 11.24 | missed at the slow corners, recorded out of reach |
+| gain at 1 GHz after trim, 30 mismatch samples (dB) | 12.5 to 13.5 | 13.00 to 13.06 | 12.82 to 13.18 | | 12.97 to 13.05 | met |
+| S11, highest from 0.1 to 5 GHz (dB) | at most -7 | -7.59 | -7.13 | -7.90 | -7.35 | met |
+| noise figure, highest from 0.1 to 5 GHz (dB) | at most 5 | 3.90 | 4.22 | 3.54 | 4.16 | met |
+| input P1dB at 1 GHz (dBm) | at least -22 | -7.99 | -11.58 | -8.47 | -5.93 | met |
+| Rollett K, lowest from 10 MHz to 20 GHz | above 1 | 1.61 | 1.75 | 1.59 | 1.45 | met |
+| Edwards-Sinsky mu, lowest from 10 MHz to 20 GHz | above 1 | 1.24 | 1.35 | 1.22 | 1.16 | met |
+| supply power at code 4 (mW) | at most 12 | 11.76 | | | | met |
+| tone gain, -40 dBm at 1 GHz (dB) | 12.5 to 13.5 at tt, at least 10 | 13.04 | 12.40 | 12.30 | 13.16 | met |
+| start-up settling (us) | at most 2 | 0.94 | 1.16 | 1.47 | 0.74 | met |
+| noise figure at 2.4 GHz (dB), stretch | at most 3.8 | 3.45 | 3.76 | 3.19 | 3.49 | met |
+| IIP3 at 2.4 GHz from the model (dBm), stretch | at least -10 | 3.86 | 1.82 | 2.97 | 0.63 | met |
+| model against transistors at 1 GHz (dB) | at most 0.5 | 0.0004 | 0.0009 | 0.0008 | 0.0011 | met |
+| supply current in power-down (uA) | at most 2 | 0.020 | 0.033 | 0.0011 | 0.0074 | met (project row) |
+| wake-up from PD falling (us) | at most 2 | 0.88 | 1.07 | 1.27 | 0.69 | met (project row) |
+| recovery from a 0 dBm, 500 ns burst at 1 GHz (us) | at most 1 | 0.35 | 0.39 | 0.64 | 0.32 | met (project row) |
+| IIP3 at 2.4 GHz of the transistors (dBm), stretch | at least -10 | 4.18 | 1.60 | 3.09 | 0.85 | met (project row) |
+| model against transistors at 1 GHz, codes 0 and 7 (dB) | at most 0.5 | 0.0004 | 0.20 | 0.23 | 0.35 | met (project row) |
+| model against transistors, IIP3 at 2.4 GHz (dB) | at most 1 | 0.32 | 0.22 | 0.12 | 0.22 | met (project row) |
 | repeated code against its first run, 90 trim runs (dB) | at most 0.001 | 0 | 0 | | 0 | met (project row) |
-| reference noise factor term at 0.1 GHz | at most 0.05 | 0.0035 | 0.0042 | 0.0033 | 0.029 | met (project row) |
-| bleed noise factor term at 5 GHz | at most 0.45 | 0.21 | 0.22 | 0.18 | 0.21 | met (project row) |
+| reference noise factor term at 0.1 GHz | at most 0.05 | 0.0037 | 0.0050 | 0.0034 | 0.028 | met (project row) |
+| bleed noise factor term at 5 GHz | at most 0.45 | 0.20 | 0.21 | 0.16 | 0.20 | met (project row) |
 
 The band floor at 5 GHz misses at slow_hot and slow_cold, and at four hot
-crossings of the supply and process ranges (9.41 dB at sf, 85 C, 1.14 V the
+crossings of the supply and process ranges (9.32 dB at sf, 85 C, 1.14 V the
 worst, `doc/crossings.rst`). Three sizing, drawing and shape attempts are
 recorded in `doc/attempts/`, and the locked row names them as out of reach,
-so it stays printed as unmet with its best figure, 9.07 dB at slow_hot, and
-listed in `signoff/pending`. `doc/design_failures.rst` holds the analysis.
-The supply power of 11.8 mW at tt is under the 12 mW limit, but above the
+so it stays printed as unmet with its best figure and listed in
+`signoff/pending`. MB0's power-down switch took 0.07 dB off it, from 9.07 to
+9.00 dB at slow_hot. `doc/design_failures.rst` holds the analysis. The
+supply power of 11.8 mW at tt is under the 12 mW limit, but above the
 specification's headline of about 6 mW. The plan's budget had already put
 the 5 GHz rows out of reach at 6 mW.
+
+In power-down the macro draws 1 to 33 nA, wakes within 1.27 us and recovers
+from a 0 dBm burst within 0.64 us at every corner. The wake-up time holds
+for a DC block of 4.7 nF or less on RFIN, and RFOUT steps to about 1.2 V
+for up to 250 ns as the macro wakes, so the mixer should be enabled after
+it (`doc/datasheet.rst`, section Power-down).
 
 ![Gain, S11 and noise figure at the four corners](doc/img/curves.png)
 
@@ -109,8 +136,8 @@ reviews (`doc/design_review.rst`). Every open item, with its reason, is in
 
 ### Release
 
-The release checks ran once on a clean clone of commit b345a38, beside the
-locked limits:
+The release checks ran once on the same clean clone of commit 0de4890,
+beside the locked limits, after its CI run:
 
 - `signoff run signoff/kasplen_core.toml --release` ended with
   `SIGNOFF PASS kasplen_core: 7 passed; not applicable: rebuilt, goals`,
@@ -118,12 +145,14 @@ locked limits:
   all passing.
 - `signoff run signoff/kasplen.toml --release` ended with `SIGNOFF OPEN
   kasplen (not signed off): 2 passed; open: spec; not applicable: logic,
-  liberty, arcs, reference, rebuilt, goals`, with 16 of 17 rows met, both
-  planted faults caught, and the note that gain_band is unmet and recorded
-  as out of reach. It took 19 minutes on 8 cores.
+  liberty, arcs, reference, rebuilt, goals`, with 19 of 20 rows met, all
+  three planted faults caught, and the note that gain_band is unmet and
+  recorded as out of reach. It took 23 minutes on 8 cores, and its
+  `spec/values.csv` holds the same figures as the CI run's.
 
-Only SIGNOFF PASS is signed off. The single-ended macro is released with the
-band floor at the slow corners as its one recorded miss.
+The whole `.ci/run` of that commit took 24 minutes on 8 cores. Only SIGNOFF
+PASS is signed off. The single-ended macro with its power-down pin is
+released with the band floor at the slow corners as its one recorded miss.
 
 ### Drawn core
 
@@ -168,7 +197,8 @@ the schematic, `make layout` draws the core into `build/layout/kasplen.gds`
 and writes its LEF abstract `build/layout/kasplen.lef` beside it,
 `make layout-plot` redraws `doc/img/layout.png` from it, `make gmid`
 regenerates the gm/ID tables, and `make plots` redraws `doc/img/curves.png`
-from the last full run, with the datasheet's other curves. `make -j4
+from the last full run, with the datasheet's other curves and the power-down
+plot. `make -j4
 crossings` runs the crossings of `doc/crossings.rst`, and `make linearity`
 sweeps IIP3 and P1dB over the band on the fitted model of the last full run
 (into `build/linearity/` and `doc/img/linearity.png`); CI runs neither.
@@ -182,7 +212,7 @@ sweeps IIP3 and P1dB over the band on the fitted model of the last full run
 | `models/` | the Verilog-A view and the linearity sweep on it |
 | `benches/` | ngspice testbenches, the shared fixture and trim search, the trim, noise and op bench scripts |
 | `crossings/` | the corners of the crossings run |
-| `kasplen/` | production trim routine, S-parameter, tone and compression readers, the device classifier of the noise and op benches, the model fit |
+| `kasplen/` | production trim routine, S-parameter, tone, compression and recovery readers, the device classifier of the noise and op benches, the model fit |
 | `gmid/` | gm/ID table generator, its tables, and the sizing-condition script |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `doc/` | the datasheet, sizing notes, verification, the design review table, design failures, crossings |
