@@ -618,4 +618,5 @@ signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs,
 reference, rebuilt, goals``, with 19 of 20 rows met, all three planted faults
 caught, and the note that gain_band is unmet and recorded as out of reach.
 The release checks (``--release``) ran on the same clone after it and ended
-with the same two verdicts and the same ``spec/values.csv``.
+with the same two verdicts and the same figures in ``spec/values.csv``,
+compared row by row to four digits.

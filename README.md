@@ -148,7 +148,8 @@ beside the locked limits, after its CI run:
   liberty, arcs, reference, rebuilt, goals`, with 19 of 20 rows met, all
   three planted faults caught, and the note that gain_band is unmet and
   recorded as out of reach. It took 23 minutes on 8 cores, and its
-  `spec/values.csv` holds the same figures as the CI run's.
+  `spec/values.csv` holds the same figures as the CI run's, compared row
+  by row to four digits.
 
 The whole `.ci/run` of that commit took 24 minutes on 8 cores. Only SIGNOFF
 PASS is signed off. The single-ended macro with its power-down pin is
