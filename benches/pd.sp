@@ -13,7 +13,8 @@ rmix rfout 0 2k
 * ON, OFF, ON
 * The macro starts on from its operating point at the trimmed code. PD rises at 0.2 us and falls
 * at 10.2 us, each edge 1 ns long, with the bench's sink and the mixer load attached and no
-* input. The supply current is read into the macro's VDD pin over the last 2 us of power-down.
+* input. The supply current into the macro's VDD pin is read over the last microsecond of
+* power-down.
 alterparam pd_up = 0.2u
 alterparam pd_down = 10.2u
 reset
@@ -27,41 +28,18 @@ meas tran pd_late_ua avg idd_ua from=9.2u to=10.2u
 meas tran on_before_ua avg idd_ua from=0.1u to=0.2u
 meas tran on_after_ua avg idd_ua from=19.2u to=20.2u
 
-* FINAL VALUES
-* The final value of each node is its last point. Over the last 2 us neither node may move by
-* more than 1 mV, so that the run is known to be long enough to show it.
-let points = length(time)
-let last = points - 1
-let index = vector(points)
-let rfin_end = v(rfin)[last]
-let rfout_end = v(rfout)[last]
-let vdd_end = v(vdd)[last]
-let tail = time ge 18.2u
-let rfin_drift = vecmax(abs(v(rfin) - rfin_end)*tail)
-let rfout_drift = vecmax(abs(v(rfout) - rfout_end)*tail)
+.endc
+.include benches/settle.inc
+.control
 
 * PD FALLING THROUGH HALF THE SUPPLY
+let vdd_end = v(vdd)[last]
 let high = (v(pd) gt 0.5*vdd_end)*(time lt 15u)
 let before = vecmax(index*high)
 let pd_a = v(pd)[before]
 let pd_b = v(pd)[before + 1]
 let t50 = time[before] + (pd_a - 0.5*vdd_end)*(time[before + 1] - time[before])/(pd_a - pd_b)
 
-* LAST EXIT FROM THE 10 MV BAND
-let rfin_away = abs(v(rfin) - rfin_end)
-let rfin_last = vecmax(index*(rfin_away gt 0.01))
-let rfin_a = rfin_away[rfin_last]
-let rfin_b = rfin_away[rfin_last + 1]
-let rfin_settled = time[rfin_last] + (rfin_a - 0.01)*(time[rfin_last + 1] - time[rfin_last])/(rfin_a - rfin_b)
-let rfout_away = abs(v(rfout) - rfout_end)
-let rfout_last = vecmax(index*(rfout_away gt 0.01))
-let rfout_a = rfout_away[rfout_last]
-let rfout_b = rfout_away[rfout_last + 1]
-let rfout_settled = time[rfout_last] + (rfout_a - 0.01)*(time[rfout_last + 1] - time[rfout_last])/(rfout_a - rfout_b)
-let settled = rfin_settled
-if rfout_settled > rfin_settled
-  let settled = rfout_settled
-end
 let wake = (settled - t50)*1e6
 let rfin_us = (rfin_settled - t50)*1e6
 let rfout_us = (rfout_settled - t50)*1e6
@@ -70,13 +48,11 @@ echo "pd_current_early_ua $&pd_early_ua"
 echo "on_current_ua $&on_before_ua $&on_after_ua"
 echo "wakeup_rfin_us $&rfin_us"
 echo "wakeup_rfout_us $&rfout_us"
-echo "wakeup_drift_v $&rfin_drift $&rfout_drift"
 
 * CHECKS
 * PD must cross half the supply on its way down, and both nodes must leave the band after it
 * (in power-down RFOUT sits at VSS). The power-down current must have settled: the two last
-* microseconds may differ by 10% or 1 nA at most. A node that still moves over the last 2 us
-* means that the run does not show its final value.
+* microseconds may differ by 10% or 1 nA at most.
 if before < 1
   echo "error: pd: PD never falls through half the supply"
   quit 1
@@ -98,14 +74,6 @@ if pd_drift > 1e-3
     echo "error: pd: the power-down current still moves, $&pd_early_ua uA then $&pd_late_ua uA"
     quit 1
   end
-end
-if rfin_drift > 1m
-  echo "error: pd: RFIN still moves by $&rfin_drift V over the last 2 us"
-  quit 1
-end
-if rfout_drift > 1m
-  echo "error: pd: RFOUT still moves by $&rfout_drift V over the last 2 us"
-  quit 1
 end
 echo "current_ua = $&pd_late_ua"
 echo "wakeup_us = $&wake"

@@ -81,7 +81,8 @@ XMW2 SB2 W2 VDD VDD sg13_lv_pmos w=185.84u l=0.13u ng=46
 
 * POWER-DOWN
 * PD at VDD opens every static path. PDB, its complement, feeds the top of Rb, which carries no
-* DC current, so G3 and M3 fall to VSS with it.
+* DC current, so G3 and M3 fall to VSS with it. The inverters are the trim inverters' size, since
+* PD is a static enable and they drive only gates and Rb.
 XMIPN PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMIPP PDB PD VDD VDD sg13_lv_pmos w=1u l=0.13u
 * PDI, PD buffered, drives the large MW3 gate from the macro's own rails. Driven from the pin,
@@ -93,6 +94,8 @@ XMIIP PDI PDB VDD VDD sg13_lv_pmos w=1u l=0.13u
 * it drops 4 mV at 100 uA at the slow corners, where the bench sink's compliance is 0.29 V.
 XMSR DREF PDB IBIAS VSS sg13_lv_nmos w=41.4u l=0.13u ng=9
 * In power-down the diode node, VBP and the load gates go to VDD, and IBIAS is held at VSS.
+* Minimum devices: the pull-up charges only DREF and, through RV, the VBP filter, and the hold
+* carries no current once MSR is open.
 XMUR DREF PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMDI IBIAS PDI VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * MB0's source switch. At twice the width per segment width of the trimmed segments' switches

@@ -129,7 +129,7 @@ takes more of the M2 current from the slow M3 (D2 of the first cut's review),
 the trim picks code 3, and the lower code costs the floor further.
 
 The trim picks code 7, the top of its range, at fs and at ss with bcs
-resistors. At fs with bcs the code 7 gain at 27 C is 12.70 to 12.76 dB (the trim
+resistors (at fs with wcs it picks code 5). At fs with bcs the code 7 gain at 27 C is 12.70 to 12.76 dB (the trim
 samples below), inside the trim row's 12.5 to 13.5 dB but under 13 dB, so
 the range is used up there. The trim row itself is judged
 at tt, slow_hot and fast_cold only. A load unit more at code 0 would centre

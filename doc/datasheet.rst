@@ -592,7 +592,7 @@ The gain and poles are a least-squares fit of the core's response over
 runs at 1 and 4 GHz (tones 50 MHz apart at -30 dBm each). At slow_hot the
 product hardly turns with frequency, and the fit puts pole3 at the lowest
 value it searches, 0.1 GHz, and the noise fit puts the noise current at
-zero, its lower bound. In power-down the view's gain is -212 dB or less at
+zero, its lower bound. In power-down the view's gain is -211 dB or less at
 1 GHz, and its supply current equals the transistors' (the model bench stops
 if either fails).
 

@@ -409,8 +409,7 @@ The source switch of MB0 at the width ratio of the trimmed segments'
 switches (88.9 um) dropped 25 mV at 1.1 mA and lowered the gain by 0.12 dB
 over the band at tt and slow_hot, against the 0.05 dB the plan allowed
 (``signoff sim`` runs of ``ac`` on the schematic). At twice that width it
-drops 14 mV and costs 0.07 dB. MB0 carries more current per finger than
-the trimmed segments because it is on at every code.
+drops 14 mV and costs 0.07 dB.
 
 Power-down current in the model bench
 -------------------------------------

@@ -115,7 +115,8 @@ writes each finger on its own. A device that no rule knows, or an empty group,
 fails the run, and the noise terms with the source must add up to the whole
 output noise. The start-up bench takes its final values from the last point of
 the run and fails when they still drift by more than 1 mV over the last 2 us
-or when a node never settles. The ``pd`` bench does the same after PD falls,
+or when a node never settles. The ``pd`` bench does the same after PD falls
+(both read the settling with ``benches/settle.inc``),
 and it also fails when PD never crosses half the supply, when a node never
 leaves its band after PD falls, or when the power-down current of its last
 two microseconds differs by more than 10% and 1 nA. The ``recovery`` reader

@@ -89,8 +89,8 @@ for name, (like, count, net) in DUMMIES.items():
 # Rows from the bottom, each with its rail (the source net that runs in Metal1 to its tap ring)
 # and the order of its segments. A device named n times is split into n near-equal segments, and
 # "|" leaves a wider gap (2 um, or the width that follows it). The gaps of the input row keep its
-# trim groups under those of the load row and Rf where it was, and RV ends over the reference
-# switch to keep DREF short.
+# trim groups under those of the load row and Rf within 0.2 um of where it was, and RV ends over
+# the reference switch to keep DREF short.
 ROWS = [
     ("VDD", "MW0 MW1 MW2 |11 MB1 MB2 MB4 MB0 MW3"),
     ("VSS", "MI0N MS0N MN0B MN0A |1.49 MI1N MS1N MN1B MN1A |1.49 MI2N MS2N MN2B MN2A |1.24 "
