@@ -10,10 +10,12 @@ vtrim1 trim1 0 pwl(0 {vsup*bit1*(1-ramp)} 100n {vsup*bit1})
 vtrim0 trim0 0 pwl(0 {vsup*bit0*(1-ramp)} 100n {vsup*bit0})
 
 * POWER-DOWN PIN
-* PD is held at VSS, so the macro is on, unless a deck moves its edges: it rises at pd_up and
-* falls at pd_down, each edge pd_edge long. The defaults lie past the end of every run.
-.param pd_up=1 pd_down=2 pd_edge=1n
-vpd pd 0 pwl(0 0 {pd_up} 0 {pd_up+pd_edge} {vsup} {pd_down} {vsup} {pd_down+pd_edge} 0)
+* PD is held at VSS, so the macro is on, unless a deck moves its edges: it starts at pd_start
+* (1 for VDD), rises at pd_up and falls at pd_down, each edge pd_edge long. The defaults lie past
+* the end of every run.
+.param pd_start=0 pd_up=1 pd_down=2 pd_edge=1n
+vpd pd 0 pwl(0 {vsup*pd_start} {pd_up} {vsup*pd_start} {pd_up+pd_edge} {vsup} {pd_down} {vsup}
++ {pd_down+pd_edge} 0)
 
 * BIAS GENERATOR
 * The reference current is drawn out of IBIAS by a kit NMOS mirror, so its noise reaches the macro.

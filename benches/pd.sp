@@ -27,55 +27,56 @@ meas tran pd_early_ua avg idd_ua from=8.2u to=9.2u
 meas tran pd_late_ua avg idd_ua from=9.2u to=10.2u
 meas tran on_before_ua avg idd_ua from=0.1u to=0.2u
 meas tran on_after_ua avg idd_ua from=19.2u to=20.2u
-
-.endc
-.include benches/settle.inc
-.control
-
-* PD FALLING THROUGH HALF THE SUPPLY
-let vdd_end = v(vdd)[last]
-let high = (v(pd) gt 0.5*vdd_end)*(time lt 15u)
-let before = vecmax(index*high)
-let pd_a = v(pd)[before]
-let pd_b = v(pd)[before + 1]
-let t50 = time[before] + (pd_a - 0.5*vdd_end)*(time[before + 1] - time[before])/(pd_a - pd_b)
-
-let wake = (settled - t50)*1e6
-let rfin_us = (rfin_settled - t50)*1e6
-let rfout_us = (rfout_settled - t50)*1e6
-let pd_drift = abs(pd_late_ua - pd_early_ua)
 echo "pd_current_early_ua $&pd_early_ua"
 echo "on_current_ua $&on_before_ua $&on_after_ua"
-echo "wakeup_rfin_us $&rfin_us"
-echo "wakeup_rfout_us $&rfout_us"
-
-* CHECKS
-* PD must cross half the supply on its way down, and both nodes must leave the band after it
-* (in power-down RFOUT sits at VSS). The power-down current must have settled: the two last
-* microseconds may differ by 10% or 1 nA at most.
-if before < 1
-  echo "error: pd: PD never falls through half the supply"
-  quit 1
-end
-if time[before] < 10u
-  echo "error: pd: PD falls through half the supply before power-down ends"
-  quit 1
-end
-if rfin_last <= before
-  echo "error: pd: RFIN never leaves the 10 mV band after PD falls"
-  quit 1
-end
-if rfout_last <= before
-  echo "error: pd: RFOUT never leaves the 10 mV band after PD falls"
-  quit 1
-end
+let pd_drift = abs(pd_late_ua - pd_early_ua)
 if pd_drift > 1e-3
   if pd_drift > 0.1*abs(pd_late_ua)
     echo "error: pd: the power-down current still moves, $&pd_early_ua uA then $&pd_late_ua uA"
     quit 1
   end
 end
-echo "current_ua = $&pd_late_ua"
+set pd_short_ua = "$&pd_late_ua"
+set pd_fall = 10.2u
+.endc
+.include benches/settle.inc
+.include benches/wakeup.inc
+.control
+set wake_short_us = "$&wake"
+echo "wakeup_short_us $wake_short_us"
+
+* FROM A LONG POWER-DOWN
+* After 10 us off, RFIN still sits near 0.3 V behind the DC block, and it goes on falling for
+* milliseconds. This run starts at the power-down operating point instead, where RFIN is near
+* VSS, reads the current over the first microsecond, and lowers PD at 1 us.
+alterparam pd_start = 1
+alterparam pd_up = 0.5u
+alterparam pd_down = 1u
+reset
+tran 1n 11u 0 2n
+wrdata pd_long.dat v(pd) v(rfin) v(rfout) i(vmeter)
+let idd_ua = i(vmeter)*1e6
+meas tran pd_settled_ua avg idd_ua from=0 to=1u
+let rfin_off = v(rfin)[0]
+echo "pd_current_settled_ua $&pd_settled_ua"
+echo "pd_rfin_v $&rfin_off"
+set pd_fall = 1u
+.endc
+.include benches/settle.inc
+.include benches/wakeup.inc
+.control
+echo "wakeup_long_us $&wake"
+
+* FIGURES
+* The worse of the two runs is judged.
+let current = pd_settled_ua
+if $pd_short_ua > current
+  let current = $pd_short_ua
+end
+if $wake_short_us > wake
+  let wake = $wake_short_us
+end
+echo "current_ua = $&current"
 echo "wakeup_us = $&wake"
 .endc
 .end
