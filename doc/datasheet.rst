@@ -15,7 +15,7 @@ nA while off.
 Every figure below is from the extracted core unless it says otherwise. The
 run behind the table, the curves and the model's values is the CI run
 (``.ci/run``, which ends in ``signoff run signoff/kasplen.toml``) on a clean
-clone of commit 0de4890 with an empty HOME (verdict SIGNOFF OPEN), read from
+clone of commit 5b35a0b with an empty HOME (verdict SIGNOFF OPEN), read from
 its ``spec/values.csv``, its bench folders and its model bench logs.
 
 Block diagram
@@ -82,7 +82,8 @@ Ports
      - substrate and every NMOS bulk
 
 The levels are from ``signoff sim signoff/kasplen.toml op`` at each corner on
-the extracted core of commit 0de4890, in the clone of the CI run. The CI run
+the extracted core of commit 0de4890, in the clone of its CI run, and the
+circuit and drawing are unchanged since. The CI run
 does not run ``op``, because no row reads it. At slow_hot the bench's sink
 keeps 0.10 V of VDS above its VDSAT. Kasplen has no logic function. The trim
 pins are static levels set once after production trim, and PD is a static
@@ -109,7 +110,7 @@ Operating conditions
    * - PD
      - VSS for every row of the specification
    * - Source
-     - 50 ohm through an off-macro DC block of 1 nF, and at most 4.7 nF for
+     - 50 ohm through an off-macro DC block of 1 nF, and at most 2.2 nF for
        the wake-up time
    * - Load
      - the mixer input, 250 fF in parallel with 2 kohm
@@ -228,9 +229,9 @@ capacitance, and "model" means the Verilog-A view fitted to it.
      - extracted, at the trimmed code
    * - wake-up from PD falling (us), project row
      - at most 2
-     - 0.69
-     - 0.88
-     - 1.27 (slow_cold)
+     - 0.78
+     - 0.98
+     - 1.45 (slow_cold)
      - extracted
    * - recovery from a 0 dBm, 500 ns burst at 1 GHz (us), project row
      - at most 1
@@ -285,7 +286,8 @@ Linearity over the band
 -----------------------
 
 ``make linearity`` sweeps the fitted model of each corner of the same run
-(``models/linearity.py``, run once on the model folders of that CI run). IIP3 comes from two tones 10 MHz apart at -20 dBm
+(``models/linearity.py``, run once on the model folders of the CI run of
+commit 0de4890, whose model figures equal those of 5b35a0b). IIP3 comes from two tones 10 MHz apart at -20 dBm
 each, and the input P1dB from single tones from -30 to +10 dBm, as the first
 level where the gain has moved by 1 dB either way.
 
@@ -343,8 +345,12 @@ schematic).
 
 The ``pd`` bench starts on at the trimmed code, raises PD with a 1 ns edge,
 reads the supply current into VDD after 10 us in power-down, and lowers PD
-again. The wake-up time runs from PD crossing half the supply until RFIN and
-RFOUT stay within 10 mV of their final values. The ``recovery`` bench runs a
+again. After 10 us off RFIN still sits near 0.3 V behind the DC block and
+goes on falling for milliseconds, so a second run starts at the power-down
+operating point, where RFIN is at 0.03 to 0.10 V, and lowers PD after 1 us.
+The worse current and the worse wake-up of the two runs are judged. The
+wake-up time runs from PD crossing half the supply until RFIN and RFOUT stay
+within 10 mV of their final values. The ``recovery`` bench runs a
 -40 dBm tone at 1 GHz and adds a 0 dBm burst of 500 ns in phase with it,
 and the recovery time runs from the burst's end until the tone's gain stays
 within 0.5 dB of its value before the burst. VB, the bleed gate, sets it,
@@ -368,10 +374,10 @@ kicked up by about 0.23 V at slow_cold and settling through its 100 kohm
      - 7.4
    * - wake-up from PD falling (us)
      - at most 2
-     - 0.88
-     - 1.07
-     - 1.27
-     - 0.69
+     - 0.98
+     - 1.17
+     - 1.45
+     - 0.78
    * - recovery from the burst (us)
      - at most 1
      - 0.35
@@ -382,10 +388,11 @@ kicked up by about 0.23 V at slow_cold and settling through its 100 kohm
 .. image:: img/power_down.png
 
 The wake-up time grows with the off-macro DC block, because RFIN must charge
-it back through about 100 ohm. With the ``pd`` deck at slow_cold on the
-schematic it is 1.26 us with the benches' 1 nF, 1.46 us with 2.2 nF,
-1.54 us with 4.7 nF and 2.62 us with 10 nF, so the block must be 4.7 nF or
-less for 2 us. On waking, RFOUT steps to about 1.2 V for 100 to 250 ns while
+it back through about 100 ohm. From a settled power-down at slow_cold on the
+extracted core (the ``pd`` deck of a ``signoff sim`` run with the block
+changed by hand) it is 1.45 us with the benches' 1 nF, 1.77 us with 2.2 nF,
+2.22 us with 4.7 nF and 4.01 us with 10 nF, so the block must be 2.2 nF or
+less for 2 us. On waking, RFOUT steps to about 1.2 V for 150 to 300 ns while
 the bleed gate VB charges from VSS (the plot above), so the mixer should be
 enabled after the LNA has woken.
 
@@ -612,11 +619,11 @@ Three attempts are recorded in ``doc/attempts/``, and the locked row names
 them as out of reach, so the row stays printed as unmet with its best figure
 and may stand at a release. The analysis is in ``doc/design_failures.rst``.
 
-The CI run of commit 0de4890 ended with ``SIGNOFF PASS kasplen_core: 7
+The CI run of commit 5b35a0b ended with ``SIGNOFF PASS kasplen_core: 7
 passed; not applicable: rebuilt, goals`` and ``SIGNOFF OPEN kasplen (not
 signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs,
 reference, rebuilt, goals``, with 19 of 20 rows met, all three planted faults
 caught, and the note that gain_band is unmet and recorded as out of reach.
 The release checks (``--release``) ran on the same clone after it and ended
-with the same two verdicts and the same figures in ``spec/values.csv``,
-compared row by row to four digits.
+with the same two verdicts and the same 258 values in ``spec/values.csv``,
+compared row by row.

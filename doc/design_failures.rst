@@ -411,6 +411,20 @@ over the band at tt and slow_hot, against the 0.05 dB the plan allowed
 (``signoff sim`` runs of ``ac`` on the schematic). At twice that width it
 drops 14 mV and costs 0.07 dB.
 
+Wake-up after a short power-down
+--------------------------------
+
+The ``pd`` bench first woke the macro after 10 us in power-down, and read
+1.27 us at slow_cold on the extraction. RFIN was then still at 0.29 to 0.40 V
+over the corners (the CI run of commit 271216b), because only leakage
+discharges the DC block in power-down, and it sits at 0.03 to
+0.10 V at the power-down operating point. From there the wake-up at
+slow_cold is 1.45 us with 1 nF and 2.22 us with 4.7 nF (``pd`` decks of
+``signoff sim`` runs on the extracted core), where the short run had read
+1.54 us with 4.7 nF on the schematic. The bench now also wakes the macro from the power-down operating
+point and judges the longer time, and the datasheet's largest DC block went
+from 4.7 to 2.2 nF.
+
 Power-down current in the model bench
 -------------------------------------
 

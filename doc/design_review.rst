@@ -343,7 +343,7 @@ with only the specification, the netlist before and after, their difference
 and a one-page description of the change (P1 to P7). That reviewer ran probe
 decks of their own on the schematic, with a bench sink of their own, and did
 not see the layout, the project's benches or the model. The figures of the
-fixes are from the CI run of commit 0de4890, on the extracted core, unless a run
+fixes are from the CI run of commit 5b35a0b, on the extracted core, unless a run
 is named.
 
 .. list-table::
@@ -402,15 +402,18 @@ is named.
    * - P1
      - In power-down RFIN falls to 0.03 to 0.11 V, so on waking the
        off-macro DC block must recharge through about 100 ohm, and the
-       wake-up time grows with the block. With the ``pd`` deck at slow_cold
-       on the schematic it is 1.26 us with 1 nF, 1.46 us with 2.2 nF,
-       1.54 us with 4.7 nF and 2.62 us with 10 nF.
+       wake-up time grows with the block. From a settled power-down at
+       slow_cold on the extracted core it is 1.45 us with 1 nF, 1.77 us
+       with 2.2 nF, 2.22 us with 4.7 nF and 4.01 us with 10 nF (the ``pd``
+       deck with the block changed by hand).
      - serious
-     - The datasheet gives 4.7 nF as the largest DC block for the 2 us
-       wake-up; the benches use 1 nF, 1.6 ohm at 0.1 GHz. Holding RFIN at
-       its level in power-down would need M1 and M2 biased.
-     - ``pd`` with 1 nF in CI; the larger blocks by hand on the schematic,
-       once
+     - The ``pd`` bench also wakes the macro from its power-down operating
+       point, where RFIN sits at 0.03 to 0.10 V, since after its 10 us off
+       RFIN was still near 0.3 V. The datasheet gives 2.2 nF as the largest
+       DC block for the 2 us wake-up; the benches use 1 nF, 1.6 ohm at
+       0.1 GHz. Holding RFIN at its level in power-down would need M1 and
+       M2 biased.
+     - ``pd`` with 1 nF in CI; the larger blocks by hand, once
    * - P2
      - PD drove the 178 um gate of MW3 straight from the pin, so noise on PD
        modulated MB0's source: -47 dB from PD to RFOUT at 1 GHz (the

@@ -139,7 +139,7 @@ def plot_power_down(run, path, title):
     """RFOUT as PD falls, and the 1 GHz gain after the 0 dBm burst, at each corner."""
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.2), dpi=80)
     for n, corner in enumerate(CORNERS):
-        names, data = tone.read_wrdata(os.path.join(run, "pd", corner, "pd.dat"))
+        names, data = tone.read_wrdata(os.path.join(run, "pd", corner, "pd_long.dat"))
         columns = [name.lower() for name in names]
         pd_level = data[:, columns.index("v(pd)")]
         falling = np.nonzero(pd_level > pd_level.max() / 2)[0][-1]
@@ -156,7 +156,7 @@ def plot_power_down(run, path, title):
     axes[0].set_xlim(-0.5, 3)
     axes[0].set_xlabel("time from PD falling (us)")
     axes[0].set_ylabel("RFOUT (V)")
-    axes[0].set_title("wake-up", fontsize=9)
+    axes[0].set_title("wake-up from a settled power-down", fontsize=9)
     for band in (-0.5, 0.5):
         axes[1].axhline(band, color="k", linewidth=0.8, linestyle="--")
     axes[1].set_xlim(0, 2)

@@ -74,15 +74,18 @@ parameters whose defaults lie past the end of every run.
        within 10 mV of their final values
      - ``trim_code``
    * - ``pd``
-     - 20.2 us transient from the operating point at the trimmed code: PD
-       rises at 0.2 us and falls at 10.2 us, each edge 1 ns long, with no
-       input
+     - at the trimmed code with no input, a 20.2 us transient from the
+       operating point in which PD rises at 0.2 us and falls at 10.2 us, each
+       edge 1 ns long, and an 11 us transient from the power-down operating
+       point in which PD falls at 1 us
      - ``current_ua``, the supply current into the macro's VDD over the last
-       microsecond of power-down; ``wakeup_us``, from PD falling through half
-       the supply until RFIN and RFOUT stay within 10 mV of their final
-       values
-     - the current over the microsecond before, the supply current on before
-       and after, each node's wake-up time and drift
+       microsecond of the first power-down or the first microsecond of the
+       second, the larger; ``wakeup_us``, from PD falling through half the
+       supply until RFIN and RFOUT stay within 10 mV of their final values,
+       the longer of the two
+     - each run's current and wake-up time, the current over the
+       microsecond before, the supply current on before and after, RFIN in
+       the settled power-down, each node's wake-up time and drift
    * - ``recovery``
      - 3.1 us transient at 1 GHz from the operating point at the trimmed
        code: a -40 dBm tone throughout, and a 0 dBm burst in phase with it

@@ -57,7 +57,7 @@ see no more capacitance than before.
 
 | port | direction | level | function |
 | --- | --- | --- | --- |
-| RFIN | input | self-biased, 0.62 to 0.71 V over the corners | RF input, DC-coupled; the DC block is off the macro, 1 nF in the benches and at most 4.7 nF for the wake-up time |
+| RFIN | input | self-biased, 0.62 to 0.71 V over the corners | RF input, DC-coupled; the DC block is off the macro, 1 nF in the benches and at most 2.2 nF for the wake-up time |
 | RFOUT | output | DC 0.31 to 0.50 V over the corners | into the mixer, 250 fF in parallel with 2 kohm to VSS |
 | IBIAS | input | VDD less the VSG of MPREF and the 4 mV of the power-down switch, 0.29 to 0.50 V over the corners | 100 uA drawn out of the pin by the bias generator, which must stay saturated down to 0.29 V; held at VSS in power-down |
 | TRIM2, TRIM1, TRIM0 | input | CMOS, 0 or VDD | trim code, TRIM2 most significant; a pin at VDD adds its segment |
@@ -66,7 +66,8 @@ see no more capacitance than before.
 | VSS | ground | 0 V | substrate and every NMOS bulk |
 
 The levels are from `signoff sim signoff/kasplen.toml op` at each corner on
-the extracted core of commit 0de4890, at code 4. An undriven PD floats, and
+the extracted core of commit 0de4890, at code 4, whose circuit and drawing
+are unchanged since. An undriven PD floats, and
 near mid-rail the macro is neither on nor off, so PD must always be driven.
 
 ## Results
@@ -74,7 +75,7 @@ near mid-rail the macro is neither on nor off, so PD must always be driven.
 Every figure is from the extracted core: the drawn layout, extracted by
 signoff with Magic with wire capacitance and every finger as its own device.
 They come from the CI run (`.ci/run`, with an empty HOME) on a clean clone of
-commit 0de4890 (verdict SIGNOFF OPEN), taken from its `spec/table.md` and
+commit 5b35a0b (verdict SIGNOFF OPEN), taken from its `spec/table.md` and
 `spec/values.csv`. The model rows come from the Verilog-A view that the
 `model` bench fits to the extracted core at each corner. The trimmed code is
 found by each bench at 27 C and 1.2 V, so the corner columns hold the gain at
@@ -97,7 +98,7 @@ the slow corners). Every row of the specification is taken with PD at VSS.
 | IIP3 at 2.4 GHz from the model (dBm), stretch | at least -10 | 3.86 | 1.82 | 2.97 | 0.63 | met |
 | model against transistors at 1 GHz (dB) | at most 0.5 | 0.0004 | 0.0009 | 0.0008 | 0.0011 | met |
 | supply current in power-down (uA) | at most 2 | 0.020 | 0.033 | 0.0011 | 0.0074 | met (project row) |
-| wake-up from PD falling (us) | at most 2 | 0.88 | 1.07 | 1.27 | 0.69 | met (project row) |
+| wake-up from PD falling (us) | at most 2 | 0.98 | 1.17 | 1.45 | 0.78 | met (project row) |
 | recovery from a 0 dBm, 500 ns burst at 1 GHz (us) | at most 1 | 0.35 | 0.39 | 0.64 | 0.32 | met (project row) |
 | IIP3 at 2.4 GHz of the transistors (dBm), stretch | at least -10 | 4.18 | 1.60 | 3.09 | 0.85 | met (project row) |
 | model against transistors at 1 GHz, codes 0 and 7 (dB) | at most 0.5 | 0.0004 | 0.20 | 0.23 | 0.35 | met (project row) |
@@ -117,10 +118,10 @@ supply power of 11.8 mW at tt is under the 12 mW limit, but above the
 specification's headline of about 6 mW. The plan's budget had already put
 the 5 GHz rows out of reach at 6 mW.
 
-In power-down the macro draws 1 to 33 nA, wakes within 1.27 us and recovers
+In power-down the macro draws 1 to 33 nA, wakes within 1.45 us from a settled power-down and recovers
 from a 0 dBm burst within 0.64 us at every corner. The wake-up time holds
-for a DC block of 4.7 nF or less on RFIN, and RFOUT steps to about 1.2 V
-for up to 250 ns as the macro wakes, so the mixer should be enabled after
+for a DC block of 2.2 nF or less on RFIN, and RFOUT steps to about 1.2 V
+for up to 300 ns as the macro wakes, so the mixer should be enabled after
 it (`doc/datasheet.rst`, section Power-down).
 
 ![Gain, S11 and noise figure at the four corners](doc/img/curves.png)
@@ -136,7 +137,7 @@ reviews (`doc/design_review.rst`). Every open item, with its reason, is in
 
 ### Release
 
-The release checks ran once on the same clean clone of commit 0de4890,
+The release checks ran once on the same clean clone of commit 5b35a0b,
 beside the locked limits, after its CI run:
 
 - `signoff run signoff/kasplen_core.toml --release` ended with
@@ -147,11 +148,11 @@ beside the locked limits, after its CI run:
   kasplen (not signed off): 2 passed; open: spec; not applicable: logic,
   liberty, arcs, reference, rebuilt, goals`, with 19 of 20 rows met, all
   three planted faults caught, and the note that gain_band is unmet and
-  recorded as out of reach. It took 23 minutes on 8 cores, and its
-  `spec/values.csv` holds the same figures as the CI run's, compared row
-  by row to four digits.
+  recorded as out of reach. It took 21 minutes on 8 cores, and its
+  `spec/values.csv` holds the same 258 values as the CI run's, compared
+  row by row.
 
-The whole `.ci/run` of that commit took 24 minutes on 8 cores. Only SIGNOFF
+The whole `.ci/run` of that commit took 23 minutes on 8 cores. Only SIGNOFF
 PASS is signed off. The single-ended macro with its power-down pin is
 released with the band floor at the slow corners as its one recorded miss.
 
