@@ -1,5 +1,5 @@
 * SUPPLY AND TRIM PINS
-.param code=4 at27=0 ramp=0
+.param code=4 at27=0 ramp=0 iref=100u
 .param vcorner={vdd}
 .param vsup={at27 > 0.5 ? 1.2 : vcorner}
 * with ramp=1 every supply and pin starts from zero and rises in 100 ns
@@ -20,7 +20,7 @@ vpd pd 0 pwl(0 {vsup*pd_start} {pd_up} {vsup*pd_start} {pd_up+pd_edge} {vsup} {p
 * BIAS GENERATOR
 * The reference current is drawn out of IBIAS by a kit NMOS mirror, so its noise reaches the macro.
 * At 1.6 uA/um and L = 2 um the sink stays saturated with IBIAS near 0.29 V at slow_hot and
-* sinks within 2% of 100 uA at tt.
-iref vdd nref pwl(0 {100u*(1-ramp)} 100n 100u)
+* sinks within 2% of 100 uA at tt. The low-power rows lower iref with their `at`.
+iref vdd nref pwl(0 {iref*(1-ramp)} 100n {iref})
 xmref nref nref 0 0 sg13_lv_nmos w=64u l=2u ng=16
 xmout ibias nref 0 0 sg13_lv_nmos w=64u l=2u ng=16

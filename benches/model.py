@@ -11,6 +11,7 @@ CORE_DECK = """Kasplen model bench, transistors
 .include {header}
 .include {netlist}
 .include {root}/benches/fixture.inc
+{reference}
 vmeter vdd vdd_macro 0
 xdut rfin rfout ibias trim2 trim1 trim0 pd vdd_macro 0 kasplen
 .param vpeak=0 tone1=1e9 tone2=1.05e9
@@ -164,7 +165,7 @@ def main():
                                         step=STEP, stop=SETTLE + WINDOW, name=name)
                         for name, tone1 in runs.items())
     stdout = spice.run("model_core", run_dir, CORE_DECK.format(
-        header=header, netlist=netlist, root=root, two_tones=two_tones,
+        header=header, netlist=netlist, root=root, reference=spice.reference_line(), two_tones=two_tones,
         codes="".join(CODE.format(code=code) for code in CODES),
         sweeps="".join(SWEEP.format(sweep=sweep, file=file) for file, sweep in SWEEPS.items())))
     expected = ["trim_code", "core_vin_dc", "core_vout_dc", "core_idd", "core_ipd", "core_nf_1g_db", "core_nf_5g_db"]

@@ -8,6 +8,7 @@ DECK = """Kasplen noise bench
 .include {header}
 .include {netlist}
 .include {root}/benches/fixture.inc
+{reference}
 xdut rfin rfout ibias trim2 trim1 trim0 pd vdd 0 kasplen
 * source resistor at 290 K for the noise figure
 vs src 0 dc 0 ac 1
@@ -17,7 +18,7 @@ cmix rfout 0 250f
 rmix rfout 0 2k
 .include {root}/benches/trim_search.inc
 .control
-* 50 MHz steps, so 1 GHz and 2.4 GHz are points 18 and 46
+* 50 MHz steps, so 1, 2.4 and 2.5 GHz are points 18, 46 and 48
 noise v(rfout) vs lin 99 1e8 5e9 1
 setplot previous
 let nf = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
@@ -27,7 +28,9 @@ wrdata nf.dat nf
 let nf_max = vecmax(nf)
 let nf_1g = nf[18]
 let nf_2g4 = nf[46]
+let nf_max_2g5 = vecmax(nf[0,48])
 echo "nf_max_db = $&nf_max"
+echo "nf_max_2g5_db = $&nf_max_2g5"
 echo "nf_1g_db = $&nf_1g"
 echo "nf_2g4_db = $&nf_2g4"
 
@@ -76,6 +79,7 @@ def main():
     # DECK FROM THE GROUPS
     powers, terms = devices.noise_lines(groups, extra=BENCH_NOISE)
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, root=os.getcwd(),
+                       reference=spice.reference_line(),
                        powers="\n".join(powers), terms="".join(TERM.format(term=term) for term in terms),
                        claimed="".join(f" + power_{term}" for term in terms))
     stdout = spice.run("noise", run_dir, deck)
@@ -85,7 +89,7 @@ def main():
         sys.exit(f"noise: ngspice ran with KLU, which breaks .noise, see {run_dir}/noise.log")
 
     # CHECKS
-    expected = ["trim_code", "nf_max_db", "nf_1g_db", "nf_2g4_db"]
+    expected = ["trim_code", "nf_max_db", "nf_max_2g5_db", "nf_1g_db", "nf_2g4_db"]
     expected += [f"term_{point}_{term}" for term in terms for point in ("0g1", "2g4", "5g")]
     figures = spice.figures("noise", run_dir, stdout, expected)
     unclaimed = re.search(r"^noise_unclaimed (\S+)$", stdout, re.M)

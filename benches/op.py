@@ -7,6 +7,7 @@ DECK = """Kasplen operating point
 .include {header}
 .include {netlist}
 .include {root}/benches/fixture.inc
+{reference}
 xdut rfin rfout ibias trim2 trim1 trim0 pd vdd 0 kasplen
 vs src 0 dc 0 ac 1
 rs src blk 50
@@ -24,7 +25,7 @@ echo "node_rfin_v = $&v_rfin"
 echo "node_out_v = $&v_out"
 echo "node_vbp_v = $&v_vbp"
 echo "node_ibias_v = $&v_ibias"
-* the bench supply also feeds the 100 uA reference of the bias generator
+* the bench supply also feeds the reference of the bias generator
 let bench_supply_ma = -i(vdd)*1e3
 echo "bench_supply_ma = $&bench_supply_ma"
 
@@ -59,6 +60,7 @@ def main():
 
     # DECK FROM THE GROUPS
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, root=os.getcwd(),
+                       reference=spice.reference_line(),
                        sums="\n".join(devices.op_lines(groups)),
                        prints="".join(PRINT.format(group=group) for group in devices.OP_SUMS))
     stdout = spice.run("op", run_dir, deck)

@@ -12,7 +12,7 @@ cb2 p2out port2 1n
 * The ports would lower the follower gain, so the trim code is found on this copy instead.
 * It has its own reference, so nothing but the ideal supply and pins joins it to the macro.
 xsearch rfin rfout ibias_search trim2 trim1 trim0 pd vdd 0 kasplen
-iref_search vdd nref_search 100u
+iref_search vdd nref_search {iref}
 xmref_search nref_search nref_search 0 0 sg13_lv_nmos w=64u l=2u ng=16
 xmout_search ibias_search nref_search 0 0 sg13_lv_nmos w=64u l=2u ng=16
 vs src 0 dc 0 ac 1

@@ -3,7 +3,7 @@ import re
 import subprocess
 import sys
 
-from kasplen import trim
+from kasplen import spice, trim
 
 DECK = """Kasplen trim bench
 .include {header}
@@ -13,7 +13,7 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 vpd pd 0 0
-iref vdd nref 100u
+iref vdd nref {iref}
 xmref nref nref 0 0 sg13_lv_nmos w=64u l=2u ng=16
 xmout ibias nref 0 0 sg13_lv_nmos w=64u l=2u ng=16
 xdut rfin rfout ibias trim2 trim1 trim0 pd vdd 0 kasplen
@@ -28,6 +28,8 @@ set num_threads=1
 .endc
 .end
 """
+
+DEFAULT_IREF = "100u"  # as in benches/fixture.inc
 
 # The pins are changed with alter and never with reset, so one mismatch draw holds for every code.
 CODE_STEP = """alter vtrim2 dc = {bit2}
@@ -48,11 +50,16 @@ def step(code, vdd, label):
 def main():
     run_dir = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    iref = spice.reference_current() or DEFAULT_IREF
+    try:
+        iref_ua = round(spice.number(iref) * 1e6, 6)
+    except ValueError as error:
+        sys.exit(f"trim: reference current: {error}")
 
     # CODES 0..7, THEN CODE 0 AGAIN
     steps = [step(code, vdd, str(code)) for code in range(8)] + [step(0, vdd, "repeat")]
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       vdd=vdd, codes="".join(steps))
+                       vdd=vdd, iref=iref, codes="".join(steps))
     with open(os.path.join(run_dir, "trim.sp"), "w") as f:
         f.write(deck)
     result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=run_dir, capture_output=True, text=True)
@@ -68,10 +75,20 @@ def main():
     if len(table) != 8 or "repeat" not in gains:
         sys.exit(f"trim: {len(table)} of 8 code gains read, see {run_dir}/trim.log")
 
-    for code in range(8):
-        print(f"gain_code{code}_db = {table[code]:.4f}")
+    # PRODUCTION TRIM
+    # The routine gets the table as a tester would write it, with the current of the operating point.
+    table_path = os.path.join(run_dir, "trim_table.txt")
+    with open(table_path, "w") as f:
+        f.writelines(f"{iref_ua:g} {code} {table[code]:.6f}\n" for code in range(8))
+    try:
+        code = trim.trim_code(trim.read_gain_table(table_path), iref_ua)
+    except (OSError, ValueError) as error:
+        sys.exit(f"trim: {error}")
+
+    for number in range(8):
+        print(f"gain_code{number}_db = {table[number]:.4f}")
     print(f"repeat_delta_db = {abs(gains['repeat'] - table[0]):.6f}")
-    code = trim.pick_code(table)
+    print(f"iref_ua = {iref_ua:g}")
     print(f"code = {code}")
     print(f"end_code = {int(code in (0, 7))}")
     print(f"gain_db = {table[code]:.4f}")

@@ -5,6 +5,10 @@
 * ramped deck has every source at zero. A deck that ramps sets ramp = 1 after this file.
 .control
 set num_threads=1
+
+* The counters live in the const plot, where each pass returns, so a deck that ran an analysis
+* before the search must not leave them in that analysis's plot.
+setplot const
 set trim_best = 0
 set trim_err = 1e9
 set trim_low = 1e9

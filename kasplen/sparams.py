@@ -4,6 +4,7 @@ import numpy as np
 import skrf
 
 S11_BAND = (0.1e9, 5e9)           # Hz, for s11_max_db
+S11_LOW_BAND = (0.1e9, 2.5e9)     # Hz, for s11_max_2g5_db, the band of the low-power point
 STABILITY_BAND = (10e6, 20e9)     # Hz, for k_min and mu_min
 COVER_TOLERANCE = 0.01            # data may start or stop within 1 % of a band edge
 EDGE_TOLERANCE = 1e-6             # relative, a point this close to an edge is in the band
@@ -74,7 +75,7 @@ def stability(s):
 
 
 def figures(network):
-    """Return s11_max_db, k_min and mu_min of a 2-port skrf.Network, each over its band."""
+    """Return s11_max_db, s11_max_2g5_db, k_min and mu_min of a 2-port skrf.Network, each over its band."""
     f = np.asarray(network.f, dtype=float)
     s = np.asarray(network.s)
     if s.ndim != 3 or s.shape[1:] != (2, 2):
@@ -86,14 +87,12 @@ def figures(network):
     if np.any(np.diff(f) <= 0):
         raise ValueError("frequencies are not strictly increasing")
 
-    s11_band = _band(f, s, *S11_BAND, "S11")
-    stability_band = _band(f, s, *STABILITY_BAND, "stability")
-    with np.errstate(divide="ignore"):
-        s11_db = 20 * np.log10(np.abs(s11_band[:, 0, 0]))
-    k, mu = stability(stability_band)
-    return {"s11_max_db": float(np.max(s11_db)),
-            "k_min": float(np.min(k)),
-            "mu_min": float(np.min(mu))}
+    worst_s11 = {}
+    for name, band in (("s11_max_db", S11_BAND), ("s11_max_2g5_db", S11_LOW_BAND)):
+        with np.errstate(divide="ignore"):
+            worst_s11[name] = float(np.max(20 * np.log10(np.abs(_band(f, s, *band, "S11")[:, 0, 0]))))
+    k, mu = stability(_band(f, s, *STABILITY_BAND, "stability"))
+    return worst_s11 | {"k_min": float(np.min(k)), "mu_min": float(np.min(mu))}
 
 
 def main(argv=None):

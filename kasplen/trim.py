@@ -45,9 +45,21 @@ def pick_code(gains, target=13.0):
     return best
 
 
+def trim_code(tables, iref_ua, target=13.0):
+    """Return the code for the operating point set by the reference current iref_ua, from the
+    gains measured at that current; tables maps each current in uA to its code table."""
+    iref_ua = float(iref_ua)
+    if not math.isfinite(iref_ua) or iref_ua <= 0:
+        raise ValueError(f"reference current is not a positive number: {iref_ua}")
+    if iref_ua not in tables:
+        measured = ", ".join(f"{current:g}" for current in sorted(tables)) or "none"
+        raise ValueError(f"no gains measured at {iref_ua:g} uA (measured at: {measured})")
+    return pick_code(tables[iref_ua], target)
+
+
 def read_gain_table(path):
-    """Read 'code gain_db' lines into a dict, naming the line of any error."""
-    table = {}
+    """Read 'iref_ua code gain_db' lines into {iref_ua: {code: gain_db}}, naming the line of any error."""
+    tables = {}
     with open(path) as file:
         for n, line in enumerate(file, 1):
             text = line.split("#", 1)[0].strip()
@@ -55,40 +67,50 @@ def read_gain_table(path):
                 continue
             where = f"{path}:{n}: {line.rstrip()!r}"
             fields = text.split()
-            if len(fields) != 2:
-                raise ValueError(f"{where}: expected 'code gain_db', got {len(fields)} field(s)")
+            if len(fields) != 3:
+                raise ValueError(f"{where}: expected 'iref_ua code gain_db', got {len(fields)} field(s)")
             try:
-                code = int(fields[0])
+                current = float(fields[0])
+            except ValueError:
+                raise ValueError(f"{where}: reference current is not a number") from None
+            if not math.isfinite(current) or current <= 0:
+                raise ValueError(f"{where}: reference current is not a positive number")
+            try:
+                code = int(fields[1])
             except ValueError:
                 raise ValueError(f"{where}: code is not an integer") from None
             try:
-                gain = float(fields[1])
+                gain = float(fields[2])
             except ValueError:
                 raise ValueError(f"{where}: gain is not a number") from None
             if not math.isfinite(gain):
                 raise ValueError(f"{where}: gain is not finite")
+            table = tables.setdefault(current, {})
             if code in table:
-                raise ValueError(f"{where}: duplicate code {code}")
+                raise ValueError(f"{where}: duplicate code {code} at {current:g} uA")
             table[code] = gain
-    return table
+    return tables
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kasplen.trim",
-                                     description="Pick the trim code whose 1 GHz gain is nearest the target.")
-    parser.add_argument("table", help="gain table file, one 'code gain_db' pair a line")
+                                     description="Pick the trim code whose 1 GHz gain is nearest the target, "
+                                                 "for the operating point of one reference current.")
+    parser.add_argument("table", help="gain table file, one 'iref_ua code gain_db' line per measurement")
+    parser.add_argument("--iref-ua", type=float, required=True,
+                        help="reference current of the operating point to trim, in uA (100 or 50)")
     parser.add_argument("--target", type=float, default=13.0, help="target gain in dB (13)")
     args = parser.parse_args(argv)
 
     try:
-        gains = read_gain_table(args.table)
-        code = pick_code(gains, args.target)
+        tables = read_gain_table(args.table)
+        code = trim_code(tables, args.iref_ua, args.target)
     except (OSError, ValueError) as error:
         print(f"kasplen.trim: error: {error}", file=sys.stderr)
         return 1
 
     print(f"code = {code}")
-    print(f"gain_db = {gains[code]:.6g}")
+    print(f"gain_db = {tables[float(args.iref_ua)][code]:.6g}")
     return 0
 
 

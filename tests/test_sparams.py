@@ -97,6 +97,25 @@ def test_s11_max_in_band_only(worst_f):
     assert values["s11_max_db"] == pytest.approx(20 * math.log10(0.3), abs=1e-9)
 
 
+# The low-power band ends at 2.5 GHz: a worse point at 5 GHz counts only in the full band, and a
+# worse point at 1 GHz counts in both, whichever of the two is worse.
+@pytest.mark.parametrize("s11_by_f, full, low", [
+    ({5e9: 0.6, 1e9: 0.3}, 0.6, 0.3),
+    ({5e9: 0.3, 1e9: 0.6}, 0.6, 0.6),
+    ({5e7: 0.9, 1e8: 0.2, 1e9: 0.25}, 0.25, 0.25),
+])
+def test_s11_max_of_the_low_power_band(s11_by_f, full, low):
+    values = figures(s11_network(s11_by_f))
+    assert values["s11_max_db"] == pytest.approx(20 * math.log10(full), abs=1e-9)
+    assert values["s11_max_2g5_db"] == pytest.approx(20 * math.log10(low), abs=1e-9)
+
+
+def test_s11_low_band_edge_between_points():
+    # |S11| rises from 0.2 at 1 GHz to 0.5 at 3 GHz, so it is 0.425 at the 2.5 GHz edge
+    values = figures(s11_network({1e9: 0.2, 3e9: 0.5}))
+    assert values["s11_max_2g5_db"] == pytest.approx(20 * math.log10(0.425), abs=1e-9)
+
+
 @pytest.mark.parametrize("grid", [[1e7, 1e8, 1e9, 4e9, 6e9, 2e10], [1e7, 1e8, 1e9, 4e9, 5e9, 6e9, 2e10]])
 def test_s11_band_edge_between_points(grid):
     # |S11| rises from 0.2 at 4 GHz to 0.6 at 6 GHz, so it is 0.4 at the 5 GHz edge on or off the grid
@@ -198,8 +217,9 @@ def test_cli_prints_figures():
     result = run_cli("sparams", case("active.s2p"))
     assert result.returncode == 0, result.stderr
     values = figures_of(result.stdout)
-    assert list(values) == ["s11_max_db", "k_min", "mu_min"]
+    assert list(values) == ["s11_max_db", "s11_max_2g5_db", "k_min", "mu_min"]
     assert values["s11_max_db"] == pytest.approx(20 * math.log10(3 / 13), abs=1e-3)
+    assert values["s11_max_2g5_db"] == pytest.approx(20 * math.log10(3 / 13), abs=1e-3)
     assert values["k_min"] == pytest.approx(57 / 13, rel=1e-4)
     assert values["mu_min"] == pytest.approx(13 / 7, rel=1e-4)
 

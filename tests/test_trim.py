@@ -3,7 +3,7 @@ import math
 import pytest
 
 from helpers import case, figures_of, run_cli
-from kasplen.trim import pick_code, read_gain_table
+from kasplen.trim import pick_code, read_gain_table, trim_code
 
 
 def table(values):
@@ -63,11 +63,42 @@ def test_bad_tables_raise(gains):
 
 def test_read_gain_table_with_comments_and_blanks():
     gains = read_gain_table(case("gains_good.txt"))
-    assert gains == {0: 10.0, 1: 16.0, 2: 11.0, 3: 13.2, 4: 9.0, 5: 12.7, 6: 15.0, 7: 14.0}
+    assert gains == {100.0: {0: 10.0, 1: 16.0, 2: 11.0, 3: 13.2, 4: 9.0, 5: 12.7, 6: 15.0, 7: 14.0}}
+
+
+# TWO OPERATING POINTS
+# The same part picks code 5 at the full current and code 6 at the low-power current, whichever
+# current is asked for first.
+@pytest.mark.parametrize("order", [(100, 50), (50, 100)])
+def test_each_current_picks_from_its_own_gains(order):
+    tables = read_gain_table(case("gains_two_currents.txt"))
+    assert sorted(tables) == [50.0, 100.0]
+    picks = {current: trim_code(tables, current) for current in order}
+    assert picks == {100: 5, 50: 6}
+
+
+def test_low_power_table_that_runs_out_takes_the_top_code():
+    tables = read_gain_table(case("gains_runs_out.txt"))
+    assert trim_code(tables, 50) == 7
+
+
+@pytest.mark.parametrize("current", [75, 0, -50, math.nan, math.inf])
+def test_current_without_gains_is_refused(current):
+    tables = read_gain_table(case("gains_two_currents.txt"))
+    with pytest.raises(ValueError):
+        trim_code(tables, current)
+
+
+def test_code_missing_at_one_current_is_refused():
+    tables = read_gain_table(case("gains_two_currents.txt"))
+    del tables[50.0][3]
+    assert trim_code(tables, 100) == 5
+    with pytest.raises(ValueError):
+        trim_code(tables, 50)
 
 
 @pytest.mark.parametrize("name, line", [
-    ("gains_fields.txt", 4), ("gains_number.txt", 4), ("gains_duplicate.txt", 5)])
+    ("gains_fields.txt", 4), ("gains_number.txt", 4), ("gains_duplicate.txt", 5), ("gains_current.txt", 4)])
 def test_read_gain_table_names_bad_line(name, line):
     with pytest.raises(ValueError, match=f":{line}:"):
         read_gain_table(case(name))
@@ -79,15 +110,29 @@ def test_read_gain_table_missing_file():
 
 
 def test_cli_picks_code():
-    result = run_cli("trim", case("gains_good.txt"))
+    result = run_cli("trim", case("gains_good.txt"), "--iref-ua", "100")
     assert result.returncode == 0, result.stderr
     assert figures_of(result.stdout) == {"code": 3, "gain_db": 13.2}
     assert result.stdout.splitlines() == ["code = 3", "gain_db = 13.2"]
 
 
-@pytest.mark.parametrize("name", ["gains_fields.txt", "gains_number.txt",
-                                  "gains_duplicate.txt", "gains_missing.txt", "no_such_table.txt"])
+@pytest.mark.parametrize("current, code, gain", [("100", 5, 13.037), ("50", 6, 12.798)])
+def test_cli_picks_code_at_each_current(current, code, gain):
+    result = run_cli("trim", case("gains_two_currents.txt"), "--iref-ua", current)
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result.stdout) == {"code": code, "gain_db": gain}
+
+
+@pytest.mark.parametrize("name", ["gains_fields.txt", "gains_number.txt", "gains_duplicate.txt",
+                                  "gains_missing.txt", "gains_current.txt", "no_such_table.txt"])
 def test_cli_fails_on_bad_input(name):
-    result = run_cli("trim", case(name))
+    result = run_cli("trim", case(name), "--iref-ua", "100")
     assert result.returncode != 0
     assert "error" in result.stderr and result.stdout == ""
+
+
+@pytest.mark.parametrize("arguments", [[], ["--iref-ua", "50"], ["--iref-ua", "x"]])
+def test_cli_fails_without_gains_at_the_current(arguments):
+    result = run_cli("trim", case("gains_good.txt"), *arguments)
+    assert result.returncode != 0
+    assert result.stdout == ""
