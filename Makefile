@@ -71,6 +71,11 @@ CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,ac tone,build/cro
 TRIM_CROSSINGS := sf_hot_low sf_cold_low fs_hot_low fs_cold_low
 CROSSING_RUNS += $(foreach corner,$(TRIM_CROSSINGS),build/crossings/trim.$(corner).txt)
 
+# the same trim at the low-power current that signoff/kasplen.toml sets on its low-power rows
+LOW_IREF := $(shell sed -n 's/^low_iref = "\(.*\)"$$/\1/p' signoff/kasplen.toml)
+CROSSING_RUNS += $(foreach corner,$(TRIM_CROSSINGS),build/crossings/trim_low_power.$(corner).txt)
+build/crossings/trim_low_power.%.txt: TRIM_AT = --at iref=$(LOW_IREF)
+
 crossings: $(CROSSING_RUNS)
 	@grep -h "^row" $(CROSSING_RUNS)
 
@@ -82,10 +87,11 @@ build/crossings/%.txt: | build layout
 	@mv $@.part $@
 	@grep -q "^row .*, \(met\|missed\)" $@ && ! grep -q "not measured" $@ || { cat $@; rm $@; exit 1; }
 
-build/crossings/trim.%.txt: | build layout
+build/crossings/trim%.txt: | build layout
+	@test -n "$(LOW_IREF)" || { echo "no low_iref in signoff/kasplen.toml"; exit 1; }
 	@mkdir -p build/crossings
-	-signoff sim crossings/kasplen.toml trim --corner $* --samples 30 -j 2 \
-	  --out build/crossings/trim.$* > $@.part 2>&1
+	-signoff sim crossings/kasplen.toml trim --corner $(lastword $(subst ., ,$*)) --samples 30 -j 2 $(TRIM_AT) \
+	  --out build/crossings/trim$* > $@.part 2>&1
 	@mv $@.part $@
 	@grep -q "^row .*, \(met\|missed\)" $@ && ! grep -q "not measured" $@ || { cat $@; rm $@; exit 1; }
 
