@@ -436,3 +436,15 @@ the power-down transient ran with two -30 dBm tones at 2.4 GHz on a 4 ns
 step. The level is now set to zero before that run, and the meter stays, so
 that a current of nanoamperes is not read as the difference of two of
 100 uA. Both benches then read 20.14 nA.
+
+Trim search after a transient
+-----------------------------
+
+The ``power`` bench got a second run at the trimmed code, with the shared
+trim search placed after its mid-code transient. At the low-power current
+the search failed at tt with "the eight codes give one gain (8.31324 to
+8.31324 dB)" (a ``signoff sim`` run on the extracted core). Its counters
+had been created in the transient's plot, while each pass of the loop
+returns to the const plot, so only code 0 was simulated. The search now
+selects the const plot before it sets its counters, and its check of eight
+equal gains stopped the run, as it was written to.
