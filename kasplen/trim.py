@@ -98,7 +98,7 @@ def main(argv=None):
                                                  "for the operating point of one reference current.")
     parser.add_argument("table", help="gain table file, one 'iref_ua code gain_db' line per measurement")
     parser.add_argument("--iref-ua", type=float, required=True,
-                        help="reference current of the operating point to trim, in uA (100 or 50)")
+                        help="reference current of the operating point to trim, in uA")
     parser.add_argument("--target", type=float, default=13.0, help="target gain in dB (13)")
     args = parser.parse_args(argv)
 

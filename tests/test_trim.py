@@ -67,22 +67,29 @@ def test_read_gain_table_with_comments_and_blanks():
 
 
 # TWO OPERATING POINTS
-# The same part picks code 5 at the full current and code 6 at the low-power current, whichever
+# The same part picks code 5 at the full current and code 7 at the low-power current, whichever
 # current is asked for first.
-@pytest.mark.parametrize("order", [(100, 50), (50, 100)])
+@pytest.mark.parametrize("order", [(100, 33), (33, 100)])
 def test_each_current_picks_from_its_own_gains(order):
     tables = read_gain_table(case("gains_two_currents.txt"))
-    assert sorted(tables) == [50.0, 100.0]
+    assert sorted(tables) == [33.0, 100.0]
     picks = {current: trim_code(tables, current) for current in order}
-    assert picks == {100: 5, 50: 6}
+    assert picks == {100: 5, 33: 7}
+
+
+def test_low_power_pick_below_the_top_code():
+    tables = read_gain_table(case("gains_two_currents.txt"))
+    tables[33.0] |= {6: 12.95, 7: 13.44}
+    assert trim_code(tables, 33) == 6
+    assert trim_code(tables, 100) == 5
 
 
 def test_low_power_table_that_runs_out_takes_the_top_code():
     tables = read_gain_table(case("gains_runs_out.txt"))
-    assert trim_code(tables, 50) == 7
+    assert trim_code(tables, 33) == 7
 
 
-@pytest.mark.parametrize("current", [75, 0, -50, math.nan, math.inf])
+@pytest.mark.parametrize("current", [50, 0, -33, math.nan, math.inf])
 def test_current_without_gains_is_refused(current):
     tables = read_gain_table(case("gains_two_currents.txt"))
     with pytest.raises(ValueError):
@@ -91,10 +98,10 @@ def test_current_without_gains_is_refused(current):
 
 def test_code_missing_at_one_current_is_refused():
     tables = read_gain_table(case("gains_two_currents.txt"))
-    del tables[50.0][3]
+    del tables[33.0][3]
     assert trim_code(tables, 100) == 5
     with pytest.raises(ValueError):
-        trim_code(tables, 50)
+        trim_code(tables, 33)
 
 
 @pytest.mark.parametrize("name, line", [
@@ -116,7 +123,7 @@ def test_cli_picks_code():
     assert result.stdout.splitlines() == ["code = 3", "gain_db = 13.2"]
 
 
-@pytest.mark.parametrize("current, code, gain", [("100", 5, 13.037), ("50", 6, 12.798)])
+@pytest.mark.parametrize("current, code, gain", [("100", 5, 13.037), ("33", 7, 12.868)])
 def test_cli_picks_code_at_each_current(current, code, gain):
     result = run_cli("trim", case("gains_two_currents.txt"), "--iref-ua", current)
     assert result.returncode == 0, result.stderr
