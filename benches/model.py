@@ -133,9 +133,16 @@ SPACING = 50e6
 FIT_TONES = {"1g": 1e9, "4g": 4e9}
 CHECK_TONE = 2.4e9
 TONE_DBM = -30
-STEP, SETTLE, WINDOW = 2e-12, 10e-9, 40e-9  # the window holds two periods of the 50 MHz spacing
+SETTLE, WINDOW = 10e-9, 40e-9  # the window holds two periods of the 50 MHz spacing
+# Each two-tone run is stepped at 1/125 of the period of its lower tone, which is 2 ps at 4 GHz, so
+# the 1 GHz run takes a quarter of the points that one 2 ps step for all runs gave it.
+PERIOD_POINTS = 125
 CODES = (0, 7)
 OSDI = "build/models/kasplen.osdi"
+
+
+def step(tone1):
+    return f"{1 / (tone1 * PERIOD_POINTS):.4g}"
 
 
 def model_card(parameters):
@@ -162,7 +169,7 @@ def main():
     # TRANSISTORS
     runs = dict(FIT_TONES, check=CHECK_TONE)
     two_tones = "".join(TWO_TONE.format(vpeak=model.source_peak(TONE_DBM), tone1=tone1, tone2=tone1 + SPACING,
-                                        step=STEP, stop=SETTLE + WINDOW, name=name)
+                                        step=step(tone1), stop=SETTLE + WINDOW, name=name)
                         for name, tone1 in runs.items())
     stdout = spice.run("model_core", run_dir, CORE_DECK.format(
         header=header, netlist=netlist, root=root, reference=spice.reference_line(), two_tones=two_tones,
@@ -214,7 +221,7 @@ def main():
                                for n in CODES),
         code_gains="".join(CODE_GAIN.format(code=n) for n in CODES),
         vpeak=model.source_peak(TONE_DBM), tone1=CHECK_TONE, tone2=CHECK_TONE + SPACING,
-        fixture=model.VIEW_FIXTURE.format(osdi=osdi), step=STEP, stop=SETTLE + WINDOW,
+        fixture=model.VIEW_FIXTURE.format(osdi=osdi), step=step(CHECK_TONE), stop=SETTLE + WINDOW,
         vdd=os.environ["SIGNOFF_VDD"], views=1 + len(CODES),
         code_pd="".join(f"alter vpd_code{n} dc = {os.environ['SIGNOFF_VDD']}\n" for n in CODES)))
     view = spice.figures("model_view", run_dir, stdout, ["model_gain_1g_db", "model_ipd", "model_pd_gain_db"]

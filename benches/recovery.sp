@@ -19,9 +19,12 @@ rmix rfout 0 2k
 .control
 set wr_singlescale
 set wr_vecnames
-* The stop leaves 2.5 us after the burst. A 50 ps step, run once by hand at tt outside CI, read a
-* recovery of 0.3439 us against 0.3451 us at this 100 ps step, and the gain before 0.005 dB higher.
-tran 100p 3.1u 0 100p
+* The stop leaves 2 us after the burst, the least in which the reader can still show a recovery at
+* the 1 us limit followed by as long in the band. A 50 ps step, run once by hand at tt outside CI,
+* read a recovery of 0.3439 us against 0.3451 us at this 100 ps step, and the gain before 0.005 dB
+* higher.
+save v(env) v(rfin) v(rfout)
+tran 100p 2.61u 0 100p
 wrdata recovery.dat v(env) v(rfin) v(rfout)
 .endc
 .end

@@ -188,3 +188,65 @@ for each corner.
 Every sample meets 12.5 to 13.5 dB at all four corners. At fs with bcs
 passives every sample picks code 7, the top of the range, so the trim has
 no code left there and the least gain is 0.20 dB above the lower limit.
+
+Trim at sf and fs at the low-power current
+------------------------------------------
+
+The same four corners ran the ``trim`` bench again at the low-power
+reference current that ``signoff/kasplen.toml`` sets as ``low_iref``
+(33 uA), with 30 mismatch samples each at 27 C and 1.2 V. ``make
+crossings`` runs them as ``build/crossings/trim_low_power.CORNER.txt``, with
+``--at iref=33u`` added to the command above. The figures are from one
+``make -j2`` of the four targets on the drawn core of commit 792fa7b, whose
+circuit, layout, trim bench and crossings file are unchanged since.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, res and cap
+     - Codes picked in 30 samples
+     - Gain after trim (dB)
+     - Samples outside 12.5 to 13.5 dB
+     - Worst sample (dB)
+   * - sf_hot_low
+     - sf, wcs
+     - 4 in 30
+     - 12.71 to 12.86
+     - 0
+     - 12.71
+   * - sf_cold_low
+     - sf, bcs
+     - 5 in 30
+     - 12.84 to 12.99
+     - 0
+     - 12.84
+   * - fs_hot_low
+     - fs, wcs
+     - 7 in 30
+     - 11.93 to 12.11
+     - 30
+     - 11.93
+   * - fs_cold_low
+     - fs, bcs
+     - 7 in 30
+     - 11.18 to 11.37
+     - 30
+     - 11.18
+
+At sf every sample holds. At fs the trim runs out: every sample picks code
+7, the top of the range, and stays 0.4 to 1.3 dB under the lower limit.
+The miss is listed in ``signoff/pending`` under
+``crossings:lp_gain_trim:fs``. At the full current the same corners pick
+code 5 and code 7 with 12.70 dB the least (section above), so the fs
+process spends most of the trim range at 100 uA already, and at 33 uA the
+code 7 gain at fs lies 0.8 to 1.7 dB under the 12.87 dB of tt (code 7, from
+the ``trim`` bench of the low-power rows without mismatch). As at the full
+current, the slow PMOS bleed of fs takes less of the M2 current from the
+fast M3 (D2 of the first cut's review), so the bleed adds less
+transconductance, and the code steps are smaller at the low current (0.46
+to 0.50 dB from code 6 to 7 at fs, against 0.51 dB at tt). Which of the
+devices moves the gain most at the low current was not probed. Closing it
+needs more trim range at the low-power point, for example a fourth trim bit
+of load and bleed segments, or a reference current that production sets per
+part, which the transceiver's bias generator does not offer today.

@@ -128,26 +128,31 @@ def plot_levels(run, path, title):
 
 
 def plot_trim(run, path, title):
-    """1 GHz gain of every code at 27 C and 1.2 V, the mean of the mismatch samples of each process."""
+    """1 GHz gain of every code at 27 C and 1.2 V, mean and spread of the mismatch samples of each process,
+    at the full reference current and at the low-power one."""
     figure, axis = small_figure()
     folder = os.path.join(run, "trim")
-    for corner, process in (("tt", "tt"), ("slow_hot", "ss"), ("fast_cold", "ff")):
-        samples = [name for name in os.listdir(folder) if name.startswith(f"{corner}_")]
-        if not samples:
-            raise ValueError(f"{folder}: no samples of {corner}")
-        table = []
-        for sample in samples:
-            with open(os.path.join(folder, sample, "command.log")) as log:
-                values = dict(line.split(" = ") for line in log.read().splitlines() if " = " in line)
-            table.append([float(values[f"gain_code{code}_db"]) for code in range(8)])
-        table = np.array(table)
-        axis.errorbar(range(8), table.mean(axis=0), yerr=[table.mean(axis=0) - table.min(axis=0),
-                      table.max(axis=0) - table.mean(axis=0)], marker=".", capsize=2,
-                      label=f"{process}, {len(samples)} samples")
+    current = low_iref()
+    for n, (corner, process) in enumerate((("tt", "tt"), ("slow_hot", "ss"), ("fast_cold", "ff"))):
+        for prefix, label, style in ((f"{corner}_temp_", "100 uA", "-"),
+                                     (f"{corner}_iref_{current}_temp_", f"{current}A", "--")):
+            samples = [name for name in os.listdir(folder) if name.startswith(prefix)]
+            if not samples:
+                raise ValueError(f"{folder}: no samples named {prefix}*")
+            table = []
+            for sample in samples:
+                with open(os.path.join(folder, sample, "command.log")) as log:
+                    values = dict(line.split(" = ") for line in log.read().splitlines() if " = " in line)
+                table.append([float(values[f"gain_code{code}_db"]) for code in range(8)])
+            table = np.array(table)
+            mean = table.mean(axis=0)
+            axis.errorbar(range(8), mean, yerr=[mean - table.min(axis=0), table.max(axis=0) - mean],
+                          marker=".", capsize=2, color=f"C{n}", linestyle=style,
+                          label=f"{process}, {label}, {len(samples)} samples")
     axis.axhspan(12.5, 13.5, color="0.9")
     axis.set_xlabel("trim code")
     axis.set_ylabel("gain at 1 GHz (dB)")
-    save(figure, axis, path, title, "gain against trim code at 27 C, 1.2 V")
+    save(figure, axis, path, title, "gain against trim code at 27 C, 1.2 V", fontsize=6)
 
 
 def plot_startup(run, path, title):
