@@ -133,7 +133,7 @@ SPACING = 50e6
 FIT_TONES = {"1g": 1e9, "4g": 4e9}
 CHECK_TONE = 2.4e9
 TONE_DBM = -30
-SETTLE, WINDOW = 10e-9, 40e-9  # the window holds two periods of the 50 MHz spacing
+SETTLE, WINDOW = 10e-9, 20e-9  # the window holds one period of the 50 MHz spacing
 # Each two-tone run is stepped at 1/125 of the period of its lower tone, which is 2 ps at 4 GHz, so
 # the 1 GHz run takes a quarter of the points that one 2 ps step for all runs gave it.
 PERIOD_POINTS = 125

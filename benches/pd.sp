@@ -14,11 +14,12 @@ rmix rfout 0 2k
 * The macro starts on from its operating point at the trimmed code. PD rises at 0.2 us and falls
 * at 10.2 us, each edge 1 ns long, with the bench's sink and the mixer load attached and no
 * input. The supply current into the macro's VDD pin is read over the last microsecond of
-* power-down.
+* power-down. Each run stops 5 us after PD falls: the 2 us limit of the wake-up and the 2 us
+* over which benches/settle.inc holds the final values still, with 1 us to spare.
 alterparam pd_up = 0.2u
 alterparam pd_down = 10.2u
 reset
-tran 1n 20.2u 0 2n
+tran 1n 15.2u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata pd.dat v(pd) v(rfin) v(rfout) i(vmeter)
@@ -26,7 +27,7 @@ let idd_ua = i(vmeter)*1e6
 meas tran pd_early_ua avg idd_ua from=8.2u to=9.2u
 meas tran pd_late_ua avg idd_ua from=9.2u to=10.2u
 meas tran on_before_ua avg idd_ua from=0.1u to=0.2u
-meas tran on_after_ua avg idd_ua from=19.2u to=20.2u
+meas tran on_after_ua avg idd_ua from=14.2u to=15.2u
 echo "pd_current_early_ua $&pd_early_ua"
 echo "on_current_ua $&on_before_ua $&on_after_ua"
 let pd_drift = abs(pd_late_ua - pd_early_ua)
@@ -53,7 +54,7 @@ alterparam pd_start = 1
 alterparam pd_up = 0.5u
 alterparam pd_down = 1u
 reset
-tran 1n 11u 0 2n
+tran 1n 6u 0 2n
 wrdata pd_long.dat v(pd) v(rfin) v(rfout) i(vmeter)
 let idd_ua = i(vmeter)*1e6
 meas tran pd_settled_ua avg idd_ua from=0 to=1u
