@@ -10,13 +10,17 @@ common-source stage (M1, Rf and a trimmed PMOS load), and an auxiliary path
 noise of M1 and its load while the signal adds at the output.
 
 A power-down pin turns it off between sensing bursts, and it draws tens of
-nA while off.
+nA while off. A low-power operating point, set by a lower reference current
+on IBIAS, covers 0.1 to 2.5 GHz with the same trimmed 13 dB for 6.3 mW, about
+half the power of the full point.
 
 Every figure below is from the extracted core unless it says otherwise. The
-run behind the table, the curves and the model's values is the CI run
+run behind the tables, the curves and the model's values is the CI run
 (``.ci/run``, which ends in ``signoff run signoff/kasplen.toml``) on a clean
-clone of commit 5b35a0b with an empty HOME (verdict SIGNOFF OPEN), read from
-its ``spec/values.csv``, its bench folders and its model bench logs.
+clone of commit 4ff0aa1 with an empty HOME (verdict SIGNOFF OPEN), read from
+its ``spec/values.csv``, its bench folders and its model bench logs. Its
+benches are those of commit 2ec4640, whose CI run gave the same
+figures; 4ff0aa1 only moved two rows in ``signoff/kasplen.toml``.
 
 Block diagram
 -------------
@@ -63,7 +67,8 @@ Ports
      - VDD less the VSG of MPREF and the 4 mV of the power-down switch, 0.29
        to 0.50 V over the corners
      - 100 uA drawn out of the pin by the bias generator, which must stay
-       saturated down to 0.29 V; held at VSS in power-down
+       saturated down to 0.29 V, or about 38 uA at the low-power point;
+       held at VSS in power-down
    * - TRIM2, TRIM1, TRIM0
      - input
      - CMOS, 0 or VDD, static
@@ -104,7 +109,8 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - Bias current
-     - 100 uA sunk from IBIAS by an external generator
+     - 100 uA sunk from IBIAS by an external generator, or about 38 uA at
+       the low-power point (section Low-power operating point)
    * - Trim pins
      - static, set to the code that production trim picks at 27 C and 1.2 V
    * - PD
@@ -169,21 +175,21 @@ capacitance, and "model" means the Verilog-A view fitted to it.
      - extracted
    * - input P1dB at 1 GHz (dBm)
      - at least -22
-     - -11.58 (slow_hot)
-     - -7.99
-     - -5.93
+     - -11.55 (slow_hot)
+     - -8.05
+     - -5.90
      - extracted, a 1 dB fall at every corner
    * - IIP3 at 2.4 GHz (dBm), stretch
      - at least -10
-     - 0.63 (fast_cold)
+     - 0.64 (fast_cold)
      - 3.86
      - 3.86
      - model
    * - IIP3 at 2.4 GHz (dBm), stretch
      - at least -10
-     - 0.85 (fast_cold)
-     - 4.18
-     - 4.18
+     - 0.83 (fast_cold)
+     - 4.20
+     - 4.20
      - extracted, two tones 50 MHz apart at -30 dBm
    * - Rollett K, lowest from 10 MHz to 20 GHz
      - above 1
@@ -245,13 +251,14 @@ code differs from its first run by 0 dB in all 90 trim runs, the reference
 noise factor term at 0.1 GHz is 0.0034 to 0.028 (limit 0.05), the bleed's
 term at 5 GHz is 0.16 to 0.21 (limit 0.45), the model's 1 GHz gain at codes
 0 and 7 lies within 0.35 dB of the transistors' at every corner (limit
-0.5 dB, fast_cold the worst), and its IIP3 at 2.4 GHz within 0.32 dB of the
+0.5 dB, fast_cold the worst), and its IIP3 at 2.4 GHz within 0.33 dB of the
 transistors' two-tone (limit 1 dB, tt the worst).
 
-The P1dB is read from a tone that steps from -35 to +5 dBm in one transient,
-in 2 dB steps from -12 dBm, each step settled for 400 or 800 ns before its
+The P1dB is read from a tone that steps from -35 to -4 dBm in one transient,
+in 2 dB steps from -12 dBm, each level that brackets a corner's crossing
+held for 350 to 650 ns until the slow bias gates have settled, before its
 last 8 ns are read. The gain falls by 1 dB at every corner, with at most
-0.18 dB of expansion before it (fast_cold).
+0.16 dB of expansion before it (fast_cold).
 
 The supply power of 11.8 mW is under the 12 mW limit and about twice the
 specification's headline of 6 mW. The crossings of the supply, temperature
@@ -268,7 +275,8 @@ Gain, S11 and noise figure at the trimmed code:
 
 Gain at 1 GHz against the available input power, from the stepped tone of the
 ``p1db`` bench, and the 1 GHz gain of each code at 27 C and 1.2 V, the mean
-and spread of the 30 mismatch samples of each process:
+and spread of the 30 mismatch samples of each process, at 100 uA (solid) and
+at the low-power current of 33 uA (dashed):
 
 .. image:: img/level.png
 
@@ -279,15 +287,17 @@ with no input:
 
 .. image:: img/startup.png
 
-``doc/plots.py`` draws these, and the power-down plot below, from the run
-folder (``make plots``).
+``doc/plots.py`` draws these, the power-down plot and the plot of both
+operating points below, from the run folder (``make plots``).
 
 Linearity over the band
 -----------------------
 
-``make linearity`` sweeps the fitted model of each corner of the same run
-(``models/linearity.py``, run once on the model folders of the CI run of
-commit 0de4890, whose model figures equal those of 5b35a0b). IIP3 comes from two tones 10 MHz apart at -20 dBm
+``make linearity`` sweeps the fitted model of each corner of the last full
+run (``models/linearity.py``). The figures below are from one run on the
+model folders of the CI run of commit 0de4890, at the full point only. The
+model bench of the run above fits the same cards within 0.02 dB of IIP3 at
+2.4 GHz at every corner. IIP3 comes from two tones 10 MHz apart at -20 dBm
 each, and the input P1dB from single tones from -30 to +10 dBm, as the first
 level where the gain has moved by 1 dB either way.
 
@@ -314,7 +324,7 @@ level where the gain has moved by 1 dB either way.
 
 The IIP3 over the band is the model's own. Its third-order terms were fitted
 to transistor two-tones at 1 and 4 GHz and agree with the transistors' two-tone
-at 2.4 GHz within 0.32 dB, and a sweep of the core at tt from 0.3 to 4.5 GHz
+at 2.4 GHz within 0.33 dB, and a sweep of the core at tt from 0.3 to 4.5 GHz
 (probe runs on the extraction of commit 4b06511) rose from 0.9 to 6.7 dBm as
 the model's does. The model's P1dB is not a prediction. Its third-order
 terms hold only where the products are cubic, and at tt and in the cold they
@@ -396,6 +406,200 @@ less for 2 us. On waking, RFOUT steps to about 1.2 V for 150 to 300 ns while
 the bleed gate VB charges from VSS (the plot above), so the mixer should be
 enabled after the LNA has woken.
 
+Low-power operating point
+-------------------------
+
+Where the radio senses only up to 2.5 GHz (the television white space, the
+cellular bands and the 2.4 GHz ISM band), Kasplen runs from a lower
+reference current at about half the power, with the same trimmed 13 dB at
+1 GHz. Nothing in the macro changes: the bias generator sinks less current
+from IBIAS, and the trim pins take the code that production trim found at
+that current.
+
+The benches set the point with their reference parameter at 33 uA, stated
+once as ``low_iref`` in ``signoff/kasplen.toml``. The bench's sink is a kit
+NMOS mirror, and at 33 uA it draws 38.3 uA out of IBIAS at tt, 36.3 at
+slow_hot, 35.0 at slow_cold and 40.6 at fast_cold (``signoff sim
+signoff/kasplen.toml op --at iref=33u`` at each corner on the extracted core,
+whose circuit and drawing are those of commit 4ff0aa1; the ``op`` bench is
+not in the CI run). At 100 uA the
+same mirror draws 101.9 uA at tt. The generator of the transceiver should
+therefore sink about 38 uA at the low-power point. The figures below hold
+for the bench's mirror at each corner, whose current moves with the
+corner as above; a generator whose current does not move that way was not
+simulated.
+
+Production trim runs again at the low-power current: the part's 1 GHz gain
+is measured at every code with the generator at the low-power current, and
+the routine picks that point's code (see Trimming a part). All 90 mismatch
+samples at tt, slow_hot and fast_cold pick code 7, the top of the range, so
+at this point the trim corrects nothing, and the gain after trim is set by
+process and mismatch. The transceiver keeps two codes, one for each point,
+and sets the trim pins with the reference current. The change from one
+point to the other while powered was not simulated; the wake-up row below
+holds when the macro is woken from power-down at the low-power point.
+
+The rows below are the project's own, at the low-power current, each bench
+at the code that its own trim search picks there (code 7 at every corner).
+Minimum, typical (tt) and maximum are over the four corners, from the same
+CI run as the rest of the datasheet, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row at the low-power current
+     - Limit
+     - Min
+     - Typ
+     - Max
+   * - supply power at the trimmed code, tt (mW)
+     - at most 6.5
+     -
+     - 6.34
+     -
+   * - gain at 1 GHz after trim, 30 mismatch samples at tt, ss and ff, 27 C and 1.2 V (dB)
+     - 12.5 to 13.5
+     - 12.69 (slow_hot)
+     - 12.79 to 12.94
+     - 13.13
+   * - gain, lowest from 0.1 to 2.5 GHz (dB)
+     - at least 10
+     - 10.88 (slow_hot)
+     - 11.59
+     - 12.43
+   * - S11, highest from 0.1 to 2.5 GHz (dB)
+     - at most -7
+     - -11.72
+     - -11.24
+     - -9.90 (slow_hot)
+   * - noise figure, highest from 0.1 to 2.5 GHz (dB)
+     - at most 5
+     - 4.11
+     - 4.54
+     - 4.69 (fast_cold)
+   * - Rollett K, lowest from 10 MHz to 20 GHz
+     - above 1
+     - 1.13 (fast_cold)
+     - 1.24
+     - 1.34
+   * - Edwards-Sinsky mu, lowest from 10 MHz to 20 GHz
+     - above 1
+     - 1.06 (fast_cold)
+     - 1.12
+     - 1.19
+   * - wake-up from PD falling (us)
+     - at most 2
+     - 0.87
+     - 1.08
+     - 1.60 (slow_cold)
+   * - model against transistors at 1 GHz (dB)
+     - at most 0.5
+     - 0.0002
+     - 0.0038
+     - 0.0046
+
+Every row is met. The trim at the sf and fs crossings ran once outside CI
+with 30 samples each (``doc/crossings.rst``): at sf every sample holds
+(codes 4 and 5), and at fs the trim runs out at code 7, with every sample
+0.4 to 1.3 dB under 12.5 dB (12.11 dB at best, 11.18 dB at worst with bcs
+passives). That miss is listed in ``signoff/pending``.
+
+The two points side by side over 0.1 to 2.5 GHz, each at the code that its
+benches' trim search picks (the 100 uA figures over the low band are printed
+by the same benches of the CI run, and no row of the 100 uA point judges
+them):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 100 uA / 33 uA
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - trimmed code
+     - 5 / 7
+     - 4 / 7
+     - 4 / 7
+     - 5 / 7
+   * - gain at 1 GHz at the corner (dB)
+     - 13.04 / 12.87
+     - 12.40 / 12.47
+     - 12.30 / 12.66
+     - 13.16 / 13.51
+   * - gain, lowest from 0.1 to 2.5 GHz (dB)
+     - 12.35 / 11.59
+     - 11.44 / 10.88
+     - 11.60 / 11.28
+     - 12.67 / 12.43
+   * - S11, highest from 0.1 to 2.5 GHz (dB)
+     - -13.12 / -11.24
+     - -12.92 / -9.90
+     - -13.48 / -11.57
+     - -11.24 / -11.72
+   * - noise figure, highest from 0.1 to 2.5 GHz (dB)
+     - 3.90 / 4.54
+     - 4.05 / 4.56
+     - 3.54 / 4.11
+     - 4.16 / 4.69
+   * - noise figure at 2.4 GHz (dB)
+     - 3.45 / 4.09
+     - 3.76 / 4.27
+     - 3.19 / 3.72
+     - 3.49 / 4.07
+   * - Rollett K and mu, lowest from 10 MHz to 20 GHz
+     - 1.61, 1.24 / 1.24, 1.12
+     - 1.75, 1.35 / 1.34, 1.19
+     - 1.59, 1.22 / 1.23, 1.11
+     - 1.45, 1.16 / 1.13, 1.06
+   * - supply current at the trimmed code (mA)
+     - 10.57 / 5.28
+     - 8.70 / 4.69
+     - 8.35 / 4.32
+     - 11.86 / 5.94
+   * - supply current in power-down (nA)
+     - 20.1 / 20.3
+     - 33.4 / 33.6
+     - 1.1 / 1.2
+     - 7.4 / 7.7
+   * - IIP3 at 2.4 GHz of the transistors (dBm)
+     - 4.20 / -3.26
+     - 1.60 / -1.12
+     - 3.10 / -4.61
+     - 0.83 / -5.17
+
+At tt the supply power at the trimmed code is 12.69 mW at 100 uA (code 5)
+and 6.34 mW at 33 uA (code 7); at mid code 4 it is 11.76 and 5.18 mW
+(``power`` bench). The supply currents are the on-currents that the ``pd``
+bench reads before power-down, at each corner's supply. The IIP3 of the
+transistors is the model bench's two-tone at 2.4 and 2.45 GHz, -30 dBm a
+tone; it falls by 6 to 8 dB at the low-power point, and stays above the
+specification's stretch target of -10 dBm, which is set for the full point.
+The noise figure at 2.4 GHz is 4.09 dB at tt and 4.27 dB at slow_hot, and
+the noise terms show why: with less current M2 and the bleed carry more of
+it (at tt and 2.4 GHz the M2 term rises from 0.33 to 0.45 and the bleed
+term from 0.19 to 0.36).
+
+No low-power row reads the input P1dB, the tone, start-up or recovery
+benches. The P1dB bench was run once at 33 uA outside CI, at tt only, on
+the drawn core of commit 4ff0aa1 (``signoff sim signoff/kasplen.toml p1db
+--corner tt --at iref=33u``): -9.38 dBm at code 7 (small-signal gain
+12.86 dB, expansion 0.44 dB), against -8.05 dBm at 100 uA, with the bench's
+level holds set for the 100 uA point. The slow_hot run was cut off twice by
+machine restarts and has not been rerun. The tone, start-up and recovery
+benches were not run at 33 uA.
+
+.. image:: img/low_power.png
+
+Gain, S11 and noise figure at both points, 100 uA solid and 33 uA dashed,
+each at the code that the benches' trim search picks; the dotted line is
+the low-power band edge at 2.5 GHz. Above 2.5 GHz the low-power gain falls
+to 7.5 to 9.8 dB at 5 GHz, so the point is not for the upper band.
+
+The trim table at both currents is in the plot of the Curves section
+(``img/trim.png``): at 33 uA the codes give 7.2 to 12.9 dB at tt, against
+10.1 to 13.7 dB at 100 uA.
+
 Layout
 ------
 
@@ -457,7 +661,12 @@ Figure of merit
 ---------------
 
 We give Av x BW / ((F - 1) x P) at tt, with Av the trimmed 1 GHz voltage gain,
-BW the band, F the worst noise factor in the band and P the supply power. The
+BW the band, F the worst noise factor in the band and P the supply power
+(at mid code 4 for the full point, as the specification's power row reads
+it, and at the trimmed code for the low-power point; at its trimmed code 5
+the full point draws 12.69 mW and its FOM is 1.19). The low-power point
+halves the power and the band, and its noise figure is 0.6 dB higher, so its
+FOM is lower: it is the point for the lower band, not a better amplifier. The
 published figures are typed in from Table 4-3 and Table 2-2 of the
 dissertation "Design of an Ultra Wideband Low Noise Amplifier for Cognitive
 Radio Applications" (section 4.3 and section 2.2). That table gives the peak
@@ -479,6 +688,12 @@ than our voltage gain into the mixer and our worst in-band noise figure.
      - 3.90 (worst)
      - 11.8
      - 1.28
+   * - Kasplen at the low-power point, extracted, tt
+     - 12.9 (voltage, 1 GHz)
+     - 0.1 to 2.5
+     - 4.54 (worst)
+     - 6.34
+     - 0.90
    * - Chung et al. (2015), noise-cancelling, inverter with feedback resistor
      - 13 (S21 peak)
      - 0.1 to 1.6
@@ -496,12 +711,31 @@ Trimming a part
 ---------------
 
 Production trim measures the 1 GHz voltage gain of the part at each of the
-eight codes at 27 C and 1.2 V, into the mixer load, and keeps the code whose
-gain is nearest 13 dB (a tie goes to the lower code). The routine is
-``python3 -m kasplen.trim TABLE``. Its input is a text file with one
-``code gain_db`` pair a line for all eight codes, and it prints the code to
-set on TRIM2 to TRIM0. It refuses a table with a missing, repeated or
-non-finite code.
+eight codes at 27 C and 1.2 V, into the mixer load, with the generator at the
+reference current of the operating point, and keeps the code whose gain is
+nearest 13 dB (a tie goes to the lower code). Each operating point is
+trimmed on its own, and the part keeps one code for each. The routine is
+``python3 -m kasplen.trim TABLE --iref-ua N``. Its input is a text file with
+one ``iref_ua code gain_db`` line a measurement, which may hold the tables of
+both points, and it prints the code to set on TRIM2 to TRIM0 for the point
+whose reference current is N uA, with its gain. It refuses a table with a
+missing, repeated or non-finite code at that current, a current with no
+table, and a line that it cannot read. In the benches the points are 100 and
+33 uA (the bench parameter; see Low-power operating point for the current
+out of the pin):
+
+.. code-block:: text
+
+   # iref_ua code gain_db
+   100 0 10.11
+   ...
+   100 7 13.72
+   33 0 7.19
+   ...
+   33 7 12.87
+
+``python3 -m kasplen.trim gains.txt --iref-ua 33`` then prints ``code = 7``
+and ``gain_db = 12.87``.
 
 Simulating with the Verilog-A view
 ----------------------------------
@@ -578,20 +812,88 @@ The fitted values of the same run:
      - 0.34, 10.3
      - 0.16, 18.1
    * - k3 and k3d (1/V2)
-     - 3.9, -15.5
+     - 4.0, -15.6
      - 9.2, -24.6
      - 8.5, -18.7
-     - -0.1, -32.0
+     - -0.1, -32.1
    * - pole3 (GHz)
      - 1.72
      - 0.10
      - 1.53
-     - 1.93
+     - 1.92
    * - supply current on (mA) and in power-down (nA)
      - 10.57, 20.1
      - 8.70, 33.4
      - 8.35, 1.1
      - 11.86, 7.4
+
+At the low-power point (the model bench of the same run with the reference
+at 33 uA, each corner at code 7):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - fitted code
+     - 7
+     - 7
+     - 7
+     - 7
+   * - gain at the fitted code (dB)
+     - 13.16
+     - 12.85
+     - 12.98
+     - 13.74
+   * - poles (GHz)
+     - 3.85, 24.8
+     - 3.35, 21.5
+     - 3.67, 24.1
+     - 4.25, 30.3
+   * - worst fit error, 0.1 to 5 GHz (dB)
+     - 0.047
+     - 0.044
+     - 0.034
+     - 0.039
+   * - input R (ohm) and C (fF)
+     - 55.1, 671
+     - 64.8, 601
+     - 53.8, 655
+     - 45.9, 777
+   * - noise voltage (nV/sqrt(Hz)) and current (pA/sqrt(Hz))
+     - 0.36, 17.7
+     - 0.57, 10.3
+     - 0.33, 16.6
+     - 0.09, 22.2
+   * - k3 and k3d (1/V2)
+     - -2.9, -82.2
+     - -0.3, -49.9
+     - -4.0, -123.6
+     - -7.1, -144.7
+   * - pole3 (GHz)
+     - 1.18
+     - 1.15
+     - 1.14
+     - 1.21
+   * - supply current on (mA) and in power-down (nA)
+     - 5.28, 20.3
+     - 4.69, 33.5
+     - 4.32, 1.2
+     - 5.94, 7.7
+
+The low-power card is a second fit, not the full card at another current:
+use the card of the point that the reference current sets (the
+``model_parameters.inc`` of the run folder ``model/CORNER_iref_33u``). Its 1 GHz gain
+lies within 0.005 dB of the core's (``lp_model_gain``) and its codes 0 and 7
+within 0.42 dB, but its IIP3 at 2.4 GHz lies 1.1 to 1.7 dB under the
+transistors' two-tone (-4.56 against -3.26 dBm at tt, -6.31 against
+-5.17 dBm at fast_cold), more than the 1 dB that the project's row holds at
+the full point; no row judges it at the low-power point. A receiver
+simulated with the low-power card sees more third-order distortion than
+the core makes.
 
 The gain and poles are a least-squares fit of the core's response over
 0.1 to 5 GHz with 1 GHz left out, and the model is compared with the core at
@@ -599,8 +901,8 @@ The gain and poles are a least-squares fit of the core's response over
 runs at 1 and 4 GHz (tones 50 MHz apart at -30 dBm each). At slow_hot the
 product hardly turns with frequency, and the fit puts pole3 at the lowest
 value it searches, 0.1 GHz, and the noise fit puts the noise current at
-zero, its lower bound. In power-down the view's gain is -211 dB or less at
-1 GHz, and its supply current equals the transistors' (the model bench stops
+zero, its lower bound. In power-down the view's gain is -193 dB or less at
+1 GHz at either point, and its supply current equals the transistors' (the model bench stops
 if either fails).
 
 The view is valid into the mixer load that it was fitted with, because its
@@ -612,18 +914,22 @@ white and uncorrelated, fitted to the noise figure at 1 and 5 GHz.
 Open items
 ----------
 
-``signoff/pending`` holds one item. The gain at 5 GHz misses its 10 dB floor
-at slow_hot (9.00 dB) and slow_cold (9.66 dB), and at four hot crossings.
-MB0's power-down switch took 0.07 dB off it (9.07 dB at slow_hot before).
-Three attempts are recorded in ``doc/attempts/``, and the locked row names
-them as out of reach, so the row stays printed as unmet with its best figure
-and may stand at a release. The analysis is in ``doc/design_failures.rst``.
+``signoff/pending`` holds two items. The gain at 5 GHz misses its 10 dB
+floor at slow_hot (9.00 dB) and slow_cold (9.66 dB), and at four hot
+crossings. MB0's power-down switch took 0.07 dB off it (9.07 dB at slow_hot
+before). Three attempts are recorded in ``doc/attempts/``, and the locked
+row names them as out of reach, so the row stays printed as unmet with its
+best figure and may stand at a release. The analysis is in
+``doc/design_failures.rst``. At the low-power point the trim runs out at
+the fs crossing, 11.18 to 12.11 dB after trim against 12.5 dB, from the
+crossings run outside CI (``doc/crossings.rst``); closing it needs more trim
+range at that point or a reference current set for each part.
 
-The CI run of commit 5b35a0b ended with ``SIGNOFF PASS kasplen_core: 7
+The CI run of commit 4ff0aa1 ended with ``SIGNOFF PASS kasplen_core: 7
 passed; not applicable: rebuilt, goals`` and ``SIGNOFF OPEN kasplen (not
 signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs,
-reference, rebuilt, goals``, with 19 of 20 rows met, all three planted faults
-caught, and the note that gain_band is unmet and recorded as out of reach.
-The release checks (``--release``) ran on the same clone after it and ended
-with the same two verdicts and the same 258 values in ``spec/values.csv``,
-compared row by row.
+reference, rebuilt, goals``, with 28 of 29 rows met (the nine low-power rows
+among them), all three planted faults caught, and the note that gain_band is
+unmet and recorded as out of reach. It took 17.2 minutes on 8 cores. The
+release checks (``--release``) last ran on commit 5b35a0b, before the
+low-power rows, and were not run again.

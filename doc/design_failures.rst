@@ -448,3 +448,30 @@ had been created in the transient's plot, while each pass of the loop
 returns to the const plot, so only code 0 was simulated. The search now
 selects the const plot before it sets its counters, and its check of eight
 equal gains stopped the run, as it was written to.
+
+Power of the low-power point at 50 uA
+-------------------------------------
+
+The plan's low-power point lowered the reference current to about 50 uA,
+and its hand estimate put the supply power at the trimmed code at 7.0 to
+7.4 mW, with the trim near code 4. On the extracted decks of the CI run of
+commit 5aca430 with the bench's reference at 50 uA, the 1 GHz gain at
+code 4 fell from 12.62 to 11.72 dB at tt, the trim climbed to code 6
+(12.80 dB at tt, 12.85 dB at slow_hot), and the power at that code was
+8.07 mW at tt, against 6.99 mW at code 4 and the 6.5 mW target.
+
+Cause: the estimate held the code and scaled the current. Each code adds a
+load unit and a bleed segment, and at 50 uA it costs about 0.54 mW, so two
+codes undid most of the saving. The gain is not a function of the load
+current alone: the bleed segments that a code adds bring transconductance
+with no current of their own, so at equal load current a higher code at a
+lower reference gives more gain (13.04 dB at 40 uA and code 7 against
+11.72 dB at 50 uA and code 4, 7.29 against 6.99 mW).
+
+Fix: the reference was lowered further, past the point where the trim
+reaches its top code. At 33 uA the trim picks code 7 at tt, slow_hot and
+fast_cold, the power at that code is 6.34 mW at tt, and every low-power row
+holds at the four corners (the sweep from 30 to 100 uA is in Low-power
+attempt 1). The price is that the trim sits on its top code and corrects
+nothing at the low-power point, and at fs it runs out (11.18 to 12.11 dB
+over 60 samples, listed in ``signoff/pending``).

@@ -312,8 +312,8 @@ release run of commit b345a38 unless a run is named.
      - The supply power is 11.79 mW at tt, twice the headline of about
        6 mW, and no change that adds current has room.
      - minor
-     - None in this release. A low-power operating point at a lower
-       reference current is the next step.
+     - None at the full point. The low-power operating point (M3 below)
+       reaches 6.34 mW at tt over 0.1 to 2.5 GHz.
      - ``power`` at tt
    * - E6
      - At fs the trim picks code 7, the top of its range, and the trim row
@@ -381,8 +381,19 @@ is named.
        1.0 to 1.5 dB, so trim picks code 6 or 7 and the power at that code
        is 7.0 to 7.4 mW.
      - serious
-     - Taken up with the low-power operating point, not in this change.
-     - none yet
+     - Checked on the extraction at 50 uA: trim picks code 6 and the power
+       at that code is 8.07 mW at tt, 0.7 to 1 mW over the estimate
+       (design failure "Power of the low-power point at 50 uA"). The
+       reference was lowered to 33 uA, with no change to the circuit: the
+       trim climbs to code 7, whose bleed segments add transconductance
+       with no current of their own, and the power at the trimmed code is
+       6.34 mW at tt. Every low-power row is met at its corners (the CI run
+       of commit 2ec4640), the trim sits on its top code at tt, ss and ff,
+       and at fs it runs out, 11.18 to 12.11 dB, listed in
+       ``signoff/pending``. Low-power attempt 1 holds the sweep from 30 to
+       100 uA.
+     - ``lp_power``, ``lp_gain_trim`` and the other ``lp_`` rows; the
+       crossings run at sf and fs
    * - M4
      - Once its switch opens, nothing holds the IBIAS pin.
      - minor

@@ -88,6 +88,12 @@ def low_iref(config="signoff/kasplen.toml"):
     return value
 
 
+def current_label(value):
+    """A SPICE current such as 33u written as 33 uA."""
+    units = {"u": "uA", "n": "nA", "m": "mA"}
+    return f"{value[:-1]} {units[value[-1]]}" if value[-1:] in units else f"{value} A"
+
+
 def plot_operating_points(run, path, title):
     """Gain, S11 and noise figure at both reference currents, each at the code that trim picks there."""
     current = low_iref()
@@ -95,7 +101,7 @@ def plot_operating_points(run, path, title):
     for n, corner in enumerate(CORNERS):
         plot_band(axes, run, corner, dict(color=f"C{n}", label=f"{corner}, 100 uA"))
         plot_band(axes, run, f"{corner}_iref_{current}", dict(color=f"C{n}", linestyle="--",
-                                                              label=f"{corner}, {current}A"))
+                                                              label=f"{corner}, {current_label(current)}"))
     finish_band(figure, axes, path, f"Kasplen at both operating points, low-power band to 2.5 GHz; {title}",
                 band_edge=2.5)
 
@@ -135,7 +141,7 @@ def plot_trim(run, path, title):
     current = low_iref()
     for n, (corner, process) in enumerate((("tt", "tt"), ("slow_hot", "ss"), ("fast_cold", "ff"))):
         for prefix, label, style in ((f"{corner}_temp_", "100 uA", "-"),
-                                     (f"{corner}_iref_{current}_temp_", f"{current}A", "--")):
+                                     (f"{corner}_iref_{current}_temp_", current_label(current), "--")):
             samples = [name for name in os.listdir(folder) if name.startswith(prefix)]
             if not samples:
                 raise ValueError(f"{folder}: no samples named {prefix}*")

@@ -14,11 +14,16 @@ Testbenches
 -----------
 
 Every bench drives RFIN from a 50-ohm source through a 1 nF DC block, draws
-100 uA out of IBIAS through a kit NMOS mirror (so the noise of a real sink is
-counted), drives the trim pins from the supply, holds PD at VSS unless the
+the reference current out of IBIAS through a kit NMOS mirror (so the noise of
+a real sink is counted), drives the trim pins from the supply, holds PD at VSS unless the
 bench moves it, and loads RFOUT with 250 fF and 2 kohm, except ``sp``. The
 shared lines are in ``benches/fixture.inc``, where PD's edges are deck
-parameters whose defaults lie past the end of every run.
+parameters whose defaults lie past the end of every run. The reference
+current is the deck parameter ``iref``, 100 uA unless a row sets it. The
+low-power rows set it with ``at = { iref = "$low_iref" }``, where
+``low_iref`` is the one place that states the low-power current (33 uA, in
+the ``[vars]`` of ``signoff/kasplen.toml``), and signoff runs those benches a
+second time at each corner with it, in folders named ``CORNER_iref_33u``.
 
 .. list-table::
    :header-rows: 1
@@ -35,16 +40,19 @@ parameters whose defaults lie past the end of every run.
        ``repeat_delta_db``
    * - ``ac``
      - .ac 10 MHz to 20 GHz
-     - ``gain_min_db``
-     - gain at 0.1, 1 and 5 GHz, peak gain
+     - ``gain_min_db``; at the low-power current ``gain_min_2g5_db``, the
+       lowest from 0.1 to 2.5 GHz
+     - gain at 0.1, 1, 2.5 and 5 GHz, peak gain
    * - ``sp``
      - .sp 10 MHz to 21 GHz between 50-ohm ports with DC blocks, read by
        ``kasplen.sparams``
-     - ``s11_max_db``, ``k_min``, ``mu_min``
+     - ``s11_max_db``, ``k_min``, ``mu_min``; at the low-power current
+       ``s11_max_2g5_db``, the highest from 0.1 to 2.5 GHz
      - ``trim_code``
    * - ``noise``
      - .noise 0.1 to 5 GHz in 50 MHz steps, source resistor at 290 K
-     - ``nf_max_db``, ``nf_2g4_db``, the reference and bleed terms
+     - ``nf_max_db``, ``nf_2g4_db``, the reference and bleed terms; at the
+       low-power current ``nf_max_2g5_db``, the highest from 0.1 to 2.5 GHz
      - ``nf_1g_db`` and the noise factor term of M1, the load, Rf, M2, M3,
        the bleed with its gate resistor, the bleed's source switches, the
        output resistor, Rb, the MIM capacitors, the mixer load and the
@@ -52,17 +60,21 @@ parameters whose defaults lie past the end of every run.
        switches and inverters, and the power-down switches and gates) at
        0.1, 2.4 and 5 GHz
    * - ``p1db``
-     - one 7.6 us transient at 1 GHz whose available input power steps from
-       -35 to +5 dBm (2 dB steps from -12 dBm, 800 ns a step from -12 to
-       -2 dBm and 400 ns elsewhere), each step read over its last 8 ns by
+     - one 2.54 us transient at 1 GHz on a 100 ps step, whose available
+       input power steps from -35 to -4 dBm (-35, -25, -20, -16 dBm, then
+       2 dB steps from -12 dBm), each level held for the slowest corner
+       whose crossing it brackets (500 ns at -12 dBm, 650 ns at -10 and
+       -8 dBm, 350 ns at -6 dBm, 150 ns at -4 dBm, 40 to 100 ns below
+       -12 dBm), each step read over its last 8 ns by
        ``kasplen.compression``
      - ``ip1db_dbm``
      - gain at each level, ``gain_change_at_p1db_db`` (-1 for a fall, +1
        for a rise), ``expansion_db``
    * - ``power``
-     - 3 us transient from a 100 ns supply ramp at code 4
-     - ``power_mw``
-     - ``idd_ma``
+     - 3 us transient from a 100 ns supply ramp at code 4, and the same at
+       the code of the bench's trim search
+     - ``power_mw``; at the low-power current ``power_trimmed_mw``
+     - ``idd_ma``, ``idd_trimmed_ma``, ``trim_code``
    * - ``tone``
      - 12 ns transient with -40 dBm at 1 GHz, read by ``kasplen.tone``
      - ``gain_db``
@@ -74,10 +86,10 @@ parameters whose defaults lie past the end of every run.
        within 10 mV of their final values
      - ``trim_code``
    * - ``pd``
-     - at the trimmed code with no input, a 20.2 us transient from the
+     - at the trimmed code with no input, a 15.2 us transient from the
        operating point in which PD rises at 0.2 us and falls at 10.2 us, each
-       edge 1 ns long, and an 11 us transient from the power-down operating
-       point in which PD falls at 1 us
+       edge 1 ns long, and a 6 us transient from the power-down operating
+       point in which PD falls at 1 us; each run ends 5 us after PD falls
      - ``current_ua``, the supply current into the macro's VDD over the last
        microsecond of the first power-down or the first microsecond of the
        second, the larger; ``wakeup_us``, from PD falling through half the
@@ -87,7 +99,7 @@ parameters whose defaults lie past the end of every run.
        microsecond before, the supply current on before and after, RFIN in
        the settled power-down, each node's wake-up time and drift
    * - ``recovery``
-     - 3.1 us transient at 1 GHz from the operating point at the trimmed
+     - 2.61 us transient at 1 GHz from the operating point at the trimmed
        code: a -40 dBm tone throughout, and a 0 dBm burst in phase with it
        from 100 to 600 ns, read by ``kasplen.recovery``
      - ``recovery_us``, from the burst's end until the tone's gain, read in
@@ -96,11 +108,14 @@ parameters whose defaults lie past the end of every run.
        worst deviation after it
    * - ``model``
      - .op, .ac 0.1 to 5 GHz, .noise and two-tone transients (tones 50 MHz
-       apart at -30 dBm each, from 1, 2.4 and 4 GHz) on the core at its
+       apart at -30 dBm each, from 1, 2.4 and 4 GHz, 30 ns each on a step of
+       1/125 of the lower tone's period, read over the last 20 ns, one
+       period of the spacing) on the core at its
        trimmed code, and .ac at 1 GHz at codes 0 and 7, the fit, then .ac at
        the three codes and the 2.4 GHz two-tone on the compiled Verilog-A view
      - ``gain_error_db``, ``code_error_db``, ``iip3_error_db``,
-       ``iip3_dbm``, ``iip3_core_dbm``
+       ``iip3_dbm``, ``iip3_core_dbm``; at the low-power current
+       ``gain_error_db``
      - each fitted parameter (``fit_*``), the worst fit error of the gain over
        the band, the 1 GHz gain of the core and of the view at each code, and
        the power-down current of the core and the view with the view's gain
@@ -153,10 +168,15 @@ The P1dB is the first input power at which the gain has moved 1 dB from its
 small-signal value in either direction. A follower that cuts off raises the
 gain instead of lowering it, so a search for compression alone would miss it.
 It is interpolated between the two levels around the crossing. When no
-level up to +5 dBm moves the gain by 1 dB, the reader prints the gains and
-fails the run. The slow bias nodes (the gates of M3 and of the bleed) are
-pumped by a large tone, so each step is read only after it has settled for
-400 or 800 ns.
+level up to the top of the sweep (-4 dBm) moves the gain by 1 dB, the reader
+prints the gains and fails the run. The slow bias nodes (the gates of M3 and
+of the bleed) are pumped by a large tone, so each level that brackets a
+crossing at some corner is held until the pumping has settled there, and
+the others are short. The bench's comments give each hold and what the
+shorter holds and the 100 ps step moved (at most 0.06 dB on the P1dB
+against a 50 ps bench with 800 ns holds, at the four corners on the
+extraction of commit 5aca430). The holds are set for the crossings at
+100 uA, and the bench is not run at the low-power current.
 
 The model is judged where it was not fitted. Its gain and poles are a
 least-squares fit of the decade sweep, which does not hold 1 GHz, and it is
@@ -165,6 +185,53 @@ at codes 0 and 7 at the corner (``code_error_db``), where its code table
 still comes from 27 C and 1.2 V. Its third-order terms are fitted from the
 two-tone runs at 1 and 4 GHz, and its IIP3 is compared with the core's own
 two-tone at 2.4 GHz (``iip3_error_db``), which the fit never sees.
+
+Low-power rows
+--------------
+
+The rows whose names start with ``lp_`` are the project's own and judge the
+low-power operating point. They run the same benches with ``iref`` at the
+low-power current, each bench at the code that its own trim search picks
+there: ``power_trimmed_mw`` at tt (at most 6.5 mW), the ``trim`` bench with
+30 mismatch samples at tt, slow_hot and fast_cold at 27 C and 1.2 V (12.5 to
+13.5 dB), and at the four corners the gain, S11 and noise figure over 0.1 to
+2.5 GHz, K and mu from 10 MHz to 20 GHz, the wake-up from the ``pd`` bench
+and the model's 1 GHz gain against the core, with the view fitted again at
+that current. The ``p1db``, ``tone``, ``startup`` and ``recovery`` benches
+do not run at the low-power current, because no row reads them there. The
+trim at the sf and fs crossings runs at that current once outside CI
+(``make crossings``, ``doc/crossings.rst``), and its miss at fs is listed
+in ``signoff/pending``.
+
+The trim routine's tests hold it on tables with known answers at both
+currents: one file with a table at each current, where each current picks
+from its own gains in either order, a low-power table whose best code is
+below the top one, a low-power table that runs out and takes code 7, a
+current with no table, a code missing at one current only, and the command
+line at each current.
+
+CI time
+-------
+
+Four bench changes keep the CI run under 20 minutes with the low-power
+rows. Each was compared with the bench it replaced on the extracted core,
+in ``signoff sim`` runs, before it was kept:
+
+- ``p1db``: a 100 ps step, holds set by the corner that each level
+  brackets, and a sweep ending at -4 dBm; the P1dB moved by at most 0.06 dB
+  at the four corners, and a corner takes about 4 minutes instead of 18.
+- ``recovery``: only the three nodes that the reader needs are saved, and
+  the run stops 2 us after the burst; the recovery at tt is 0.347 us, as
+  before.
+- ``model``: each two-tone run is stepped at 1/125 of its lower tone's
+  period instead of 2 ps for all, and read over one period of the 50 MHz
+  spacing after 10 ns instead of two. The step moved the IIP3 of the core
+  and of the view by at most 0.015 dB at tt at both currents, and the
+  shorter window by at most 0.01 dB at the four corners at both currents,
+  where the fitted k3d moved by under 0.5% and k3 by at most 0.03 1/V2.
+- ``pd``: each run stops 5 us after PD falls instead of 10 us; the wake-up
+  times and currents are unchanged in the fourth digit at the four corners
+  and both currents.
 
 Measurement code
 ----------------
@@ -227,6 +294,7 @@ that a mirror ratio breaks.
 Outside CI
 ----------
 
-The crossings (``make -j4 crossings``, ``doc/crossings.rst``) and the
-linearity sweep on the model (``make linearity``, ``doc/datasheet.rst``) were
-run once and are not part of CI.
+The crossings (``make -j4 crossings``, ``doc/crossings.rst``), with the
+trim at sf and fs at both currents, and the linearity sweep on the model
+(``make linearity``, ``doc/datasheet.rst``) were run once and are not part
+of CI.

@@ -59,7 +59,7 @@ see no more capacitance than before.
 | --- | --- | --- | --- |
 | RFIN | input | self-biased, 0.62 to 0.71 V over the corners | RF input, DC-coupled; the DC block is off the macro, 1 nF in the benches and at most 2.2 nF for the wake-up time |
 | RFOUT | output | DC 0.31 to 0.50 V over the corners | into the mixer, 250 fF in parallel with 2 kohm to VSS |
-| IBIAS | input | VDD less the VSG of MPREF and the 4 mV of the power-down switch, 0.29 to 0.50 V over the corners | 100 uA drawn out of the pin by the bias generator, which must stay saturated down to 0.29 V; held at VSS in power-down |
+| IBIAS | input | VDD less the VSG of MPREF and the 4 mV of the power-down switch, 0.29 to 0.50 V over the corners | 100 uA drawn out of the pin by the bias generator, which must stay saturated down to 0.29 V, or about 38 uA at the low-power point; held at VSS in power-down |
 | TRIM2, TRIM1, TRIM0 | input | CMOS, 0 or VDD | trim code, TRIM2 most significant; a pin at VDD adds its segment |
 | PD | input | CMOS, 0 or VDD, driven from the macro's own supply | power-down at VDD; the macro is on at VSS |
 | VDD | supply | 1.14 to 1.26 V | |
@@ -75,7 +75,7 @@ near mid-rail the macro is neither on nor off, so PD must always be driven.
 Every figure is from the extracted core: the drawn layout, extracted by
 signoff with Magic with wire capacitance and every finger as its own device.
 They come from the CI run (`.ci/run`, with an empty HOME) on a clean clone of
-commit 5b35a0b (verdict SIGNOFF OPEN), taken from its `spec/table.md` and
+commit 4ff0aa1 (verdict SIGNOFF OPEN), taken from its `spec/table.md` and
 `spec/values.csv`. The model rows come from the Verilog-A view that the
 `model` bench fits to the extracted core at each corner. The trimmed code is
 found by each bench at 27 C and 1.2 V, so the corner columns hold the gain at
@@ -88,21 +88,21 @@ the slow corners). Every row of the specification is taken with PD at VSS.
 | gain at 1 GHz after trim, 30 mismatch samples (dB) | 12.5 to 13.5 | 13.00 to 13.06 | 12.82 to 13.18 | | 12.97 to 13.05 | met |
 | S11, highest from 0.1 to 5 GHz (dB) | at most -7 | -7.59 | -7.13 | -7.90 | -7.35 | met |
 | noise figure, highest from 0.1 to 5 GHz (dB) | at most 5 | 3.90 | 4.22 | 3.54 | 4.16 | met |
-| input P1dB at 1 GHz (dBm) | at least -22 | -7.99 | -11.58 | -8.47 | -5.93 | met |
+| input P1dB at 1 GHz (dBm) | at least -22 | -8.05 | -11.55 | -8.47 | -5.90 | met |
 | Rollett K, lowest from 10 MHz to 20 GHz | above 1 | 1.61 | 1.75 | 1.59 | 1.45 | met |
 | Edwards-Sinsky mu, lowest from 10 MHz to 20 GHz | above 1 | 1.24 | 1.35 | 1.22 | 1.16 | met |
 | supply power at code 4 (mW) | at most 12 | 11.76 | | | | met |
 | tone gain, -40 dBm at 1 GHz (dB) | 12.5 to 13.5 at tt, at least 10 | 13.04 | 12.40 | 12.30 | 13.16 | met |
 | start-up settling (us) | at most 2 | 0.94 | 1.16 | 1.47 | 0.74 | met |
 | noise figure at 2.4 GHz (dB), stretch | at most 3.8 | 3.45 | 3.76 | 3.19 | 3.49 | met |
-| IIP3 at 2.4 GHz from the model (dBm), stretch | at least -10 | 3.86 | 1.82 | 2.97 | 0.63 | met |
+| IIP3 at 2.4 GHz from the model (dBm), stretch | at least -10 | 3.86 | 1.83 | 2.98 | 0.64 | met |
 | model against transistors at 1 GHz (dB) | at most 0.5 | 0.0004 | 0.0009 | 0.0008 | 0.0011 | met |
 | supply current in power-down (uA) | at most 2 | 0.020 | 0.033 | 0.0011 | 0.0074 | met (project row) |
 | wake-up from PD falling (us) | at most 2 | 0.98 | 1.17 | 1.45 | 0.78 | met (project row) |
 | recovery from a 0 dBm, 500 ns burst at 1 GHz (us) | at most 1 | 0.35 | 0.39 | 0.64 | 0.32 | met (project row) |
-| IIP3 at 2.4 GHz of the transistors (dBm), stretch | at least -10 | 4.18 | 1.60 | 3.09 | 0.85 | met (project row) |
+| IIP3 at 2.4 GHz of the transistors (dBm), stretch | at least -10 | 4.20 | 1.60 | 3.10 | 0.83 | met (project row) |
 | model against transistors at 1 GHz, codes 0 and 7 (dB) | at most 0.5 | 0.0004 | 0.20 | 0.23 | 0.35 | met (project row) |
-| model against transistors, IIP3 at 2.4 GHz (dB) | at most 1 | 0.32 | 0.22 | 0.12 | 0.22 | met (project row) |
+| model against transistors, IIP3 at 2.4 GHz (dB) | at most 1 | 0.33 | 0.23 | 0.12 | 0.19 | met (project row) |
 | repeated code against its first run, 90 trim runs (dB) | at most 0.001 | 0 | 0 | | 0 | met (project row) |
 | reference noise factor term at 0.1 GHz | at most 0.05 | 0.0037 | 0.0050 | 0.0034 | 0.028 | met (project row) |
 | bleed noise factor term at 5 GHz | at most 0.45 | 0.20 | 0.21 | 0.16 | 0.20 | met (project row) |
@@ -126,7 +126,7 @@ it (`doc/datasheet.rst`, section Power-down).
 
 ![Gain, S11 and noise figure at the four corners](doc/img/curves.png)
 
-The P1dB is measured by a tone that steps from -35 to +5 dBm, and at every
+The P1dB is measured by a tone that steps from -35 to -4 dBm, and at every
 corner the gain falls 1 dB between -12 and -4 dBm. The model is judged where
 it was not fitted: its gain at 1 GHz is left out of its fit, its code table
 from 27 C is compared at the corner at codes 0 and 7, and its IIP3 comes
@@ -134,6 +134,41 @@ from third-order terms fitted at 1 and 4 GHz and is compared with a
 transistor two-tone at 2.4 GHz. The project's own rows come from the design
 reviews (`doc/design_review.rst`). Every open item, with its reason, is in
 `signoff/pending`.
+
+### Low-power operating point
+
+Where the radio senses only up to 2.5 GHz, a lower reference current on
+IBIAS runs the same macro at about half the power, with production trim run
+again at that current. The benches set it as 33 uA (`low_iref` in
+`signoff/kasplen.toml`), which their kit mirror draws as 38.3 uA out of
+IBIAS at tt (35.0 to 40.6 uA over the corners). Trim picks code 7, the top
+code, at every process, so at this point it corrects nothing. These rows are
+the project's own, from the same CI run on the extracted core, each bench at
+the code that its own trim search picks:
+
+| row at the low-power current | limit | tt | slow_hot | slow_cold | fast_cold | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| supply power at the trimmed code (mW) | at most 6.5 | 6.34 | | | | met |
+| gain at 1 GHz after trim, 30 mismatch samples (dB) | 12.5 to 13.5 | 12.79 to 12.94 | 12.69 to 12.85 | | 12.98 to 13.13 | met |
+| gain, lowest from 0.1 to 2.5 GHz (dB) | at least 10 | 11.59 | 10.88 | 11.28 | 12.43 | met |
+| S11, highest from 0.1 to 2.5 GHz (dB) | at most -7 | -11.24 | -9.90 | -11.57 | -11.72 | met |
+| noise figure, highest from 0.1 to 2.5 GHz (dB) | at most 5 | 4.54 | 4.56 | 4.11 | 4.69 | met |
+| Rollett K, lowest from 10 MHz to 20 GHz | above 1 | 1.24 | 1.34 | 1.23 | 1.13 | met |
+| Edwards-Sinsky mu, lowest from 10 MHz to 20 GHz | above 1 | 1.12 | 1.19 | 1.11 | 1.06 | met |
+| wake-up from PD falling (us) | at most 2 | 1.08 | 1.26 | 1.60 | 0.87 | met |
+| model against transistors at 1 GHz (dB) | at most 0.5 | 0.0038 | 0.0020 | 0.0002 | 0.0046 | met |
+
+The noise figure at 2.4 GHz is 4.09 dB at tt and 4.27 dB at slow_hot. At
+the sf and fs crossings the trim ran once outside CI with 30 samples each
+(`doc/crossings.rst`): sf holds, and at fs the trim runs out at code 7,
+11.18 to 12.11 dB after trim, which `signoff/pending` lists. The 50 uA that
+the plan first named gave 8.07 mW at the trimmed code, because the trim
+climbed two codes (design failure "Power of the low-power point at
+50 uA"); the sweep that found 33 uA is in `doc/attempts/lp_power_1.rst`.
+The datasheet's section "Low-power operating point" sets both points side
+by side, with the curves, the FoM and the model's card at each.
+
+![Gain, S11 and noise figure at both operating points](doc/img/low_power.png)
 
 ### Release
 
@@ -152,7 +187,23 @@ beside the locked limits, after its CI run:
   `spec/values.csv` holds the same 258 values as the CI run's, compared
   row by row.
 
-The whole `.ci/run` of that commit took 23 minutes on 8 cores. Only SIGNOFF
+The whole `.ci/run` of commit 5b35a0b took 23 minutes on 8 cores. The
+release checks were not run again after the low-power rows.
+
+### CI time
+
+The `.ci/run` of commit 4ff0aa1 on a clean clone with an empty HOME took
+1033 s, 17.2 minutes on 8 cores (rc 0): the tests and the drawn core's
+configuration about 1.5 minutes, the rows of `signoff/kasplen.toml` 801 s
+and its planted faults 140 s. signoff runs 58 bench runs and 180 trim
+samples there, 6,139 s of ngspice in all. The longest runs a corner are
+`p1db` (304 to 362 s), `recovery` (265 to 284 s) and `model` (214 to 232 s
+at either current). To bring the low-power rows in under 20 minutes, the
+`p1db`, `recovery`, `model` and `pd` benches were shortened, each checked
+against the bench it replaced (`doc/verification.rst`, section CI time),
+and the rows of the two long runs that no specification row starts come
+first in `signoff/kasplen.toml`, so that they start early; before that the
+CI run of commit 2ec4640 took 18.5 minutes. Only SIGNOFF
 PASS is signed off. The single-ended macro with its power-down pin is
 released with the band floor at the slow corners as its one recorded miss.
 
