@@ -1,7 +1,6 @@
 * SUPPLY AND TRIM PINS
-.param code=4 at27=0 ramp=0 iref=100u
-.param vcorner={vdd}
-.param vsup={at27 > 0.5 ? 1.2 : vcorner}
+.param code=4 ramp=0 iref=100u
+.param vsup={vdd}
 * with ramp=1 every supply and pin starts from zero and rises in 100 ns
 .param bit2={floor(code/4)} bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
 vdd vdd 0 pwl(0 {vsup*(1-ramp)} 100n {vsup})

@@ -17,7 +17,7 @@ xdut rfin rfout ibias trim2 trim1 trim0 pd vdd_macro 0 kasplen
 .param vpeak=0 tone1=1e9 tone2=1.05e9
 vs src mid dc 0 ac 1 sin(0 {{vpeak}} {{tone1}})
 vs2 mid 0 sin(0 {{vpeak}} {{tone2}})
-rs src blk 50 temp=16.85
+rs src blk 50
 cblk blk probe 1n
 vprobe probe rfin 0
 cmix rfout 0 250f
@@ -43,7 +43,10 @@ echo "core_idd = $&core_idd"
 * 50 MHz steps, so 1 GHz and 5 GHz are points 18 and 98
 noise v(rfout) vs lin 99 1e8 5e9 1
 setplot previous
-let nf = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+* The source resistor's own share is taken out and 50 ohm at 290 K put in, because ngspice 45
+* puts a resistor with an instance temp=T at T + 300.15 K.
+let added = inoise_spectrum^2*(1 - onoise_rs^2/onoise_spectrum^2)
+let nf = 10*log10(1 + added/(4*1.380649e-23*290*50))
 let core_nf_1g = nf[18]
 let core_nf_5g = nf[98]
 echo "core_nf_1g_db = $&core_nf_1g"

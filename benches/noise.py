@@ -10,41 +10,26 @@ DECK = """Kasplen noise bench
 .include {root}/benches/fixture.inc
 {reference}
 xdut rfin rfout ibias trim2 trim1 trim0 pd vdd 0 kasplen
-* source resistor at 290 K for the noise figure
 vs src 0 dc 0 ac 1
-rs src blk 50 temp=16.85
+rs src blk 50
 cblk blk rfin 1n
 cmix rfout 0 250f
 rmix rfout 0 2k
 .include {root}/benches/trim_search.inc
+.include {root}/benches/noise_figure.inc
 .control
-* 50 MHz steps, so 1, 2.4 and 2.5 GHz are points 18, 46 and 48
-noise v(rfout) vs lin 99 1e8 5e9 1
-setplot previous
-let nf = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
-set wr_singlescale
-set wr_vecnames
-wrdata nf.dat nf
-let nf_max = vecmax(nf)
-let nf_1g = nf[18]
-let nf_2g4 = nf[46]
-let nf_max_2g5 = vecmax(nf[0,48])
-echo "nf_max_db = $&nf_max"
-echo "nf_max_2g5_db = $&nf_max_2g5"
-echo "nf_1g_db = $&nf_1g"
-echo "nf_2g4_db = $&nf_2g4"
 
 * NOISE FACTOR TERMS
-* Each term is the output noise power of its devices over that of the source resistor,
+* Each term is the output noise power of its devices over that of the source resistor at 290 K,
 * at 0.1, 2.4 and 5 GHz (points 0, 46 and 98).
-let src = onoise_rs^2
+let src = 4*1.380649e-23*290*50*onoise_spectrum^2/inoise_spectrum^2
 {powers}
 {terms}
 
 * EVERY SOURCE IN A TERM
 * The terms and the source must add up to the whole output noise, so that a noisy device that no
 * group holds shows here instead of being left out.
-let noise_claimed = src{claimed}
+let noise_claimed = onoise_rs^2{claimed}
 let noise_unclaimed = vecmax(abs(onoise_spectrum^2 - noise_claimed)/onoise_spectrum^2)
 echo "noise_unclaimed $&noise_unclaimed"
 .endc

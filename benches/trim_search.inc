@@ -3,6 +3,8 @@
 * goes to the lower code). The deck is then reset to its own corner at that code.
 * The search runs with ramp = 0, because its AC points take the operating point at t = 0, where a
 * ramped deck has every source at zero. A deck that ramps sets ramp = 1 after this file.
+* The codes are set by altering the supply and pin sources, with one reset before and one after,
+* because each reset parses the kit's models again (about 2 s on the differential macro).
 .control
 set num_threads=1
 
@@ -16,12 +18,17 @@ set trim_high = -1e9
 let trim_valid = 0
 let trim_n = 0
 alterparam ramp = 0
+reset
+option temp=27
+alter @vdd[pwl] = [ 0 1.2 100n 1.2 ]
 while trim_n < 8
   set trim_c = "$&trim_n"
-  alterparam code = $trim_c
-  alterparam at27 = 1
-  reset
-  option temp=27
+  let trim_v2 = 1.2*floor(trim_n/4)
+  let trim_v1 = 1.2*(floor(trim_n/2) - 2*floor(trim_n/4))
+  let trim_v0 = 1.2*(trim_n - 2*floor(trim_n/2))
+  alter @vtrim2[pwl] = [ 0 $&trim_v2 100n $&trim_v2 ]
+  alter @vtrim1[pwl] = [ 0 $&trim_v1 100n $&trim_v1 ]
+  alter @vtrim0[pwl] = [ 0 $&trim_v0 100n $&trim_v0 ]
   ac lin 1 1e9 1e9
   let trim_g = db(v(rfout)/v(rfin))
   let trim_d = abs(trim_g - 13)
@@ -61,7 +68,6 @@ if trim_valid < 8
 end
 
 alterparam code = $trim_best
-alterparam at27 = 0
 reset
 echo "trim_code = $trim_best"
 .endc
