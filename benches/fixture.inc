@@ -23,3 +23,8 @@ vpd pd 0 pwl(0 {vsup*pd_start} {pd_up} {vsup*pd_start} {pd_up+pd_edge} {vsup} {p
 iref vdd nref pwl(0 {iref*(1-ramp)} 100n {iref})
 xmref nref nref 0 0 sg13_lv_nmos w=64u l=2u ng=16
 xmout ibias nref 0 0 sg13_lv_nmos w=64u l=2u ng=16
+
+* NODES THAT THE START-UP AND WAKE-UP BENCHES WAIT FOR
+.control
+set settle_nodes = ( rfin rfout )
+.endc

@@ -16,12 +16,7 @@ vpd pd 0 0
 iref vdd nref {iref}
 xmref nref nref 0 0 sg13_lv_nmos w=64u l=2u ng=16
 xmout ibias nref 0 0 sg13_lv_nmos w=64u l=2u ng=16
-xdut rfin rfout ibias trim2 trim1 trim0 pd vdd 0 kasplen
-vs src 0 dc 0 ac 1
-rs src blk 50
-cblk blk rfin 1n
-cmix rfout 0 250f
-rmix rfout 0 2k
+{macro}
 .control
 set num_threads=1
 {codes}
@@ -30,6 +25,21 @@ set num_threads=1
 """
 
 DEFAULT_IREF = "100u"  # as in benches/fixture.inc
+
+CORE = """xdut rfin rfout ibias trim2 trim1 trim0 pd vdd 0 kasplen
+vs src 0 dc 0 ac 1
+rs src blk 50
+cblk blk rfin 1n
+cmix rfout 0 250f
+rmix rfout 0 2k"""
+
+# The differential macro behind the benches' balun, whose probes give v(rfout)/v(rfin) as the
+# differential gain. A second mirror output sinks the reference current of the other half.
+DIFFERENTIAL = """.include {root}/circuits/kasplen_diff.sp
+xmout2 ibias nref 0 0 sg13_lv_nmos w=64u l=2u ng=16
+xdut rfinp rfinn rfoutp rfoutn ibias trim2 trim1 trim0 pd vdd 0 kasplen_diff
+vs src 0 dc 0 ac 1
+.include {root}/benches/diff/balun.inc"""
 
 # The pins are changed with alter and never with reset, so one mismatch draw holds for every code.
 CODE_STEP = """alter vtrim2 dc = {bit2}
@@ -47,7 +57,11 @@ def step(code, vdd, label):
     return CODE_STEP.format(label=label, **bits)
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["--differential"]):
+        sys.exit("usage: python3 benches/trim.py [--differential]")
+    macro = DIFFERENTIAL.format(root=os.getcwd()) if argv else CORE
     run_dir = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     iref = spice.reference_current() or DEFAULT_IREF
@@ -59,7 +73,7 @@ def main():
     # CODES 0..7, THEN CODE 0 AGAIN
     steps = [step(code, vdd, str(code)) for code in range(8)] + [step(0, vdd, "repeat")]
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       vdd=vdd, iref=iref, codes="".join(steps))
+                       vdd=vdd, iref=iref, macro=macro, codes="".join(steps))
     with open(os.path.join(run_dir, "trim.sp"), "w") as f:
         f.write(deck)
     result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=run_dir, capture_output=True, text=True)

@@ -1,7 +1,7 @@
 * WAKE-UP FROM PD FALLING
 * Read after benches/settle.inc, with pd_fall set to a time after PD has risen and before it
-* falls. wake is the time in us from PD falling through half the supply until RFIN and RFOUT have
-* settled, and both nodes must leave their band after that edge.
+* falls. wake is the time in us from PD falling through half the supply until every node has
+* settled, and each node must leave its band after that edge.
 .control
 let vdd_end = v(vdd)[last]
 let high = (v(pd) gt 0.5*vdd_end)*(time lt ($pd_fall + 1u))
@@ -17,17 +17,9 @@ end
 let pd_a = v(pd)[before]
 let pd_b = v(pd)[before + 1]
 let t50 = time[before] + (pd_a - 0.5*vdd_end)*(time[before + 1] - time[before])/(pd_a - pd_b)
-if rfin_last <= before
-  echo "error: pd: RFIN never leaves the 10 mV band after PD falls"
-  quit 1
-end
-if rfout_last <= before
-  echo "error: pd: RFOUT never leaves the 10 mV band after PD falls"
+if settle_low <= before
+  echo "error: pd: a node of $settle_nodes never leaves its 10 mV band after PD falls"
   quit 1
 end
 let wake = (settled - t50)*1e6
-let rfin_us = (rfin_settled - t50)*1e6
-let rfout_us = (rfout_settled - t50)*1e6
-echo "wakeup_rfin_us $&rfin_us"
-echo "wakeup_rfout_us $&rfout_us"
 .endc

@@ -10,3 +10,8 @@ xmout2 ibias nref 0 0 sg13_lv_nmos w=64u l=2u ng=16
 vmeter vdd vdd_macro dc 0 ac 0
 xdut rfinp rfinn rfoutp rfoutn ibias trim2 trim1 trim0 pd vdd_macro 0 kasplen_diff
 .include benches/diff/balun.inc
+
+* NODES THAT THE START-UP AND WAKE-UP BENCHES WAIT FOR
+.control
+set settle_nodes = ( rfinp rfinn rfoutp rfoutn )
+.endc
