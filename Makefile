@@ -3,7 +3,7 @@ CONFIG := signoff/kasplen.toml
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all deps build test model linearity layout layout-plot signoff check sim crossings gmid plots clean
+.PHONY: all deps build test model linearity layout layout-plot signoff check sim diff-p1db diff-iip2 crossings gmid plots clean
 
 all: check
 
@@ -50,17 +50,26 @@ layout-plot: layout
 signoff: build layout model
 	signoff run signoff/kasplen_core.toml
 	signoff run $(CONFIG)
+	signoff run signoff/kasplen_diff.toml
 
-# the pending list first, so that the verdict is the last line
+# the pending list first, so that the verdicts are the last lines
 check: test layout model
 	signoff run signoff/kasplen_core.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+	signoff run signoff/kasplen_diff.toml
 
 # one bench at one corner while designing
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --schematic
+
+# the differential P1dB, about 10 minutes a corner, and the floor of the two-tone without mismatch, outside CI
+diff-p1db: build layout model
+	signoff sim signoff/kasplen_diff_long.toml p1db --corner tt,slow_hot -j 2 --out build/signoff/kasplen_diff.p1db
+
+diff-iip2: build layout model
+	signoff sim signoff/kasplen_diff_long.toml iip2 --corner tt --out build/signoff/kasplen_diff.iip2
 
 # the shortest benches at the crossings of the ranges, once, outside CI (make -j4 crossings)
 CROSSINGS := ss_cold_high ff_hot_low ss_hot_low_pbcs ss_cold_low_pbcs ff_cold_high_pwcs ff_hot_high_pwcs \

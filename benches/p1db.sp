@@ -1,49 +1,12 @@
 Kasplen p1db bench
 .include benches/fixture.inc
 xdut rfin rfout ibias trim2 trim1 trim0 pd vdd 0 kasplen
-
-* STEPPED TONE
-* The source steps up through the levels in one transient, and each step's gain is read over its
-* last 8 ns. The gates of M3 and the bleed are biased through 100 kohm, so a large tone pumps them
-* with a time constant near 110 ns at fast_cold, 150 ns at tt, 220 ns at slow_hot and 240 ns at
-* slow_cold. Read 8 ns after a cold start, the gain at -8 dBm at tt was 0.65 dB high.
-* Each level is held for the slowest corner whose crossing it brackets: -10 and -8 dBm for
-* slow_cold, -12 dBm for slow_hot and -6 dBm for fast_cold. The levels below -12 dBm and the
-* top one only have to stay under or go past 1 dB, so they are short, and their printed gains read
-* up to 0.11 dB (-16 dBm) and 0.29 dB (-4 dBm) high at slow_cold.
-* The sweep stops at -4 dBm, where the gain is down 2.3 dB at fast_cold, the highest crossing.
-* Levels above it took up to twice the time points a nanosecond, because the truncation error
-* control shortens the step there.
-.param first=40n low=50n mid=100n rise=2n
-.param h12=500n h10=650n h8=650n h6=350n h4=150n
-.func emf(dbm) {sqrt(0.4*10^(dbm/10))}
-.param t1={first} t2={t1+low} t3={t2+low} t4={t3+mid} t5={t4+h12} t6={t5+h10} t7={t6+h8}
-.param t8={t7+h6} t9={t8+h4}
-venv env 0 pwl(0 {emf(-35)} {t1} {emf(-35)}
-+ {t1+rise} {emf(-25)} {t2} {emf(-25)}
-+ {t2+rise} {emf(-20)} {t3} {emf(-20)}
-+ {t3+rise} {emf(-16)} {t4} {emf(-16)}
-+ {t4+rise} {emf(-12)} {t5} {emf(-12)}
-+ {t5+rise} {emf(-10)} {t6} {emf(-10)}
-+ {t6+rise} {emf(-8)} {t7} {emf(-8)}
-+ {t7+rise} {emf(-6)} {t8} {emf(-6)}
-+ {t8+rise} {emf(-4)} {t9} {emf(-4)})
-vs src mid dc 0 ac 1
-btone mid 0 v = v(env)*sin(2*pi*1e9*time)
+.param level_offset=0
+.include benches/stepped_tone.inc
 rs src blk 50
 cblk blk rfin 1n
 cmix rfout 0 250f
 rmix rfout 0 2k
 .include benches/trim_search.inc
-.control
-set wr_singlescale
-set wr_vecnames
-* The stop is t9. A 100 ps step reads the gain from -12 to -6 dBm 0.015 to 0.03 dB lower than a
-* 50 ps step, and the shorter holds leave more of the pumping, which reads high. Against the 50 ps
-* bench with 800 ns holds, the P1dB moved by -0.06 dB at tt, +0.02 dB at slow_hot, 0.00 dB at
-* slow_cold and +0.03 dB at fast_cold, in signoff sim runs on the extraction of commit 5aca430.
-save v(env) v(rfin) v(rfout)
-tran 100p 2540n 0 100p
-wrdata p1db.dat v(env) v(rfin) v(rfout)
-.endc
+.include benches/stepped_tone_run.inc
 .end

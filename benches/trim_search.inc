@@ -1,10 +1,11 @@
 * TRIM SEARCH
 * Every code is simulated at 27 C and 1.2 V, and the code nearest 13 dB at 1 GHz is kept (a tie
 * goes to the lower code). The deck is then reset to its own corner at that code.
-* The search runs with ramp = 0, because its AC points take the operating point at t = 0, where a
-* ramped deck has every source at zero. A deck that ramps sets ramp = 1 after this file.
-* The codes are set by altering the supply and pin sources, with one reset before and one after,
-* because each reset parses the kit's models again (about 2 s on the differential macro).
+* The search runs on the circuit as parsed, with ramp = 0, because its AC points take the
+* operating point at t = 0, where a ramped deck has every source at zero. A deck must include it
+* before it changes any parameter, and a deck that ramps sets ramp = 1 after this file.
+* The codes are set by altering the supply and pin sources, with one reset at the end, because
+* each reset parses the kit's models again (2 to 3 s on the differential macro with mismatch).
 .control
 set num_threads=1
 
@@ -17,8 +18,6 @@ set trim_low = 1e9
 set trim_high = -1e9
 let trim_valid = 0
 let trim_n = 0
-alterparam ramp = 0
-reset
 option temp=27
 alter @vdd[pwl] = [ 0 1.2 100n 1.2 ]
 while trim_n < 8
