@@ -475,3 +475,44 @@ holds at the four corners (the sweep from 30 to 100 uA is in Low-power
 attempt 1). The price is that the trim sits on its top code and corrects
 nothing at the low-power point, and at fs it runs out (11.18 to 12.11 dB
 over 60 samples, listed in ``signoff/pending``).
+
+Source resistor of the noise benches at 317 K
+---------------------------------------------
+
+The noise benches held the source resistor at 290 K with an instance
+temperature (``rs src blk 50 temp=16.85``) and took the noise figure as the
+input-referred noise over 4kT0R. The known-answer test of the differential
+macro, with each half a 50-ohm resistor, read 3.21 dB where 3.01 dB is
+exact. In ngspice 45 a resistor's instance ``temp=T`` puts it at
+T + 300.15 K: a bare resistor with ``temp=0`` read its noise at 300.15 K and
+with ``temp=16.85`` at 317 K, whatever the circuit's temperature.
+
+Cause: the source sat 27 K above 290 K, so its own noise was counted as
+added noise. Every noise figure of the core from the ``noise`` and
+``model`` benches read high, by 0.17 dB at tt (3.90 against 3.73 dB at
+the worst point), and the noise factor terms read 9% low, since they were
+taken over the source's own output noise.
+
+Fix: the figure is now the noise that the circuit adds, referred to the
+input, over that of 50 ohm at 290 K, with the source resistor's own share
+taken out, so its temperature does not enter (``benches/noise_figure.inc``,
+shared by the core's and the differential ``noise`` benches, and the same
+three lines in the ``model`` bench). The terms are taken over 4kT0R times
+the gain. Every noise row of the README and the datasheet comes from the
+CI run of commit @CI@, which is the first with the fix.
+
+IIP2 of the half
+----------------
+
+The half's IIP2 from a transistor two-tone at 2.0 and 2.1 GHz, -30 dBm a
+tone, is +5.98 dBm at tt on the extraction (the product at 0.1 GHz; +7.27 dBm
+at 4.1 GHz), under the +20 dBm target of the stretch row ``iip2_core``.
+
+Cause: the core is single-ended, so the square-law terms of M2, the bleed
+and the follower M3 reach RFOUT with nothing to cancel them.
+
+Fix: none in the core. Even-order cancellation is what the differential
+macro is for. Two halves without mismatch read +48.7 dBm on the same bench,
+which is the bench's floor (``make diff-iip2``), and the differential row of
+at least +40 dBm waits for the model of two sampled halves. The row stays
+listed in ``signoff/pending``.

@@ -469,6 +469,88 @@ is named.
        like the trim pins.
      - none
 
+Review of the differential version
+----------------------------------
+
+The plan of the differential macro was read before it was built, by a
+reviewer with the specification, the plan, the released core's netlist and
+its results, who worked the cases by hand (V1 to V5). Each fix below was
+built as planned. The figures are from the CI run of commit @CI@ on the
+extracted halves, unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - The core's p1db deck ran 1200 s a corner in the CI run of commit
+       5aca430. On two halves the same deck would run past the 30 minutes
+       of CI on its own. A differential IIP2 under mismatch is a product
+       some 100 dB under the tones, beneath what a transient reads, and
+       without mismatch it reads only the simulator's floor.
+     - serious
+     - The core's p1db deck was shortened to 5 to 6 minutes a corner before
+       this version. The differential P1dB still takes about twice that,
+       so it runs from ``make diff-p1db`` at tt and slow_hot outside CI, and
+       its row is listed in ``signoff/pending``. The differential IIP2 row
+       is listed until the model of two halves with sampled mismatch is
+       built. The half's IIP2 is printed from a transistor two-tone at tt
+       (stretch row ``iip2_core``), and ``make diff-iip2`` records the
+       floor of the same bench on the differential macro without mismatch.
+     - CI wall time in the README; ``make diff-p1db``; ``make diff-iip2``
+   * - V2
+     - Crossing capacitors from RFINP to RFOUTN and from RFINN to RFOUTP
+       see a half's gain of 2.82 at about 131 degrees at 5 GHz and
+       slow_hot, which puts about -5.4 mS on each input for 80 fF, so
+       Sdd11 rises from -7.13 dB to about -6.5 dB and the floor drops.
+     - serious
+     - No crossing capacitors. No value was tried, so no sweep is recorded.
+     - ``sp`` of the differential configuration at every corner: Sdd11,
+       mu of Sdd and mu of Scc
+   * - V3
+     - Two antiphase sources with 50-ohm resistors of their own, or a
+       controlled-source balun behind a resistor, add a third noisy
+       resistor, and ngspice's .noise cannot correlate two sources.
+     - serious
+     - One 50-ohm source through a noiseless balun of coupled inductors
+       with k = 1. The figure is the noise that the circuit adds, referred
+       to the input, over that of 50 ohm at 290 K (``benches/noise_figure.inc``),
+       because ngspice 45 put the old ``rs ... temp=16.85`` at 317 K
+       (``doc/design_failures.rst``).
+     - ``noise`` at every corner; ``tests/test_differential.py``: each half
+       a 50-ohm resistor at 290 K reads 3.0103 dB (3.0114 dB at 0.1 GHz,
+       where the 10 uH primary shunts the source)
+   * - V4
+     - scikit-rf's mixed-mode waves refer the common mode to 25 ohm and the
+       differential mode to 100 ohm, so \|Sdc21/Sdd21\| is half the voltage
+       ratio, and a -30 dB row read that way passes 6.3% of mismatch.
+     - minor
+     - The conversion row is the voltage ratio A_dc/A_dd from two AC runs
+       of one draw, the common mode driven from the balun's centre tap
+       (``benches/diff/balance.inc``).
+     - ``tests/test_differential.py``: halves of gain 4.59 and 4.5 read
+       -34.07 dB, and supply gains of 0.11 and 0.10 read -40 dB; the planted
+       fault (N half's TRIM0 at VSS) fails the conversion row
+   * - V5
+     - Trim picks code 5 at tt, and each code adds about 0.8 mA a half, so
+       the differential macro draws more at its trimmed code than at the
+       mid code that the core's row names.
+     - minor
+     - The differential power row is taken at the trimmed code (at most
+       26 mW), and the README gives both macros' power at mid code and at
+       the trimmed code.
+     - ``power`` of the differential configuration at tt: @POWER@
+
+The reviewer also found the shared IBIAS pin, the shared PD and trim pins in
+power-down, and noise cancelling behind a centre-tapped balun sound. The
+shared IBIAS pin shows in the balance rows, which draw 30 samples of both
+halves at tt, slow_hot and fast_cold.
+
 Architecture changes
 --------------------
 
