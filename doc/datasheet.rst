@@ -163,15 +163,15 @@ capacitance, and "model" means the Verilog-A view fitted to it.
      - extracted
    * - noise figure, highest from 0.1 to 5 GHz (dB)
      - at most 5
-     - 3.54
-     - 3.90
-     - 4.22
+     - 3.36
+     - 3.73
+     - 4.06
      - extracted
    * - noise figure at 2.4 GHz (dB), stretch
      - at most 3.8
-     - 3.19
-     - 3.45
-     - 3.76
+     - 2.99
+     - 3.27
+     - 3.58
      - extracted
    * - input P1dB at 1 GHz (dBm)
      - at least -22
@@ -248,8 +248,8 @@ capacitance, and "model" means the Verilog-A view fitted to it.
 
 The project's own rows from the design reviews hold too: the repeated trim
 code differs from its first run by 0 dB in all 90 trim runs, the reference
-noise factor term at 0.1 GHz is 0.0034 to 0.028 (limit 0.05), the bleed's
-term at 5 GHz is 0.16 to 0.21 (limit 0.45), the model's 1 GHz gain at codes
+noise factor term at 0.1 GHz is 0.0037 to 0.031 (limit 0.05), the bleed's
+term at 5 GHz is 0.18 to 0.23 (limit 0.45), the model's 1 GHz gain at codes
 0 and 7 lies within 0.35 dB of the transistors' at every corner (limit
 0.5 dB, fast_cold the worst), and its IIP3 at 2.4 GHz within 0.33 dB of the
 transistors' two-tone (limit 1 dB, tt the worst).
@@ -538,15 +538,15 @@ them):
      - -13.48 / -11.57
      - -11.24 / -11.72
    * - noise figure, highest from 0.1 to 2.5 GHz (dB)
-     - 3.90 / 4.54
-     - 4.05 / 4.56
-     - 3.54 / 4.11
-     - 4.16 / 4.69
+     - 3.73 / 4.39
+     - 3.89 / 4.41
+     - 3.36 / 3.95
+     - 4.00 / 4.55
    * - noise figure at 2.4 GHz (dB)
-     - 3.45 / 4.09
-     - 3.76 / 4.27
-     - 3.19 / 3.72
-     - 3.49 / 4.07
+     - 3.27 / 3.93
+     - 3.58 / 4.12
+     - 2.99 / 3.55
+     - 3.31 / 3.91
    * - Rollett K and mu, lowest from 10 MHz to 20 GHz
      - 1.61, 1.24 / 1.24, 1.12
      - 1.75, 1.35 / 1.34, 1.19
@@ -575,10 +575,10 @@ bench reads before power-down, at each corner's supply. The IIP3 of the
 transistors is the model bench's two-tone at 2.4 and 2.45 GHz, -30 dBm a
 tone; it falls by 6 to 8 dB at the low-power point, and stays above the
 specification's stretch target of -10 dBm, which is set for the full point.
-The noise figure at 2.4 GHz is 4.09 dB at tt and 4.27 dB at slow_hot, and
+The noise figure at 2.4 GHz is 3.93 dB at tt and 4.12 dB at slow_hot, and
 the noise terms show why: with less current M2 and the bleed carry more of
-it (at tt and 2.4 GHz the M2 term rises from 0.33 to 0.45 and the bleed
-term from 0.19 to 0.36).
+it (at tt and 2.4 GHz the M2 term rises from 0.36 to 0.49 and the bleed
+term from 0.20 to 0.40).
 
 No low-power row reads the input P1dB, the tone, start-up or recovery
 benches. The P1dB bench was run once at 33 uA outside CI, at tt only, on
@@ -664,8 +664,8 @@ We give Av x BW / ((F - 1) x P) at tt, with Av the trimmed 1 GHz voltage gain,
 BW the band, F the worst noise factor in the band and P the supply power
 (at mid code 4 for the full point, as the specification's power row reads
 it, and at the trimmed code for the low-power point; at its trimmed code 5
-the full point draws 12.69 mW and its FOM is 1.19). The low-power point
-halves the power and the band, and its noise figure is 0.6 dB higher, so its
+the full point draws 12.69 mW and its FOM is 1.27). The low-power point
+halves the power and the band, and its noise figure is 0.7 dB higher, so its
 FOM is lower: it is the point for the lower band, not a better amplifier. The
 published figures are typed in from Table 4-3 and Table 2-2 of the
 dissertation "Design of an Ultra Wideband Low Noise Amplifier for Cognitive
@@ -685,15 +685,15 @@ than our voltage gain into the mixer and our worst in-band noise figure.
    * - Kasplen, extracted, tt
      - 13.0 (voltage, 1 GHz)
      - 0.1 to 5
-     - 3.90 (worst)
+     - 3.73 (worst)
      - 11.8
-     - 1.28
+     - 1.37
    * - Kasplen at the low-power point, extracted, tt
      - 12.9 (voltage, 1 GHz)
      - 0.1 to 2.5
-     - 4.54 (worst)
+     - 4.39 (worst)
      - 6.34
-     - 0.90
+     - 0.95
    * - Chung et al. (2015), noise-cancelling, inverter with feedback resistor
      - 13 (S21 peak)
      - 0.1 to 1.6
@@ -807,10 +807,10 @@ The fitted values of the same run:
      - 39.7, 668
      - 32.1, 787
    * - noise voltage (nV/sqrt(Hz)) and current (pA/sqrt(Hz))
-     - 0.34, 12.2
-     - 0.51, 0
-     - 0.34, 10.3
-     - 0.16, 18.1
+     - 0.34, 10.9
+     - 0.50, 0
+     - 0.34, 8.7
+     - 0.16, 17.3
    * - k3 and k3d (1/V2)
      - 4.0, -15.6
      - 9.2, -24.6
@@ -864,10 +864,10 @@ at 33 uA, each corner at code 7):
      - 53.8, 655
      - 45.9, 777
    * - noise voltage (nV/sqrt(Hz)) and current (pA/sqrt(Hz))
-     - 0.36, 17.7
-     - 0.57, 10.3
-     - 0.33, 16.6
-     - 0.09, 22.2
+     - 0.36, 16.8
+     - 0.57, 8.7
+     - 0.33, 15.7
+     - 0.09, 21.6
    * - k3 and k3d (1/V2)
      - -2.9, -82.2
      - -0.3, -49.9

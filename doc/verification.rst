@@ -143,10 +143,16 @@ settled before the burst, a gain that never returns to its band, and a
 record that ends before the gain has stayed in the band for as long as it
 took to get there, and 0.5 us at least.
 
-Every bench but ``power`` finds its trim code first with
-``benches/trim_search.inc``. It simulates the 1 GHz gain of every code at 27 C
-and 1.2 V, keeps the code nearest 13 dB (the lower one on a tie), and resets
-the deck to its own corner at that code. The ``sp`` bench searches on a second
+Every bench finds its trim code first with ``benches/trim_search.inc``. It
+simulates the 1 GHz gain of every code at 27 C and 1.2 V, keeps the code
+nearest 13 dB (the lower one on a tie), and resets the deck to its own
+corner at that code. It sets the codes by altering the supply and pin
+sources, with one reset at the end, because each reset parses the kit's
+models again. Against the search that reset at every code it gave the same
+eight gains and codes in ``signoff sim`` runs of ``ac`` at tt and slow_hot and
+of ``p1db`` at tt, and every figure of the CI run of commit @CI@ but the noise
+rows equals that of the CI run of commit 4ff0aa1 to the digits that the
+README prints. The ``sp`` bench searches on a second
 copy of the macro that has the mixer load, because its 50-ohm port would lower
 the follower's gain. The ``trim`` bench is a command bench, since the
 production routine is Python. It changes the pins with ``alter`` and never
@@ -158,9 +164,9 @@ Some rules are coded twice, and a change to one must go into the other:
 - The trim rule (nearest 13 dB, a tie to the lower code) is in
   ``kasplen.trim`` for production and in the ngspice control language of
   ``benches/trim_search.inc``, because a plain deck cannot call Python.
-- The ``trim`` bench writes its own copy of the fixture lines, since it
-  changes the pins with ``alter``, which the ramped sources of
-  ``benches/fixture.inc`` do not take.
+- The ``trim`` bench writes its own copy of the fixture lines with DC
+  sources, which ``alter`` sets by value, where the search has to give the
+  ramped sources of ``benches/fixture.inc`` a whole PWL list.
 - Band edges that the sweep grid misses are taken by ``meas ... find`` in the
   ``ac`` deck, and by interpolation in ``kasplen.sparams`` for S11, K and mu.
 

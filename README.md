@@ -87,14 +87,14 @@ the slow corners). Every row of the specification is taken with PD at VSS.
 | gain, lowest from 0.1 to 5 GHz (dB) | at least 10 | 10.46 | 9.00 | 9.66 | 11.24 | missed at the slow corners, recorded out of reach |
 | gain at 1 GHz after trim, 30 mismatch samples (dB) | 12.5 to 13.5 | 13.00 to 13.06 | 12.82 to 13.18 | | 12.97 to 13.05 | met |
 | S11, highest from 0.1 to 5 GHz (dB) | at most -7 | -7.59 | -7.13 | -7.90 | -7.35 | met |
-| noise figure, highest from 0.1 to 5 GHz (dB) | at most 5 | 3.90 | 4.22 | 3.54 | 4.16 | met |
+| noise figure, highest from 0.1 to 5 GHz (dB) | at most 5 | 3.73 | 4.06 | 3.36 | 4.00 | met |
 | input P1dB at 1 GHz (dBm) | at least -22 | -8.05 | -11.55 | -8.47 | -5.90 | met |
 | Rollett K, lowest from 10 MHz to 20 GHz | above 1 | 1.61 | 1.75 | 1.59 | 1.45 | met |
 | Edwards-Sinsky mu, lowest from 10 MHz to 20 GHz | above 1 | 1.24 | 1.35 | 1.22 | 1.16 | met |
 | supply power at code 4 (mW) | at most 12 | 11.76 | | | | met |
 | tone gain, -40 dBm at 1 GHz (dB) | 12.5 to 13.5 at tt, at least 10 | 13.04 | 12.40 | 12.30 | 13.16 | met |
 | start-up settling (us) | at most 2 | 0.94 | 1.16 | 1.47 | 0.74 | met |
-| noise figure at 2.4 GHz (dB), stretch | at most 3.8 | 3.45 | 3.76 | 3.19 | 3.49 | met |
+| noise figure at 2.4 GHz (dB), stretch | at most 3.8 | 3.27 | 3.58 | 2.99 | 3.31 | met |
 | IIP3 at 2.4 GHz from the model (dBm), stretch | at least -10 | 3.86 | 1.83 | 2.98 | 0.64 | met |
 | model against transistors at 1 GHz (dB) | at most 0.5 | 0.0004 | 0.0009 | 0.0008 | 0.0011 | met |
 | supply current in power-down (uA) | at most 2 | 0.020 | 0.033 | 0.0011 | 0.0074 | met (project row) |
@@ -104,8 +104,8 @@ the slow corners). Every row of the specification is taken with PD at VSS.
 | model against transistors at 1 GHz, codes 0 and 7 (dB) | at most 0.5 | 0.0004 | 0.20 | 0.23 | 0.35 | met (project row) |
 | model against transistors, IIP3 at 2.4 GHz (dB) | at most 1 | 0.33 | 0.23 | 0.12 | 0.19 | met (project row) |
 | repeated code against its first run, 90 trim runs (dB) | at most 0.001 | 0 | 0 | | 0 | met (project row) |
-| reference noise factor term at 0.1 GHz | at most 0.05 | 0.0037 | 0.0050 | 0.0034 | 0.028 | met (project row) |
-| bleed noise factor term at 5 GHz | at most 0.45 | 0.20 | 0.21 | 0.16 | 0.20 | met (project row) |
+| reference noise factor term at 0.1 GHz | at most 0.05 | 0.0040 | 0.0055 | 0.0037 | 0.031 | met (project row) |
+| bleed noise factor term at 5 GHz | at most 0.45 | 0.22 | 0.23 | 0.18 | 0.22 | met (project row) |
 
 The band floor at 5 GHz misses at slow_hot and slow_cold, and at four hot
 crossings of the supply and process ranges (9.32 dB at sf, 85 C, 1.14 V the
@@ -152,13 +152,13 @@ the code that its own trim search picks:
 | gain at 1 GHz after trim, 30 mismatch samples (dB) | 12.5 to 13.5 | 12.79 to 12.94 | 12.69 to 12.85 | | 12.98 to 13.13 | met |
 | gain, lowest from 0.1 to 2.5 GHz (dB) | at least 10 | 11.59 | 10.88 | 11.28 | 12.43 | met |
 | S11, highest from 0.1 to 2.5 GHz (dB) | at most -7 | -11.24 | -9.90 | -11.57 | -11.72 | met |
-| noise figure, highest from 0.1 to 2.5 GHz (dB) | at most 5 | 4.54 | 4.56 | 4.11 | 4.69 | met |
+| noise figure, highest from 0.1 to 2.5 GHz (dB) | at most 5 | 4.39 | 4.41 | 3.95 | 4.55 | met |
 | Rollett K, lowest from 10 MHz to 20 GHz | above 1 | 1.24 | 1.34 | 1.23 | 1.13 | met |
 | Edwards-Sinsky mu, lowest from 10 MHz to 20 GHz | above 1 | 1.12 | 1.19 | 1.11 | 1.06 | met |
 | wake-up from PD falling (us) | at most 2 | 1.08 | 1.26 | 1.60 | 0.87 | met |
 | model against transistors at 1 GHz (dB) | at most 0.5 | 0.0038 | 0.0020 | 0.0002 | 0.0046 | met |
 
-The noise figure at 2.4 GHz is 4.09 dB at tt and 4.27 dB at slow_hot. At
+The noise figure at 2.4 GHz is 3.93 dB at tt and 4.12 dB at slow_hot. At
 the sf and fs crossings the trim ran once outside CI with 30 samples each
 (`doc/crossings.rst`): sf holds, and at fs the trim runs out at code 7,
 11.18 to 12.11 dB after trim, which `signoff/pending` lists. The 50 uA that
