@@ -17,10 +17,12 @@ half the power of the full point.
 Every figure below is from the extracted core unless it says otherwise. The
 run behind the tables, the curves and the model's values is the CI run
 (``.ci/run``, which ends in ``signoff run signoff/kasplen.toml``) on a clean
-clone of commit 4ff0aa1 with an empty HOME (verdict SIGNOFF OPEN), read from
-its ``spec/values.csv``, its bench folders and its model bench logs. Its
-benches are those of commit 2ec4640, whose CI run gave the same
-figures; 4ff0aa1 only moved two rows in ``signoff/kasplen.toml``.
+clone of commit e1ee019 with an empty HOME (verdict SIGNOFF OPEN), read from
+its ``spec/values.csv``, its bench folders and its model bench logs. It is
+the first run with the noise benches' source fix (``doc/design_failures.rst``),
+which moved the noise figures and noise terms. The other rows of the
+tables below were compared with those of the CI run of commit 4ff0aa1 and
+agree to the printed digits.
 
 Block diagram
 -------------
@@ -914,7 +916,8 @@ white and uncorrelated, fitted to the noise figure at 1 and 5 GHz.
 Open items
 ----------
 
-``signoff/pending`` holds two items. The gain at 5 GHz misses its 10 dB
+``signoff/pending`` holds six items, three of the single-ended macro and
+three of the differential one. The gain at 5 GHz misses its 10 dB
 floor at slow_hot (9.00 dB) and slow_cold (9.66 dB), and at four hot
 crossings. MB0's power-down switch took 0.07 dB off it (9.07 dB at slow_hot
 before). Three attempts are recorded in ``doc/attempts/``, and the locked
@@ -925,11 +928,19 @@ the fs crossing, 11.18 to 12.11 dB after trim against 12.5 dB, from the
 crossings run outside CI (``doc/crossings.rst``); closing it needs more trim
 range at that point or a reference current set for each part.
 
-The CI run of commit 4ff0aa1 ended with ``SIGNOFF PASS kasplen_core: 7
-passed; not applicable: rebuilt, goals`` and ``SIGNOFF OPEN kasplen (not
-signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs,
-reference, rebuilt, goals``, with 28 of 29 rows met (the nine low-power rows
-among them), all three planted faults caught, and the note that gain_band is
-unmet and recorded as out of reach. It took 17.2 minutes on 8 cores. The
-release checks (``--release``) last ran on commit 5b35a0b, before the
-low-power rows, and were not run again.
+The differential macro carries the core's band floor (9.00 dB at slow_hot
+and 9.66 dB at slow_cold), and two of its rows are not in CI: the P1dB,
+which ``make diff-p1db`` ran at tt and slow_hot (-5.17 and -8.64 dBm), and
+the IIP2 under mismatch, which waits for a model of two sampled halves. The
+half's IIP2 of +5.98 dBm at tt misses the +20 dBm of its stretch row
+``iip2_core``, which signoff prints as a note.
+
+The CI run of commit e1ee019 ended with ``SIGNOFF PASS kasplen_core``, with
+``SIGNOFF OPEN kasplen (not signed off): 1 passed; open: spec``, 28 of 29
+rows met (the nine low-power rows among them), all three planted faults
+caught and the note that gain_band is unmet and recorded as out of reach,
+and with ``SIGNOFF OPEN kasplen_diff (not signed off): 1 passed; open:
+spec``, 16 of 19 rows met and its planted fault caught. Its clone had no
+``../shared/lock`` beside it, so the lock was not compared there. It took
+19.6 minutes on 8 cores. The release checks (``--release``) last ran on
+commit 5b35a0b, before the low-power rows, and were not run again.

@@ -499,7 +499,7 @@ taken out, so its temperature does not enter (``benches/noise_figure.inc``,
 shared by the core's and the differential ``noise`` benches, and the same
 three lines in the ``model`` bench). The terms are taken over 4kT0R times
 the gain. Every noise row of the README and the datasheet comes from the
-CI run of commit @CI@, which is the first with the fix.
+CI run of commit e1ee019, which is the first with the fix.
 
 IIP2 of the half
 ----------------

@@ -475,7 +475,7 @@ Review of the differential version
 The plan of the differential macro was read before it was built, by a
 reviewer with the specification, the plan, the released core's netlist and
 its results, who worked the cases by hand (V1 to V5). Each fix below was
-built as planned. The figures are from the CI run of commit @CI@ on the
+built as planned. The figures are from the CI run of commit e1ee019 on the
 extracted halves, unless a run is named.
 
 .. list-table::
@@ -534,8 +534,7 @@ extracted halves, unless a run is named.
        of one draw, the common mode driven from the balun's centre tap
        (``benches/diff/balance.inc``).
      - ``tests/test_differential.py``: halves of gain 4.59 and 4.5 read
-       -34.07 dB, and supply gains of 0.11 and 0.10 read -40 dB; the planted
-       fault (N half's TRIM0 at VSS) fails the conversion row
+       -34.07 dB, and supply gains of 0.11 and 0.10 read -40 dB
    * - V5
      - Trim picks code 5 at tt, and each code adds about 0.8 mA a half, so
        the differential macro draws more at its trimmed code than at the
@@ -544,7 +543,7 @@ extracted halves, unless a run is named.
      - The differential power row is taken at the trimmed code (at most
        26 mW), and the README gives both macros' power at mid code and at
        the trimmed code.
-     - ``power`` of the differential configuration at tt: @POWER@
+     - ``power`` of the differential configuration at tt: 25.37 mW at the trimmed code 5 against 23.53 mW at mid code 4
 
 The reviewer also found the shared IBIAS pin, the shared PD and trim pins in
 power-down, and noise cancelling behind a centre-tapped balun sound. The

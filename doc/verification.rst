@@ -150,7 +150,7 @@ corner at that code. It sets the codes by altering the supply and pin
 sources, with one reset at the end, because each reset parses the kit's
 models again. Against the search that reset at every code it gave the same
 eight gains and codes in ``signoff sim`` runs of ``ac`` at tt and slow_hot and
-of ``p1db`` at tt, and every figure of the CI run of commit @CI@ but the noise
+of ``p1db`` at tt, and every figure of the CI run of commit e1ee019 but the noise
 rows equals that of the CI run of commit 4ff0aa1 to the digits that the
 README prints. The ``sp`` bench searches on a second
 copy of the macro that has the mixer load, because its 50-ohm port would lower

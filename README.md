@@ -75,7 +75,7 @@ near mid-rail the macro is neither on nor off, so PD must always be driven.
 Every figure is from the extracted core: the drawn layout, extracted by
 signoff with Magic with wire capacitance and every finger as its own device.
 They come from the CI run (`.ci/run`, with an empty HOME) on a clean clone of
-commit 4ff0aa1 (verdict SIGNOFF OPEN), taken from its `spec/table.md` and
+commit e1ee019 (verdict SIGNOFF OPEN), taken from its `spec/table.md` and
 `spec/values.csv`. The model rows come from the Verilog-A view that the
 `model` bench fits to the extracted core at each corner. The trimmed code is
 found by each bench at 27 C and 1.2 V, so the corner columns hold the gain at
@@ -192,18 +192,25 @@ release checks were not run again after the low-power rows.
 
 ### CI time
 
-The `.ci/run` of commit 4ff0aa1 on a clean clone with an empty HOME took
-1033 s, 17.2 minutes on 8 cores (rc 0): the tests and the drawn core's
-configuration about 1.5 minutes, the rows of `signoff/kasplen.toml` 801 s
-and its planted faults 140 s. signoff runs 58 bench runs and 180 trim
-samples there, 6,139 s of ngspice in all. The longest runs a corner are
-`p1db` (304 to 362 s), `recovery` (265 to 284 s) and `model` (214 to 232 s
-at either current). To bring the low-power rows in under 20 minutes, the
-`p1db`, `recovery`, `model` and `pd` benches were shortened, each checked
-against the bench it replaced (`doc/verification.rst`, section CI time),
-and the rows of the two long runs that no specification row starts come
-first in `signoff/kasplen.toml`, so that they start early; before that the
-CI run of commit 2ec4640 took 18.5 minutes. Only SIGNOFF
+The `.ci/run` of commit e1ee019 on a clean clone with an empty HOME took
+1174 s, 19.6 minutes on 8 cores (rc 0), with all three configurations: the
+tests and the drawn core's configuration about 2 minutes, the rows of
+`signoff/kasplen.toml` 578 s and its planted faults 124 s, and the rows of
+`signoff/kasplen_diff.toml` 359 s and its planted fault 43 s. signoff ran
+239 bench runs for the single-ended rows (180 of them trim samples), 4,412 s
+of ngspice, and 205 for the differential rows (90 trim and 90 balance
+samples), 2,494 s. The longest bench is the core's `p1db`, up to 268 s a
+corner, then `recovery` (208 s) and `model` (179 s); the longest differential
+bench is `pd`, up to 98 s a corner. The differential P1dB, 11 to 14 minutes
+a corner, runs outside CI (`make diff-p1db`). The trim search now sets the
+codes by altering the sources instead of a reset for each code, which took
+the single-ended rows from 801 s in the CI run of commit 4ff0aa1 to 578 s,
+with the same figures but the noise rows, which the noise benches' source
+fix moved (`doc/verification.rst`). Before that, the `p1db`,
+`recovery`, `model` and `pd` benches were shortened, each checked against
+the bench it replaced, and the rows of the two long runs that no
+specification row starts come first in `signoff/kasplen.toml`, so that they
+start early. Only SIGNOFF
 PASS is signed off. The single-ended macro with its power-down pin is
 released with the band floor at the slow corners as its one recorded miss.
 
@@ -224,6 +231,105 @@ row with its minimum, typical and maximum, the curves, the layout, the
 Verilog-A view and the trim routine. Kasplen has no logic function: the trim
 pins are static levels, so the project has no logic bench, timing or digital
 flow.
+
+## Differential version
+
+`kasplen_diff` (`circuits/kasplen_diff.sp`) is the differential macro for a
+double-balanced mixer. Over 0.1 to 5 GHz the harmonics and difference
+products of strong signals fall inside the band, and the mixer's balance
+only suppresses them if it is driven differentially. The cell holds the
+released core twice, unchanged, as the P and N halves. The balun is a board
+part in front of it, with its centre tap at VSS, and each half sees 50 ohm,
+half of the balun's 100-ohm differential port, so each keeps the core's
+match, gain, noise cancelling and stability. The halves share the trim and
+PD pins, and their IBIAS pins are joined into one port. There are no
+crossing capacitors between the halves, because at 5 GHz the half's phase
+would turn them into a negative input conductance
+(`doc/design_review.rst`, case V2). The top level is not drawn yet, and
+every row runs on the core's extraction in both halves.
+
+```
+ 50-ohm        balun (board)               kasplen_diff
+ source ──┤ 1:2 in impedance ├─ 1 nF ─ RFINP ─► [ kasplen, P half ] ─► RFOUTP ──► mixer, + input
+          │ centre tap at VSS├─ 1 nF ─ RFINN ─► [ kasplen, N half ] ─► RFOUTN ──► mixer, - input
+                                   TRIM2..TRIM0 and PD shared, IBIAS joined (200 uA out)
+```
+
+| port | direction | level | function |
+| --- | --- | --- | --- |
+| RFINP, RFINN | input | self-biased, as the core's RFIN | differential RF input from the balun, each with its own DC block off the macro |
+| RFOUTP, RFOUTN | output | DC as the core's RFOUT | into the mixer's two inputs, each 250 fF in parallel with 2 kohm to VSS; RFOUTP belongs to the half driven from RFINP |
+| IBIAS | input | as the core's | 200 uA drawn out of the pin, 100 uA for each half |
+| TRIM2, TRIM1, TRIM0, PD | input | CMOS, 0 or VDD | shared by both halves |
+| VDD, VSS | supply | as the core's | |
+
+The port order is `RFINP RFINN RFOUTP RFOUTN IBIAS TRIM2 TRIM1 TRIM0 PD VDD VSS`.
+
+A balun with an insertion loss of L dB in front of the macro adds L dB to
+the noise figure below, which counts the noise from the balun's 100-ohm
+port. The benches use an ideal, noiseless balun of coupled inductors with
+k = 1 from one 50-ohm source at 290 K, so the figures are the macro's own.
+Each output carries the mixer's 250 fF and 2 kohm, and the differential
+gain is v(RFOUTP, RFOUTN) over v(RFINP, RFINN).
+
+Every figure below is from `signoff run signoff/kasplen_diff.toml` in the
+CI run of commit e1ee019, with both halves the extracted core, except the
+P1dB, which `make diff-p1db` ran on the same halves outside CI (commit
+f40d653). The single-ended column gives the core's figure at the same
+corner as the differential's worst, from the same CI run.
+
+| row | limit | tt | slow_hot | slow_cold | fast_cold | single-ended | status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| differential gain, lowest from 0.1 to 5 GHz (dB) | at least 10 | 10.46 | 9.00 | 9.66 | 11.24 | 9.00 | missed at the slow corners, as the core's |
+| differential gain at 1 GHz after trim, 30 samples (dB) | 12.5 to 13.5 | 13.01 to 13.06 | 12.82 to 13.18 | | 12.98 to 13.04 | 12.82 to 13.18 | met |
+| Sdd11, highest from 0.1 to 5 GHz (dB) | at most -7 | -7.59 | -7.13 | -7.90 | -7.35 | -7.13 (S11) | met |
+| noise figure, 100-ohm source, highest from 0.1 to 5 GHz (dB) | at most 5 | 3.73 | 4.06 | 3.36 | 4.00 | 4.06 | met |
+| noise figure at 2.4 GHz (dB), stretch | at most 3.8 | 3.26 | 3.58 | 2.99 | 3.31 | 3.58 | met |
+| input P1dB at 1 GHz, source power before the balun (dBm) | at least -19 | -5.17 | -8.64 | | | -11.55 | met where run, outside CI |
+| gain error between RFOUTP and RFOUTN, 30 samples (dB) | at most 0.3 | 0.002 to 0.064 | 0.002 to 0.049 | | 0.009 to 0.086 | | met |
+| phase error between RFOUTP and RFOUTN, 30 samples (degrees) | at most 2 | 0.01 to 0.55 | 0.01 to 0.56 | | 0.01 to 0.59 | | met |
+| common-mode to differential gain over differential gain, 30 samples (dB) | at most -30 | -69.6 to -42.9 | | | | | met |
+| VDD ripple to differential output, 1 MHz to 5 GHz, 30 samples (dB) | at most -30 | -57.4 to -36.4 | | | | | met |
+| Rollett K of Sdd, lowest from 10 MHz to 20 GHz | above 1 | 1.61 | 1.75 | 1.59 | 1.45 | 1.45 | met |
+| mu of Sdd, lowest from 10 MHz to 20 GHz | above 1 | 1.24 | 1.35 | 1.22 | 1.16 | 1.16 | met |
+| mu of Scc, lowest from 10 MHz to 20 GHz | above 1 | 1.24 | 1.35 | 1.22 | 1.16 | | met |
+| supply power at the trimmed code (mW) | at most 26 | 25.37 | | | | 12.69 | met |
+| tone gain, -40 dBm at 1 GHz before the balun (dB) | 12.5 to 13.5 at tt, at least 10 | 13.04 | 12.40 | 12.30 | 13.16 | 12.30 | met |
+| start-up settling (us) | at most 2 | 0.93 | 1.14 | 1.47 | 0.72 | 1.47 | met |
+| wake-up from PD falling (us) | at most 2 | 0.96 | 1.15 | 1.44 | 0.76 | 1.45 | met |
+| supply current in power-down (uA) | at most 4 | 0.040 | 0.067 | 0.002 | 0.015 | 0.033 | met |
+| input IP2, two tones at 2.0 and 2.1 GHz (dBm) | at least +40 | | | | | +5.98 (tt, stretch row) | listed, waits for the model of two sampled halves |
+
+By symmetry a half with its 50-ohm share of the source is the core, so the
+gain, match, noise and stability rows equal the core's, and the P1dB rises
+by 3 dB, because each half gets half of the source's power. What is new
+comes from mismatch between the halves: the 30 samples at each corner keep
+the outputs within 0.09 dB and 0.6 degrees of balance, and a common-mode
+input reaches the differential output at least 42.9 dB below the
+differential gain at tt, and VDD ripple at least 36.4 dB below itself. The
+even-order products of the halves should cancel to about the same degree,
+which no run here has simulated. On the half's two-tone bench the
+differential macro without mismatch reads +48.7 dBm (`make diff-iip2`),
+the bench's floor, against +5.98 dBm for the half. The differential IIP2
+under mismatch needs the model of two sampled halves, so its row is listed
+in `signoff/pending` with the P1dB row, whose deck takes 11 to 14 minutes a
+corner.
+
+Supply power of both macros, from `signoff sim` of the `power` bench at each
+corner on the extracted core of commit 40daf32 (the CI run of e1ee019 gives
+the same figures at tt):
+
+| macro | code | tt | slow_hot | slow_cold | fast_cold |
+| --- | --- | --- | --- | --- | --- |
+| kasplen (mW) | mid code 4 | 11.76 | 9.92 | 9.52 | 13.86 |
+| kasplen (mW) | trimmed code (5, 4, 4, 5) | 12.69 | 9.92 | 9.52 | 14.94 |
+| kasplen_diff (mW) | mid code 4 | 23.53 | 19.84 | 19.04 | 27.71 |
+| kasplen_diff (mW) | trimmed code (5, 4, 4, 5) | 25.37 | 19.84 | 19.04 | 29.88 |
+
+The power row is taken at the trimmed code, because trim picks code 5 at
+tt and each code adds about 0.8 mA a half (`doc/design_review.rst`, case
+V5). At the low-power current the differential macro would draw about
+twice the core's 6.34 mW, which no row of this configuration judges yet.
 
 ## Set-up and use
 
