@@ -602,6 +602,143 @@ The trim table at both currents is in the plot of the Curves section
 (``img/trim.png``): at 33 uA the codes give 7.2 to 12.9 dB at tt, against
 10.1 to 13.7 dB at 100 uA.
 
+Differential version
+--------------------
+
+``kasplen_diff`` holds the released core twice, unchanged, as the P and N
+halves of a differential LNA for a double-balanced mixer. The balun is a
+board part before RFINP and RFINN with its centre tap at VSS, and each half
+sees 50 ohm, half of its 100-ohm differential port. The halves share TRIM2
+to TRIM0 and PD, and their IBIAS pins are joined into one port that sinks
+200 uA. The ports and the block diagram are in the README. With a balun of
+insertion loss L dB, the system noise figure is the macro's plus L dB.
+
+The rows below are from ``signoff run signoff/kasplen_diff.toml`` in the CI
+run of commit e1ee019, both halves the extracted core, with an ideal,
+noiseless balun from one 50-ohm source at 290 K. The mismatch rows draw 30
+samples of both halves; minimum and maximum are over the samples and the
+corners that the row names. The P1dB is from ``make diff-p1db`` at tt and
+slow_hot only, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Min
+     - Typ
+     - Max
+   * - differential gain, lowest from 0.1 to 5 GHz (dB)
+     - at least 10
+     - 9.00 (slow_hot)
+     - 10.46
+     - 11.24
+   * - differential gain at 1 GHz after trim, tt, ss and ff (dB)
+     - 12.5 to 13.5
+     - 12.82
+     - 13.01 to 13.06
+     - 13.18
+   * - Sdd11, highest from 0.1 to 5 GHz (dB)
+     - at most -7
+     - -7.90
+     - -7.59
+     - -7.13
+   * - noise figure, 100-ohm differential source (dB)
+     - at most 5
+     - 3.36
+     - 3.73
+     - 4.06
+   * - input P1dB at 1 GHz, source power before the balun (dBm)
+     - at least -19
+     - -8.64 (slow_hot)
+     - -5.17
+     -
+   * - gain error between RFOUTP and RFOUTN, tt, ss and ff (dB)
+     - at most 0.3
+     - 0.002
+     - 0.002 to 0.064
+     - 0.086
+   * - phase error between RFOUTP and RFOUTN, tt, ss and ff (degrees)
+     - at most 2
+     - 0.01
+     - 0.01 to 0.55
+     - 0.59
+   * - common-mode to differential over differential gain, tt (dB)
+     - at most -30
+     - -69.6
+     - 
+     - -42.9
+   * - VDD ripple to differential output, tt (dB)
+     - at most -30
+     - -57.4
+     - 
+     - -36.4
+   * - Rollett K of Sdd; mu of Sdd and of Scc
+     - above 1
+     - 1.45; 1.16
+     - 1.61; 1.24
+     - 1.75; 1.35
+   * - tone gain, -40 dBm at 1 GHz before the balun (dB)
+     - 12.5 to 13.5 at tt, at least 10
+     - 12.30
+     - 13.04
+     - 13.16
+   * - start-up and wake-up (us)
+     - at most 2 each
+     - 0.72, 0.76
+     - 0.93, 0.96
+     - 1.47, 1.44 (slow_cold)
+   * - supply current in power-down (uA)
+     - at most 4
+     - 0.002
+     - 0.040
+     - 0.067 (slow_hot)
+
+Supply power of both macros at each corner, from ``signoff sim`` of the
+``power`` bench on the extracted core of commit 40daf32; the CI run of
+e1ee019 gives the same figures at tt, where its rows run (mW):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Macro and code
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - kasplen, mid code 4
+     - 11.76
+     - 9.92
+     - 9.52
+     - 13.86
+   * - kasplen, trimmed code (5, 4, 4, 5)
+     - 12.69
+     - 9.92
+     - 9.52
+     - 14.94
+   * - kasplen_diff, mid code 4
+     - 23.53
+     - 19.84
+     - 19.04
+     - 27.71
+   * - kasplen_diff, trimmed code (5, 4, 4, 5)
+     - 25.37
+     - 19.84
+     - 19.04
+     - 29.88
+
+The differential power row (at most 26 mW) is taken at tt at the trimmed
+code. The FOM of the differential macro at tt, by the formula of the
+section Figure of merit, is 0.64 at the trimmed code and 0.69 at mid code:
+the same amplifier twice, at twice the power.
+
+The half's own IIP2, from a two-tone at 2.0 and 2.1 GHz at -30 dBm a tone,
+is +5.98 dBm at tt (the product at 0.1 GHz; +7.27 dBm at 4.1 GHz), against
+the +20 dBm of its stretch row. The same bench on the differential macro
+without mismatch reads +48.7 dBm (``make diff-iip2``, commit 288760f), which
+is the bench's floor, not the macro's IIP2. The row of at least +40 dBm for
+the macro under mismatch waits for a model of two sampled halves.
+
 Layout
 ------
 

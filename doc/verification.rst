@@ -50,7 +50,7 @@ second time at each corner with it, in folders named ``CORNER_iref_33u``.
        ``s11_max_2g5_db``, the highest from 0.1 to 2.5 GHz
      - ``trim_code``
    * - ``noise``
-     - .noise 0.1 to 5 GHz in 50 MHz steps, source resistor at 290 K
+     - .noise 0.1 to 5 GHz in 50 MHz steps; the noise that the circuit adds over that of 50 ohm at 290 K, with the source resistor's own share taken out
      - ``nf_max_db``, ``nf_2g4_db``, the reference and bleed terms; at the
        low-power current ``nf_max_2g5_db``, the highest from 0.1 to 2.5 GHz
      - ``nf_1g_db`` and the noise factor term of M1, the load, Rf, M2, M3,
@@ -216,6 +216,52 @@ below the top one, a low-power table that runs out and takes code 7, a
 current with no table, a code missing at one current only, and the command
 line at each current.
 
+Differential rows
+-----------------
+
+``signoff run signoff/kasplen_diff.toml`` judges the differential macro at
+the same four corners, with both halves the core's extraction under the
+core's layout key. Its decks are in ``benches/diff/``. The fixture includes
+the core's (supply, pins, power-down and the kit mirror), adds a second
+output device to the mirror so that the joined IBIAS port sinks twice the
+reference, and puts the ideal balun in front of the macro: the source into
+a 10 uH primary and a centre-tapped secondary of two 5 uH windings, every
+pair coupled with k = 1, the centre tap at VSS through a source ``vcm`` that
+drives the common mode, and a 1 nF block on each side. Each output carries
+the mixer load. Two noiseless VCVS probes give ``rfin`` and ``rfout`` as the
+differential voltages, so the core's trim search, gain sweep, tone reader,
+power read and noise figure run on the differential macro unchanged, from
+the include files that both decks share. The start-up and wake-up reads
+wait for every node that the fixture lists, RFINP, RFINN, RFOUTP and RFOUTN
+here.
+
+- ``sp`` runs a four-port with 50-ohm ports in the order RFINP, RFINN,
+  RFOUTP, RFOUTN, and ``kasplen.mixed_mode`` turns it into Sdd and Scc with
+  scikit-rf's ``se2gmm(p=2)`` (100 and 25 ohm references) for Sdd11 and the
+  K and mu rows. The trim code is found on the balun's copy, with the
+  mixer load.
+- ``balance`` runs three AC analyses of one draw: the balun's differential
+  drive for the gain and phase error between the outputs, the centre tap
+  for the common-mode gain from the mean input voltage over the
+  differential gain (review case V4), and ``vmeter`` in the macro's supply
+  for the ripple. The balance rows draw 30 samples at tt, slow_hot and
+  fast_cold, and the conversion and supply rows use the tt samples.
+- ``trim`` is the core's command bench with ``--differential``, which puts
+  the differential macro behind the balun in its deck.
+
+The tests in ``tests/test_differential.py`` run the balun and the readers of
+the ``noise`` and ``balance`` decks with stand-in halves: 50-ohm resistors at
+290 K read 3.0103 dB (3.0114 dB at 0.1 GHz, where the primary shunts the
+source by 6.3 kohm), and inverting halves of gain 4.59 and 4.5 read
+-34.07 dB of conversion, 0.172 dB of gain error and, with supply gains of
+0.11 and 0.10, -40 dB of ripple. ``tests/test_mixed_mode.py`` holds the
+mixed-mode reader on two equal halves, whose Sdd and Scc must equal the
+half's own S, on coupled inputs, and on missing and garbled files.
+
+Not run for the differential macro: the crossings, the low-power point, the
+recovery and model benches, and any crossing capacitor (none is used, so no
+sweep is recorded).
+
 CI time
 -------
 
@@ -261,7 +307,8 @@ Planted faults
 
 Each fault is a patch that ``signoff run`` applies to a copy of the project,
 whose first lines say that it is a deliberate test bug. The copy is rebuilt
-with ``make layout``, and the run must turn a passing item into a failing one.
+with ``make layout`` where the patch touches the core, and the run must turn
+a passing item into a failing one.
 
 .. list-table::
    :header-rows: 1
@@ -291,6 +338,14 @@ with ``make layout``, and the run must turn a passing item into a failing one.
    * - ``fault_bleed_source.patch``
      - the drawn 4-unit bleed segment with its source on the 2-unit switch
      - ``lvs`` of ``signoff/kasplen_core.toml``
+   * - ``fault_diff_trim0_vss.patch``
+     - the N half's TRIM0 tied to VSS in ``circuits/kasplen_diff.sp``, so at
+       the trimmed code 5 the N half runs at code 4
+     - ``spec:supply`` of ``signoff/kasplen_diff.toml`` (-20.1 dB at tt
+       without mismatch, against -30 dB, in ``signoff sim
+       signoff/kasplen_diff.toml balance --corner tt --samples 0`` on the
+       patched copy, where the gain error reads 0.48 dB and the conversion
+       -29.3 dB)
 
 M2 at half its width was tried first as the circuit slip and is not used.
 The trim moved to code 6 and the typical tone gain stayed at 13.19 dB, so
@@ -303,4 +358,8 @@ Outside CI
 The crossings (``make -j4 crossings``, ``doc/crossings.rst``), with the
 trim at sf and fs at both currents, and the linearity sweep on the model
 (``make linearity``, ``doc/datasheet.rst``) were run once and are not part
-of CI.
+of CI. So were the differential P1dB (``make diff-p1db``), -5.17 dBm at tt
+and -8.64 dBm at slow_hot, 11 and 14 minutes on the extracted halves of
+commit f40d653, and the half's two-tone on the differential macro without
+mismatch (``make diff-iip2``), +48.7 dBm at tt on commit 288760f, which is
+the bench's floor.

@@ -334,8 +334,9 @@ twice the core's 6.34 mW, which no row of this configuration judges yet.
 ## Set-up and use
 
 Two commands do all of the set-up on a fresh machine. The first draws the
-core and runs both sign-off configurations, the drawn core's DRC, LVS and tone
-row and then every bench at every corner on the extraction. The second passes
+core and runs the three sign-off configurations, the drawn core's DRC, LVS
+and tone row, then every bench of the single-ended macro and of the
+differential macro at every corner on the extraction. The second passes
 the tests and then runs the same sign-off (it is the command that CI runs):
 
 ```
@@ -360,19 +361,22 @@ from the last full run, with the datasheet's other curves and the power-down
 plot. `make -j4
 crossings` runs the crossings of `doc/crossings.rst`, and `make linearity`
 sweeps IIP3 and P1dB over the band on the fitted model of the last full run
-(into `build/linearity/` and `doc/img/linearity.png`); CI runs neither.
+(into `build/linearity/` and `doc/img/linearity.png`). `make diff-p1db`
+runs the differential P1dB at tt and slow_hot, and `make diff-iip2` the
+half's two-tone on the differential macro at tt; CI runs none of these.
 
 ## Layout of the project
 
 | path | contents |
 | --- | --- |
 | `circuits/kasplen.sp` | the core, one subcircuit with the reasons for its sizes |
+| `circuits/kasplen_diff.sp` | the differential macro, two instances of the core |
 | `layout/` | the script that draws the core from the kit's PCells, and its plot |
 | `models/` | the Verilog-A view and the linearity sweep on it |
-| `benches/` | ngspice testbenches, the shared fixture and trim search, the trim, noise and op bench scripts |
+| `benches/` | ngspice testbenches, the shared fixture and trim search, the trim, noise and op bench scripts; `benches/diff/` holds the differential fixture with its ideal balun and the differential decks |
 | `crossings/` | the corners of the crossings run |
-| `kasplen/` | production trim routine, S-parameter, tone, compression and recovery readers, the device classifier of the noise and op benches, the model fit |
+| `kasplen/` | production trim routine, S-parameter, mixed-mode, tone, two-tone, compression and recovery readers, the device classifier of the noise and op benches, the model fit |
 | `gmid/` | gm/ID table generator, its tables, and the sizing-condition script |
-| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the drawn core, the single-ended and the differential macro, the differential benches that run outside CI, the limits and the pending list |
 | `doc/` | the datasheet, sizing notes, verification, the design review table, design failures, crossings |
 | `tests/` | pytest tests, with their inputs and the planted faults in `tests/cases/` |
