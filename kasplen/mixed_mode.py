@@ -3,7 +3,7 @@ import sys
 import numpy as np
 import skrf
 
-from kasplen.sparams import S11_BAND, S11_LOW_BAND, STABILITY_BAND, _band, stability
+from kasplen.sparams import S11_BAND, S11_LOW_BAND, STABILITY_BAND, _band, cli, stability
 
 # Ports 1 to 4 of the bench are RFINP, RFINN, RFOUTP and RFOUTN, so se2gmm(p=2) pairs the inputs
 # into differential port 1 and the outputs into port 2, and orders the result d1, d2, c1, c2.
@@ -66,20 +66,7 @@ def figures(network):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0].startswith("-"):
-        print("usage: python3 -m kasplen.mixed_mode SPARAMS.dat", file=sys.stderr)
-        return 2
-
-    try:
-        values = figures(read(argv[0]))
-    except Exception as error:  # skrf raises many exception types on bad data
-        print(f"kasplen.mixed_mode: error: {argv[0]}: {type(error).__name__}: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return cli("mixed_mode", "SPARAMS.dat", read, figures, argv)
 
 
 if __name__ == "__main__":

@@ -95,21 +95,26 @@ def figures(network):
     return worst_s11 | {"k_min": float(np.min(k)), "mu_min": float(np.min(mu))}
 
 
-def main(argv=None):
+def cli(module, usage, read_file, figures_of, argv=None):
+    """Print the figures of one file as 'name = value' lines; exit 1 on a file that can't be read."""
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0].startswith("-"):
-        print("usage: python3 -m kasplen.sparams FILE.s2p", file=sys.stderr)
+        print(f"usage: python3 -m kasplen.{module} {usage}", file=sys.stderr)
         return 2
 
     try:
-        values = figures(read(argv[0]))
+        values = figures_of(read_file(argv[0]))
     except Exception as error:  # skrf raises many exception types on a garbled file
-        print(f"kasplen.sparams: error: {argv[0]}: {type(error).__name__}: {error}", file=sys.stderr)
+        print(f"kasplen.{module}: error: {argv[0]}: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
 
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    return cli("sparams", "FILE.s2p", read, figures, argv)
 
 
 if __name__ == "__main__":
