@@ -199,8 +199,9 @@ tests and the drawn core's configuration about 2 minutes, the rows of
 `signoff/kasplen_diff.toml` 359 s and its planted fault 43 s. signoff ran
 239 bench runs for the single-ended rows (180 of them trim samples), 4,412 s
 of ngspice, and 205 for the differential rows (90 trim and 90 balance
-samples), 2,494 s. The longest bench is the core's `p1db`, up to 268 s a
-corner, then `recovery` (208 s) and `model` (179 s); the longest differential
+samples), 2,494 s. The longest bench is the core's `p1db`, 227 to 269 s a
+corner, under the 5 minutes that left room for the differential rows,
+then `recovery` (208 s) and `model` (179 s); the longest differential
 bench is `pd`, up to 98 s a corner. The differential P1dB, 11 to 14 minutes
 a corner, runs outside CI (`make diff-p1db`). The trim search now sets the
 codes by altering the sources instead of a reset for each code, which took
