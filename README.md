@@ -207,7 +207,9 @@ a corner, runs outside CI (`make diff-p1db`). The trim search now sets the
 codes by altering the sources instead of a reset for each code, which took
 the single-ended rows from 801 s in the CI run of commit 4ff0aa1 to 578 s,
 with the same figures but the noise rows, which the noise benches' source
-fix moved (`doc/verification.rst`). Before that, the `p1db`,
+fix moved (`doc/verification.rst`). The `.ci/run` of commit 12d79b0, on a
+clean clone beside the locked limits with an empty HOME, passed too (rc 0,
+1001 s, 16.7 minutes), with the lock compared and the same verdicts. Before that, the `p1db`,
 `recovery`, `model` and `pd` benches were shortened, each checked against
 the bench it replaced, and the rows of the two long runs that no
 specification row starts come first in `signoff/kasplen.toml`, so that they
