@@ -3,7 +3,7 @@ CONFIG := signoff/kasplen.toml
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all deps build test model linearity layout layout-plot signoff check sim diff-p1db diff-iip2 crossings gmid plots clean
+.PHONY: all deps build test model linearity layout layout-plot signoff check sim diff-p1db diff-iip2 diff-balun crossings gmid plots clean
 
 all: check
 
@@ -64,12 +64,24 @@ check: test layout model
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --schematic
 
-# the differential P1dB, about 10 minutes a corner, and the floor of the two-tone without mismatch, outside CI
+# the differential P1dB at the four corners, 8 to 12 minutes a corner on four cores, outside CI
 diff-p1db: build layout model
-	signoff sim signoff/kasplen_diff_long.toml p1db --corner tt,slow_hot -j 2 --out build/signoff/kasplen_diff.p1db
+	signoff sim signoff/kasplen_diff_long.toml p1db --corner tt,slow_hot,slow_cold,fast_cold -j 4 --out build/signoff/kasplen_diff.p1db
 
-diff-iip2: build layout model
-	signoff sim signoff/kasplen_diff_long.toml iip2 --corner tt --out build/signoff/kasplen_diff.iip2
+diff-iip2: build layout
+	signoff sim signoff/kasplen_diff.toml iip2 --corner tt,slow_hot,fast_cold --samples 0 -j 3 --out build/signoff/kasplen_diff.iip2
+
+# the differential two-tone at tt behind a balun with 0 to 1 dB and 0 to 10 degrees of imbalance,
+# and the half's own two-tone at the level each half gets, outside CI (about 5 minutes on two cores)
+BALUN_RUN := build/signoff/kasplen_diff.balun
+diff-balun: build layout
+	signoff sim signoff/kasplen_diff_long.toml iip2_half --corner tt --at tone_dbm=-28.0103 --out $(BALUN_RUN)_half
+	signoff sim signoff/kasplen_diff_long.toml iip2_balun --corner tt -j 2 \
+	  --at imbalance_db=0,0.1,0.3,1 --at imbalance_deg=0,1,3,10 --out $(BALUN_RUN)
+	mkdir -p build/balun
+	$(PYTHON) -m kasplen.balun $(BALUN_RUN)/spec/iip2_balun --half $(BALUN_RUN)_half/spec/iip2_half \
+	  --out build/balun/balun.csv --label "make diff-balun on the extracted core"
+	$(PYTHON) doc/plot_balun.py build/balun/balun.csv --out build/balun/balun.png
 
 # the shortest benches at the crossings of the ranges, once, outside CI (make -j4 crossings)
 CROSSINGS := ss_cold_high ff_hot_low ss_hot_low_pbcs ss_cold_low_pbcs ff_cold_high_pwcs ff_hot_high_pwcs \

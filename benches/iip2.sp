@@ -6,5 +6,6 @@ cblk blk rfin 1n
 cmix rfout 0 250f
 rmix rfout 0 2k
 .include benches/trim_search.inc
+.param tone_dbm=-30
 .include benches/two_tone.inc
 .end

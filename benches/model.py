@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from kasplen import model, spice, tone
+from kasplen import iip2, model, spice, tone
 
 CORE_DECK = """Kasplen model bench, transistors
 .include {header}
@@ -14,9 +14,10 @@ CORE_DECK = """Kasplen model bench, transistors
 {reference}
 vmeter vdd vdd_macro 0
 xdut rfin rfout ibias trim2 trim1 trim0 pd vdd_macro 0 kasplen
-.param vpeak=0 tone1=1e9 tone2=1.05e9
+.param vpeak=0 tone1=1e9 tone2=1.05e9 ramp_peak=0
 vs src mid dc 0 ac 1 sin(0 {{vpeak}} {{tone1}})
-vs2 mid 0 sin(0 {{vpeak}} {{tone2}})
+vs2 mid ramped sin(0 {{vpeak}} {{tone2}})
+btones ramped 0 v = {{ramp_peak}}*{ramp}
 rs src blk 50
 cblk blk probe 1n
 vprobe probe rfin 0
@@ -54,7 +55,7 @@ echo "core_nf_5g_db = $&core_nf_5g"
 setplot const
 
 * TWO TONES
-{two_tones}
+{two_tones}{second_order}
 * CODES AT THE CORNER
 {codes}
 * POWER-DOWN
@@ -87,6 +88,21 @@ reset
 tran {step} {stop} 0 {step}
 wrdata model_two_tone_{name}.dat v(rfin) v(rfout)
 setplot const
+"""
+
+# The tones of the second-order run rise over 5 ns, as in the IIP2 bench, so that the DC block's
+# start-up transient stays out of the difference product. ramp_peak goes back to 0 before the
+# power-down run.
+TONE_RAMP = "min(time/5e-9, 1)*(sin(2*pi*{tone1}*time) + sin(2*pi*{tone2}*time))"
+SECOND_ORDER_RUN = """alterparam vpeak = 0
+alterparam ramp_peak = {vpeak}
+alterparam tone1 = {tone1}
+alterparam tone2 = {tone2}
+reset
+tran {step} {stop} 0 {step}
+wrdata model_two_tone_iip2.dat v(rfin) v(rfout)
+setplot const
+alterparam ramp_peak = 0
 """
 
 CODE = """alterparam code = {code}
@@ -130,6 +146,18 @@ CODE_GAIN = """let model_code = db(v(rfout_code{code})/v(rfin_code{code}))
 echo "model_gain_code{code}_db = $&model_code"
 """
 
+SECOND_ORDER_DECK = """Kasplen model bench, fitted model, second order
+.include {header}
+.model kasplen_fit kasplen {parameters}
+vdd vdd 0 {{vdd}}
+vs src mid dc 0
+btones mid 0 v = {vpeak}*{ramp}
+{fixture}tran {step} {stop} 0 {step}
+wrdata model_view_iip2.dat v(rfin) v(rfout)
+.endc
+.end
+"""
+
 # The third-order terms are fitted from two-tone runs at 1 and 4 GHz, and the view is then
 # judged on its own at 2.4 GHz against a third transistor run, which the fit never sees.
 SPACING = 50e6
@@ -140,6 +168,11 @@ SETTLE, WINDOW = 10e-9, 20e-9  # the window holds one period of the 50 MHz spaci
 # Each two-tone run is stepped at 1/125 of the period of its lower tone, which is 2 ps at 4 GHz, so
 # the 1 GHz run takes a quarter of the points that one 2 ps step for all runs gave it.
 PERIOD_POINTS = 125
+# The second-order terms come from the products of the same 1 and 4 GHz runs. The view is judged
+# against a transistor two-tone at 2.0 and 2.1 GHz, read over the last 10 ns, one period of the
+# spacing, as the IIP2 bench reads it.
+SECOND_ORDER_TONES = (2.0e9, 2.1e9)
+SECOND_ORDER_STOP = 20e-9
 CODES = (0, 7)
 OSDI = "build/models/kasplen.osdi"
 
@@ -162,6 +195,15 @@ def two_tone(path, tone1, start=SETTLE):
     return vin, vout, frequencies
 
 
+def second_order_run(path, tone1, tone2):
+    """Input amplitudes at the tones and output amplitudes at their difference and sum, over the
+    last period of the spacing."""
+    names, data = tone.read_wrdata(path)
+    vin, vout = (iip2.second_order(data[:, 0], tone.column(names, data, column, path), tone1, tone2, 1)
+                 for column in ("v(rfin)", "v(rfout)"))
+    return vin[:2], vout
+
+
 def main():
     run_dir = os.environ["SIGNOFF_DIR"]
     header, netlist, root = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.getcwd()
@@ -174,8 +216,12 @@ def main():
     two_tones = "".join(TWO_TONE.format(vpeak=model.source_peak(TONE_DBM), tone1=tone1, tone2=tone1 + SPACING,
                                         step=step(tone1), stop=SETTLE + WINDOW, name=name)
                         for name, tone1 in runs.items())
+    low_tone, high_tone = SECOND_ORDER_TONES
+    iip2_run = SECOND_ORDER_RUN.format(vpeak=model.source_peak(TONE_DBM), tone1=low_tone, tone2=high_tone,
+                                       step=step(low_tone), stop=SECOND_ORDER_STOP)
     stdout = spice.run("model_core", run_dir, CORE_DECK.format(
         header=header, netlist=netlist, root=root, reference=spice.reference_line(), two_tones=two_tones,
+        second_order=iip2_run, ramp=TONE_RAMP.format(tone1="{tone1}", tone2="{tone2}"),
         codes="".join(CODE.format(code=code) for code in CODES),
         sweeps="".join(SWEEP.format(sweep=sweep, file=file) for file, sweep in SWEEPS.items())))
     expected = ["trim_code", "core_vin_dc", "core_vout_dc", "core_idd", "core_ipd", "core_nf_1g_db", "core_nf_5g_db"]
@@ -195,6 +241,16 @@ def main():
         for name, tone1 in FIT_TONES.items():
             points += model.products(*two_tone(os.path.join(run_dir, f"model_two_tone_{name}.dat"), tone1))
         k3, k3d, pole3 = model.fit_third_order([f for f, _ in points], [k for _, k in points])
+        squares = []
+        for name, tone1 in FIT_TONES.items():
+            vin, vout = second_order_run(os.path.join(run_dir, f"model_two_tone_{name}.dat"), tone1, tone1 + SPACING)
+            linear = gain * model.two_poles([SPACING, 2 * tone1 + SPACING], pole1, pole2)
+            squares.append(model.second_order_coefficients(vin, vout[2:], linear))
+        fit_tones = list(FIT_TONES.values())
+        k2, k2d, square_pole, lag_pole = model.fit_second_order(
+            fit_tones, [f + SPACING for f in fit_tones], [low for low, _ in squares], [high for _, high in squares])
+        _, core_square = second_order_run(os.path.join(run_dir, "model_two_tone_iip2.dat"), *SECOND_ORDER_TONES)
+        iip2_core = [iip2.iip2_dbm(TONE_DBM, core_square[:2], product) for product in core_square[2:]]
         _, check_out, _ = two_tone(os.path.join(run_dir, "model_two_tone_check.dat"), CHECK_TONE)
         iip3_core = model.two_tone_iip3_dbm(TONE_DBM, check_out)
         one_ghz = model.read_table(os.path.join(run_dir, "model_ac1g.dat"), 5, least=1)
@@ -204,7 +260,9 @@ def main():
     code = int(core["trim_code"])
     parameters = {
         "rin": rin, "cin": cin, "vin_dc": core["core_vin_dc"], "gain": gain, "pole1": pole1,
-        "pole2": pole2, "k3": k3, "k3d": k3d, "pole3": pole3, "vout_dc": core["core_vout_dc"], "code": code,
+        "pole2": pole2, "k3": k3, "k3d": k3d, "pole3": pole3, "k2": k2, "k2d": k2d,
+        "square_pole": square_pole, "lag_pole": lag_pole,
+        "vout_dc": core["core_vout_dc"], "code": code,
         "fit_code": code, "en": en, "in": inoise, "idd": core["core_idd"], "ipd": core["core_ipd"],
     }
     parameters |= {f"code{n}_db": core[f"trim_gain_{n}"] - core[f"trim_gain_{code}"] for n in range(8)}
@@ -232,9 +290,15 @@ def main():
     if view["model_pd_gain_db"] > -60 or abs(view["model_ipd"] - core["core_ipd"]) > 0.01 * core["core_ipd"] + 1e-12:
         sys.exit(f"model: the view in power-down passes {view['model_pd_gain_db']:.1f} dB and draws "
                  f"{view['model_ipd']:.4g} A against the transistors' {core['core_ipd']:.4g} A")
+    spice.run("model_view_iip2", run_dir, SECOND_ORDER_DECK.format(
+        header=header, parameters=card, vpeak=model.source_peak(TONE_DBM),
+        ramp=TONE_RAMP.format(tone1=low_tone, tone2=high_tone), fixture=model.VIEW_FIXTURE.format(osdi=osdi),
+        step=step(low_tone), stop=SECOND_ORDER_STOP))
     try:
         _, view_out, _ = two_tone(os.path.join(run_dir, "model_two_tone.dat"), CHECK_TONE)
         iip3 = model.two_tone_iip3_dbm(TONE_DBM, view_out)
+        _, view_square = second_order_run(os.path.join(run_dir, "model_view_iip2.dat"), *SECOND_ORDER_TONES)
+        iip2_view = [iip2.iip2_dbm(TONE_DBM, view_square[:2], product) for product in view_square[2:]]
     except (OSError, ValueError) as error:
         sys.exit(f"model: two-tone run of the view failed: {error}")
     band = (frequency >= 1e8) & (frequency <= 5e9)
@@ -256,6 +320,10 @@ def main():
         "fit_k3": k3,
         "fit_k3d": k3d,
         "fit_pole3_ghz": pole3 / 1e9,
+        "fit_k2": k2,
+        "fit_k2d": k2d,
+        "fit_square_pole_ghz": square_pole / 1e9,
+        "fit_lag_pole_ghz": lag_pole / 1e9,
         "fit_band_error_db": band_error,
         "core_gain_1g_db": core_gain_1g,
         "model_gain_1g_db": view["model_gain_1g_db"],
@@ -269,10 +337,19 @@ def main():
         "iip3_core_dbm": iip3_core,
         "iip3_dbm": iip3,
         "iip3_error_db": abs(iip3 - iip3_core),
+        "iip2_core_dbm": min(iip2_core),
+        "iip2_dbm": min(iip2_view),
+        "iip2_error_db": abs(min(iip2_view) - min(iip2_core)),
         "core_pd_current_ua": core["core_ipd"] * 1e6,
         "model_pd_current_ua": view["model_ipd"] * 1e6,
         "model_pd_gain_db": view["model_pd_gain_db"],
     }
+    # Each product of the second-order run is printed without an equals sign, so that only the
+    # worse one is a figure.
+    for product, core_value, view_value in zip(("low", "high"), iip2_core, iip2_view):
+        print(f"iip2_core_{product}_dbm {core_value:.6g}")
+        print(f"iip2_{product}_dbm {view_value:.6g}")
+        print(f"iip2_{product}_error_db {abs(view_value - core_value):.6g}")
     for name, value in figures.items():
         if not math.isfinite(value):
             sys.exit(f"model: {name} is not finite")

@@ -888,6 +888,10 @@ It has the ports RFIN, RFOUT, PD, VDD and VSS, and reads like its equations:
 - the third-order terms v - k3 v^3 - k3d w, where w is v^3 through a
   single pole at pole3, because the core's third-order product lags its
   signal more as the frequency rises;
+- the second-order terms k2 v^2 + k2d u^2, where u is v through a single
+  pole at lag_pole, because the core's second-order products fall as the
+  tones rise (at tt the difference product of tones at 4 GHz is 7 dB
+  under that of tones at 1 GHz);
 - the gain at the fitted code, with two real poles, and a parameter ``code``
   that moves it by the 27 C step of the trim table;
 - the output as a source at the DC level of RFOUT, fitted into the mixer
@@ -910,7 +914,8 @@ The model bench writes the fitted card of each corner to its run folder as
    pre_osdi build/models/kasplen.osdi
    .endc
 
-The fitted values of the same run:
+The fitted values of the same run, which came before the second-order terms (their values are
+given further down):
 
 .. list-table::
    :header-rows: 1
@@ -1040,15 +1045,118 @@ The gain and poles are a least-squares fit of the core's response over
 runs at 1 and 4 GHz (tones 50 MHz apart at -30 dBm each). At slow_hot the
 product hardly turns with frequency, and the fit puts pole3 at the lowest
 value it searches, 0.1 GHz, and the noise fit puts the noise current at
-zero, its lower bound. In power-down the view's gain is -193 dB or less at
+zero, its lower bound. In power-down the view's gain is -192 dB or less at
 1 GHz at either point, and its supply current equals the transistors' (the model bench stops
 if either fails).
+
+The second-order terms are fitted to the complex difference and sum products
+of the same two runs (at 50 MHz, and at 2.05 and 8.05 GHz), each referred to
+the fitted gain and poles at its own frequency and weighted by its own size.
+The view is then judged against a transistor two-tone at 2.0 and 2.1 GHz that
+the fit never sees, at -30 dBm a tone, read over the last 10 ns of 20 ns as
+the IIP2 bench reads it. Its tones rise over 5 ns, so that the start-up
+transient of the DC block stays out of the difference product. The row
+``model_iip2`` holds the IIP2 of the worse product within 1 dB of the
+transistors'. The values below come from ``signoff sim signoff/kasplen.toml
+model`` at each corner on the extracted core of commit 7b4ce48, outside CI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - k2 and k2d (1/V)
+     - 2.27, -4.40
+     - 3.47, -5.25
+     - 2.87, -5.61
+     - 0.61, -3.88
+   * - square_pole and lag_pole (GHz)
+     - 12.5, 6.48
+     - 9.44, 6.61
+     - 11.8, 6.33
+     - 100, 5.36
+   * - IIP2 of the transistors at 0.1 and 4.1 GHz (dBm)
+     - +5.98, +7.20
+     - +7.27, +7.76
+     - +3.80, +5.07
+     - +3.01, +4.89
+   * - IIP2 of the view at 0.1 and 4.1 GHz (dBm)
+     - +5.91, +6.44
+     - +6.96, +7.03
+     - +3.73, +4.30
+     - +3.09, +3.97
+   * - worse product, view against transistors (dB)
+     - 0.07
+     - 0.31
+     - 0.07
+     - 0.08
+
+The fit sees sum products only at 2.05 and 8.05 GHz, and the view's sum
+product at 4.1 GHz lies 0.73 to 0.93 dB over the transistors' at every
+corner, so its IIP2 there reads low by as much. At fast_cold the fit puts square_pole at
+the top of its search, 100 GHz, so that term is flat in frequency. At the
+low-power point (the same runs at 33 uA) the worse product agrees within
+0.68 dB, but the sum product reads 1.00 to 1.73 dB low; no row judges the
+low-power point. The second-order terms move the view's IIP3 at 2.4 GHz by
+0.022 dB or less, and its gain in power-down by up to 1.6 dB (to -192.8 dB at
+slow_cold at the low-power point), because the view is off with its input at
+VSS, away from the level that the terms were fitted at.
 
 The view is valid into the mixer load that it was fitted with, because its
 output is a source. Its input R and C are a least-squares fit of the input
 admittance over the band, so its S11 follows the core's only roughly (about
 -6.9 dB at 5 GHz at tt, against -7.59 dB on the core). Its noise sources are
 white and uncorrelated, fitted to the noise figure at 1 and 5 GHz.
+
+The differential macro is simulated as two instances of the view, each
+behind one side of the balun with its own 1 nF DC block and mixer load. The
+benches use an ideal balun of coupled inductors with k = 1 from one 50-ohm
+source, with the centre tap at VSS:
+
+.. code-block:: spice
+
+   .include model_parameters.inc
+   rs src pri 50
+   lpri pri 0 10u
+   lsecp secp 0 5u
+   lsecn 0 secn 5u
+   kpri_p lpri lsecp 1
+   kpri_n lpri lsecn 1
+   ksec lsecp lsecn 1
+   cblkp secp rfinp 1n
+   cblkn secn rfinn 1n
+   nkasplenp rfinp rfoutp pd vdd 0 kasplen_fit
+   nkasplenn rfinn rfoutn pd vdd 0 kasplen_fit
+   cmixp rfoutp 0 250f
+   rmixp rfoutp 0 2k
+   cmixn rfoutn 0 250f
+   rmixn rfoutn 0 2k
+   .control
+   pre_osdi build/models/kasplen.osdi
+   .endc
+
+Both halves carry the same card, so behind a balanced balun their
+second-order products cancel, and the differential IIP2 is set by the
+balun's imbalance. ``models/diff_view.py`` places the two views behind the
+imbalanced balun of the differential IIP2 bench, with the amplitude
+imbalance in dB (RFINP larger) and the phase imbalance in degrees at
+2.05 GHz (RFINP lagging), and runs that bench's two-tone at 2.0 and 2.1 GHz,
+-20 dBm a tone before the balun. Its function ``differential_iip2`` returns
+the IIP2 of both products, and from the command line it prints them for
+each pair of imbalances:
+
+.. code-block:: text
+
+   python3 models/diff_view.py build/signoff/kasplen/spec/model/tt/model_parameters.inc \
+       --imbalance-db 0.5 1 --imbalance-deg 0 5
+
+With the tt card of the runs above, an amplitude imbalance of 0.5 dB gives
++33.7 dBm for the difference product and +34.3 dBm for the sum product.
+That is the half's own IIP2 + 3 dB + 20 log10(1/e), with e = 0.058 the
+amplitude error of 0.5 dB, within 0.1 dB.
 
 Open items
 ----------

@@ -516,3 +516,138 @@ macro is for. Two halves without mismatch read +48.7 dBm on the same bench,
 which is the bench's floor (``make diff-iip2``), and the differential row of
 at least +40 dBm waits for the model of two sampled halves. The row stays
 listed in ``signoff/pending``.
+
+Differential IIP2 floor of a switched-on two-tone
+-------------------------------------------------
+
+The first differential two-tone switched both tones on at full amplitude at
+t = 0. Without mismatch, where the halves' even-order products cancel, it
+read +58.5 dBm at -20 dBm a tone and +48.7 dBm at -30 dBm on the 0.1 GHz
+product at tt, so its floor moved dB for dB with the level, and readings
+under mismatch rose by 1.5 to 4 dB from -30 to -20 dBm.
+
+Cause: a sine switched on at full amplitude starts a linear transient in the
+1 nF DC blocks and the balun's primary, with time constants of 100 to 200 ns.
+Over the 10 ns window it is a ramp, which leaks into the 0.1 GHz term of the
+fit about 78.6 dB under the tones. A cosine start (a 2 x 30 mV step) was
+worse. A linear baseline in the fit removed part of the ramp but, over one
+period of the spacing, trades it against the product itself.
+
+Fix: the tones rise over 5 ns from a B source envelope
+(``benches/two_tone.inc``). At -20 dBm a tone the floor is now +88.6, +84.7
+and +88.5 dBm on the 0.1 GHz product and +80.5, +78.0 and +80.7 dBm on the
+4.1 GHz product at tt, slow_hot and fast_cold, and at -25 dBm, the row's
+level, +95.4, +94.4 and +93.4 dBm and +86.4, +84.9 and +86.1 dBm
+(``make diff-iip2``). The half's IIP2 at tt is unchanged (+5.98 and
++7.26 dBm).
+
+Differential IIP2 under mismatch
+--------------------------------
+
+The differential ``iip2`` row misses at slow_hot and fast_cold. At -20 dBm
+a tone, where the probes below ran, the worst of 30 samples read +37.63 dBm
+at slow_hot (sample 10, 0.1 GHz product), +38.04 dBm at fast_cold (sample
+17) and +40.92 dBm at tt (sample 13), with two samples under +40 dBm at each
+of the two missing corners. On the worst samples the readings at -30, -25
+and -20 dBm agree within 0.63 dB at tt and fast_cold, so they are
+second-order products and not the floor. At slow_hot they fall by 1.9 dB
+from -30 to -20 dBm, because higher-order terms add to the product there,
+so the row is taken at -25 dBm, nearer the small-signal slope, where its
+floor is still 45 dB over the limit. The row's figures in the CI run are
+in the README.
+
+Cause: mismatch of the follower M3 between the halves. With the fast_cold
+deck and no mismatch, each device group of one half was given a threshold
+offset of its own 1 sigma from the kit's mismatch (3.9 mV um for the NMOS
+and 2.2 mV um for the PMOS, over the root of the group's gate area at the
+trimmed code 5), by a DC source in series with the group's gate, the
+group's fingers picked by their nets in the extracted netlist. The kit's
+length mismatch (2 nm a finger, so 2 nm over the root of the finger count)
+was planted the same way by editing the fingers' lengths.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Gate area (um2)
+     - 1 sigma
+     - IIP2, offset on RFINP's half (dBm, 0.1 and 4.1 GHz)
+     - IIP2, offset on RFINN's half (dBm)
+   * - M3, threshold
+     - 4.94
+     - 1.76 mV
+     - +51.4, +54.8
+     - +51.7, +55.4
+   * - M1, threshold
+     - 13.26
+     - 1.07 mV
+     - +60.9, +55.3
+     - +60.2, +55.5
+   * - M2, threshold
+     - 23.92
+     - 0.80 mV
+     - +61.6, +57.3
+     - +62.4, +57.1
+   * - bleed at code 5, threshold
+     - 12.48
+     - 0.62 mV
+     - +62.4, +65.9
+     - +61.6, +64.2
+   * - load at code 5, threshold
+     - 28.74
+     - 0.41 mV
+     - +68.9, +68.5
+     - +71.0, +68.6
+   * - MPREF, threshold
+     - 0.74
+     - 2.56 mV
+     - under the floor
+     - +81.5, +79.4
+   * - bleed, length
+     - 48 fingers
+     - 0.29 nm
+     - +61.0, +65.5
+     -
+   * - M3, length
+     - 19 fingers
+     - 0.46 nm
+     - +63.4, +67.6
+     -
+   * - M1, length
+     - 30 fingers
+     - 0.37 nm
+     - +68.7, +64.5
+     -
+   * - M2, length
+     - 40 fingers
+     - 0.32 nm
+     - +73.5, +63.8
+     -
+   * - load, length
+     - 39 fingers
+     - 0.32 nm
+     - +73.9, +73.4
+     -
+
+The products are linear in the offset (3 sigma on M3 reads +41.9 dBm, 9.5 dB
+under 1 sigma). Sample 17's own draws, read from the run with ngspice's
+``show``, put M3's threshold 3.68 mV and its length 1.36 nm apart between the
+halves, and the bleed's threshold 1.78 mV. Planting the group means of
+every group's threshold and length of that sample on the nominal deck reads
++42.5 dBm, and +65.1 dBm with M3's left out, so M3 carries the product. The
+remaining 4.5 dB come from what the group means leave out (mobility, width,
+the spread within a group and the passives). Ten seeds with MOS mismatch
+alone read down to +38.96 dBm, and ten with resistor and capacitor mismatch
+alone no lower than +55.4 dBm. These probes ran ngspice on copies of the
+decks that ``signoff sim`` wrote for commit 7b4ce48 and are not part of the
+project.
+
+Fix: none kept. M3's threshold sets the split of the M2 current between M3
+and the bleed, which share a gate-source voltage, and with it each half's
+square-law terms. Three attempts (``doc/attempts/diff_iip2_1.rst`` to
+``diff_iip2_3.rst``) moved the split between M2 and the bleed and gave M3
+2.25 and 4 times its area. Each that meets the row at fast_cold (+41.5,
++45.2 and +49.3 dBm) raises the trimmed code and lifts S11 at slow_hot over
+-7 dB, and the largest M3 also runs the trim out at fast_cold. The row is
+listed in ``signoff/pending`` with its figure. The root-cause runs and the
+attempts ran at fast_cold only.

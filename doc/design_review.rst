@@ -490,19 +490,23 @@ extracted halves, unless a run is named.
    * - V1
      - The core's p1db deck ran 1200 s a corner in the CI run of commit
        5aca430. On two halves the same deck would run past the 30 minutes
-       of CI on its own. A differential IIP2 under mismatch is a product
-       some 100 dB under the tones, beneath what a transient reads, and
-       without mismatch it reads only the simulator's floor.
+       of CI on its own. The plan took a differential IIP2 under mismatch
+       to be a product beneath what a transient reads, and gave it to a
+       model of two sampled halves.
      - serious
      - The core's p1db deck was shortened to 5 to 6 minutes a corner before
-       this version. The differential P1dB still takes about twice that,
-       so it runs from ``make diff-p1db`` at tt and slow_hot outside CI, and
-       its row is listed in ``signoff/pending``. The differential IIP2 row
-       is listed until the model of two halves with sampled mismatch is
-       built. The half's IIP2 is printed from a transistor two-tone at tt
-       (stretch row ``iip2_core``), and ``make diff-iip2`` records the
-       floor of the same bench on the differential macro without mismatch.
-     - CI wall time in the README; ``make diff-p1db``; ``make diff-iip2``
+       this version. The differential P1dB deck scales its holds by each
+       corner's pumping time constant and runs from ``make diff-p1db`` at
+       the four corners outside CI, and its row is listed in
+       ``signoff/pending``. The differential IIP2 comes from transistors:
+       the two-tone reads the product under mismatch 25 dB or more over
+       its floor, so the row draws 30 samples at tt, slow_hot and
+       fast_cold (case W1), at -25 dBm a tone. Its tones rise over 5 ns,
+       which puts the floor without mismatch at +84.9 dBm or more for both
+       products at the three corners, and the readings at -25 and -20 dBm a
+       tone agree within 0.63 dB on the worst samples at tt and fast_cold.
+     - CI wall time in the README; ``iip2`` at tt, slow_hot and fast_cold
+       with 30 samples; ``make diff-iip2`` (floors); ``make diff-p1db``
    * - V2
      - Crossing capacitors from RFINP to RFOUTN and from RFINN to RFOUTP
        see a half's gain of 2.82 at about 131 degrees at 5 GHz and
@@ -549,6 +553,69 @@ The reviewer also found the shared IBIAS pin, the shared PD and trim pins in
 power-down, and noise cancelling behind a centre-tapped balun sound. The
 shared IBIAS pin shows in the balance rows, which draw 30 samples of both
 halves at tt, slow_hot and fast_cold.
+
+Review of the second-order figures
+----------------------------------
+
+The plan of the differential second-order figures was read by a reviewer
+with the specification and the differential plan, who worked the cases by
+hand (W1 to W4). The fixes and their runs are on the extracted halves of
+commit 7b4ce48, whose core is the released one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - The differential ``iip2`` row read a model figure with no samples and
+       no corners. A two-tone bench wired to it would run once a corner
+       without mismatch, read the bench's floor and pass +40 dBm whatever
+       the macro does.
+     - serious
+     - The row reads the transistor two-tone (``iip2.iip2_dbm``, the worse
+       of the 0.1 and 4.1 GHz products at -25 dBm a tone) with 30 samples at
+       tt, slow_hot and fast_cold. The reader is told the level and checks
+       it against the source's EMF in the record.
+     - the row's 90 samples in the CI run; ``tests/test_iip2.py`` (a record
+       whose source holds another level fails)
+   * - W2
+     - The balance that a balun needs for +40 dBm, taken at tt without
+       mismatch, is about ten times too loose, because the balun's product
+       adds as a vector to the halves' own, and the worst sampled corner may
+       miss with a perfect balun.
+     - serious
+     - The datasheet gives the IIP2 against the balun's imbalance from
+       transistor runs, with the closed form beside them, and the allowance
+       at each sampled corner with the balun's product added in phase to
+       the worst sample's. At slow_hot and fast_cold no balance is enough,
+       because the halves alone miss +40 dBm there.
+     - ``make diff-balun``; ``tests/test_balun.py``; the datasheet's table
+   * - W3
+     - Starting the P1dB's levels near the crossing takes a compressed gain
+       as the reference and saves under 10%, since the holds for the bias
+       pumping set the deck's time.
+     - serious
+     - The deck keeps its small-signal step and scales its holds by each
+       corner's pumping time constant (110 to 240 ns), and each corner was
+       checked against the deck it replaced. It still runs 6 to 12 minutes
+       a corner, so it stays outside CI.
+     - ``make diff-p1db`` at the four corners, recorded in
+       ``doc/verification.rst``
+   * - W4
+     - A threshold offset per device group cannot be planted as written,
+       because the kit's MOS subcircuits take no ``delvto`` and the
+       extraction writes every finger as its own device.
+     - serious
+     - The fingers of each group are picked by their nets in the extracted
+       netlist, and the offset is a DC source in series with the group's
+       gate, each group at its own 1 sigma from the kit's mismatch.
+     - the root-cause table in ``doc/design_failures.rst``, section
+       Differential IIP2 under mismatch
 
 Architecture changes
 --------------------

@@ -248,6 +248,13 @@ here.
   fast_cold, and the conversion and supply rows use the tt samples.
 - ``trim`` is the core's command bench with ``--differential``, which puts
   the differential macro behind the balun in its deck.
+- ``iip2`` runs the core's two-tone at 2.0 and 2.1 GHz, -25 dBm a tone
+  from the one source before the balun, and reads the worse of the
+  products at 0.1 and 4.1 GHz over the last 10 ns of 20 ns. The tones rise
+  over 5 ns, and the reader is told the level and checks it against the
+  source's EMF in the record. The row draws 30 samples at tt, slow_hot and
+  fast_cold, because without mismatch the products cancel down to the
+  bench's floor.
 
 The tests in ``tests/test_differential.py`` run the balun and the readers of
 the ``noise`` and ``balance`` decks with stand-in halves: 50-ohm resistors at
@@ -358,8 +365,85 @@ Outside CI
 The crossings (``make -j4 crossings``, ``doc/crossings.rst``), with the
 trim at sf and fs at both currents, and the linearity sweep on the model
 (``make linearity``, ``doc/datasheet.rst``) were run once and are not part
-of CI. So were the differential P1dB (``make diff-p1db``), -5.17 dBm at tt
-and -8.64 dBm at slow_hot, 11 and 14 minutes on the extracted halves of
-commit f40d653, and the half's two-tone on the differential macro without
-mismatch (``make diff-iip2``), +48.7 dBm at tt on commit 288760f, which is
-the bench's floor.
+of CI.
+
+The differential P1dB (``make diff-p1db``) ran once at the four corners on
+the extracted halves of commit 7b4ce48, on four cores, in 12 minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Input P1dB, source before the balun (dBm)
+     - -5.17
+     - -8.64
+     - -5.81
+     - -2.88
+
+A shorter deck was tried, as review case W3 asks: the holds of the levels
+from -12 dBm up scaled by each corner's pumping time constant over that of
+slow_cold (150, 220, 240 and 110 ns), with the small-signal step kept. It
+read -5.11, -8.61 and -2.74 dBm at tt, slow_hot and fast_cold, so fast_cold
+moved by +0.145 dB, over the 0.1 dB that the check allows, because its
+crossing level was held for only 1.5 time constants where the deck it
+replaced holds 3.2. The slow corners keep 92% and 100% of the holds, so the
+deck would still run about 11 and 12 minutes a corner there, and with the
+IIP2 samples CI has no room for that (section CI time). The scaled holds
+were not kept, and the row stays listed with the four figures above.
+
+The floor of the differential two-tone without mismatch (``make
+diff-iip2``, the CI bench with no samples) is, at -25 dBm a tone on the
+extracted halves of commit 7b4ce48:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Product
+     - tt
+     - slow_hot
+     - fast_cold
+   * - 0.1 GHz (dBm)
+     - +95.4
+     - +94.4
+     - +93.4
+   * - 4.1 GHz (dBm)
+     - +86.4
+     - +84.9
+     - +86.1
+
+At -20 dBm a tone the floors are +88.6, +84.7 and +88.5 dBm (0.1 GHz) and
++80.5, +78.0 and +80.7 dBm (4.1 GHz). On the worst mismatch samples of
+those runs the readings at three levels were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample (0.1 GHz, 4.1 GHz, dBm)
+     - -30 dBm
+     - -25 dBm
+     - -20 dBm
+   * - tt, sample 13
+     - +41.76, +45.58
+     - +41.55, +45.39
+     - +40.92, +44.86
+   * - fast_cold, sample 17
+     - +38.62, +41.70
+     - +38.47, +41.58
+     - +38.04, +41.25
+   * - fast_cold, sample 13
+     - +40.03, +43.55
+     - +39.87, +43.44
+     - +39.41, +43.13
+   * - slow_hot, sample 10
+     - +39.51, +40.27
+     - +38.92, +39.78
+     - +37.63, +38.59
+
+So -25 and -20 dBm agree within 0.63 dB at tt and fast_cold, and the row is
+taken at -25 dBm, because at slow_hot the product already grows faster than
+the square of the level at -20 dBm. These runs used ngspice on the decks
+that ``signoff sim`` wrote, with the level edited.

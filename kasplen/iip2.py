@@ -4,14 +4,16 @@ import sys
 
 import numpy as np
 
-from kasplen import model, tone
+from kasplen import compression, model, tone
 
-LEVEL_DBM = -30
 TONES = (2.0e9, 2.1e9)
 PERIODS = 1             # whole periods of the spacing in the window
-# A product more than 120 dB under the tones is taken as absent, so that a record without one fails
-# instead of printing an IIP2 some 120 dB over the level.
-LEAST_PRODUCT = 1e-6
+# A product more than 140 dB under the tones is taken as absent, so that a record without one fails
+# instead of printing an IIP2 some 140 dB over the level. The differential floor without mismatch
+# lies 120.4 dB under the tones at tt at -25 dBm a tone.
+LEAST_PRODUCT = 1e-7
+# The level given to the reader must agree with the source EMF in the record.
+LEVEL_TOLERANCE_DB = 0.05
 
 
 def second_order(time, values, tone1, tone2, periods):
@@ -60,11 +62,27 @@ def iip2_dbm(level_dbm, fundamentals, product):
     return level_dbm + 20 * math.log10(tones / size)
 
 
-def figures(path, level_dbm=LEVEL_DBM, tones=TONES, periods=PERIODS, output="v(rfout)"):
-    """Return (low, high), the IIP2 of the difference and of the sum product in a wrdata file."""
+def source_level_dbm(time, emf, tones, periods):
+    """Available power in dBm of each tone of a 50-ohm source, from its EMF record."""
+    first, second, _, _ = second_order(time, emf, *tones, periods)
+    return compression.level_dbm(abs(first)), compression.level_dbm(abs(second))
+
+
+def figures(path, level_dbm, tones=TONES, periods=PERIODS, output="v(rfout)", source="v(src)"):
+    """Return (low, high), the IIP2 of the difference and of the sum product in a wrdata file.
+
+    level_dbm is the available power of each tone, and the record's source EMF must agree with it.
+    """
     names, data = tone.read_wrdata(path)
     values = tone.column(names, data, output, path)
+    emf = tone.column(names, data, source, path)
     try:
+        if not math.isfinite(level_dbm):
+            raise ValueError(f"level {level_dbm} dBm is not finite")
+        found = source_level_dbm(data[:, 0], emf, tones, periods)
+        if max(abs(level - level_dbm) for level in found) > LEVEL_TOLERANCE_DB:
+            raise ValueError(f"the source's tones are {found[0]:.3f} and {found[1]:.3f} dBm, "
+                             f"not the {level_dbm:g} dBm given")
         first, second, low, high = second_order(data[:, 0], values, *tones, periods)
         return iip2_dbm(level_dbm, (first, second), low), iip2_dbm(level_dbm, (first, second), high)
     except ValueError as error:
@@ -75,15 +93,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kasplen.iip2",
                                      description="Print the input IP2 of a two-tone file.")
     parser.add_argument("file", help="ngspice wrdata file (set wr_singlescale and wr_vecnames)")
-    parser.add_argument("--level", type=float, default=LEVEL_DBM, help=f"available power of each tone in dBm ({LEVEL_DBM})")
+    parser.add_argument("--level", type=float, required=True, help="available power of each tone in dBm")
     parser.add_argument("--tones", type=float, nargs=2, default=TONES, metavar=("F1", "F2"),
                         help="tone frequencies in Hz (2e9 2.1e9)")
     parser.add_argument("--periods", type=int, default=PERIODS, help=f"whole periods of the spacing fitted ({PERIODS})")
     parser.add_argument("--output", default="v(rfout)")
+    parser.add_argument("--source", default="v(src)", help="EMF of the 50-ohm source")
     args = parser.parse_args(argv)
 
     try:
-        low, high = figures(args.file, args.level, args.tones, args.periods, args.output)
+        low, high = figures(args.file, args.level, args.tones, args.periods, args.output, args.source)
     except (OSError, ValueError) as error:
         return tone.failed("iip2", error)
 

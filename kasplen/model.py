@@ -211,6 +211,94 @@ def fit_third_order(frequency, coefficient, lowest=0.1e9, highest=100e9):
     return float(k3), float(k3d), pole
 
 
+# SECOND ORDER
+def second_order_coefficients(vin, vout, response):
+    """Second-order coefficients of a two-tone run, referred to the input.
+
+    vin holds the complex input amplitudes at f1 and f2, vout the output amplitudes at f2 - f1 and
+    f1 + f2, and response the linear response at f2 - f1 and f1 + f2. Each product gives the complex
+    k of v + k v^2 that would make it in front of that response. Returns (k at f2 - f1, k at f1 + f2).
+    """
+    a1, a2 = (complex(value) for value in vin)
+    low, high = (complex(value) for value in vout)
+    h_low, h_high = (complex(value) for value in response)
+    values = [a1, a2, low, high, h_low, h_high]
+    if not all(np.isfinite(values)):
+        raise ValueError("non-finite amplitude or response")
+    if 0 in (a1, a2):
+        raise ValueError("a tone is missing")
+    if 0 in (h_low, h_high):
+        raise ValueError("zero linear response")
+    return low / (h_low * a2 * np.conj(a1)), high / (h_high * a1 * a2)
+
+
+def second_order(tone1, tone2, k2, k2d, square_pole, lag_pole):
+    """Coefficients (at tone2 - tone1, at tone1 + tone2) of k2 w + k2d u^2, with w the square of
+    the input through one pole at square_pole and u the input through one pole at lag_pole."""
+    f1, f2 = np.asarray(tone1, dtype=float), np.asarray(tone2, dtype=float)
+    lag1, lag2 = 1 / (1 + 1j * f1 / lag_pole), 1 / (1 + 1j * f2 / lag_pole)
+    low = k2 / (1 + 1j * (f2 - f1) / square_pole) + k2d * lag2 * np.conj(lag1)
+    high = k2 / (1 + 1j * (f1 + f2) / square_pole) + k2d * lag1 * lag2
+    return low, high
+
+
+def fit_second_order(tone1, tone2, low, high, lowest=0.1e9, highest=100e9):
+    """Return (k2, k2d, square_pole, lag_pole) fitted to the complex coefficients of two or more
+    tone pairs.
+
+    low and high hold the coefficients at tone2 - tone1 and tone1 + tone2. Each is weighted by its
+    own size, so that the products count alike in dB. For each pair of poles on a grid from lowest
+    to highest the two real terms are a linear least-squares fit, and the best pair is then refined.
+    """
+    f1, f2 = _vectors(tone1, tone2)
+    k_low, k_high = _vectors(low, high, complex_ok=True)
+    if len(f1) != len(k_low):
+        raise ValueError("tones and coefficients differ in length")
+    if np.any(f1 <= 0) or np.any(f2 <= f1):
+        raise ValueError("tones must be 0 < tone1 < tone2")
+    if len(set(np.round(f1, 3).tolist())) < 2:
+        raise ValueError("need two tone pairs or more")
+    k = np.concatenate([k_low, k_high])
+    if np.any(k == 0):
+        raise ValueError("a product is missing")
+
+    def stacked(values):
+        values = np.concatenate(values) / np.abs(k)
+        return np.concatenate([values.real, values.imag])
+
+    target = stacked([k_low, k_high])
+
+    def terms(square_pole, lag_pole):
+        matrix = np.column_stack([stacked(second_order(f1, f2, 1.0, 0.0, square_pole, lag_pole)),
+                                  stacked(second_order(f1, f2, 0.0, 1.0, square_pole, lag_pole))])
+        solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+        return solution, float(np.sum((matrix @ solution - target) ** 2))
+
+    # grid, with the normal equations of every pair of poles at once
+    grid = np.logspace(math.log10(lowest), math.log10(highest), 121)
+    squares = np.array([stacked(second_order(f1, f2, 1.0, 0.0, pole, 1.0)) for pole in grid])
+    lags = np.array([stacked(second_order(f1, f2, 0.0, 1.0, 1.0, pole)) for pole in grid])
+    ss, gg, sg = np.sum(squares ** 2, axis=1)[:, None], np.sum(lags ** 2, axis=1)[None, :], squares @ lags.T
+    sy, gy = (squares @ target)[:, None], (lags @ target)[None, :]
+    determinant = ss * gg - sg ** 2
+    # Where the two terms are nearly alike, one of them alone is fitted.
+    alike = determinant <= 1e-9 * ss * gg
+    explained = np.where(alike, np.maximum(sy ** 2 / ss, gy ** 2 / gg),
+                         (gg * sy ** 2 - 2 * sg * sy * gy + ss * gy ** 2) / np.where(alike, 1.0, determinant))
+    errors = float(target @ target) - explained
+    best = np.unravel_index(int(np.argmin(errors)), errors.shape)
+    bounds = np.log([lowest, highest])
+
+    def refined_error(x):
+        return terms(*np.exp(np.clip(x, *bounds)))[1]
+
+    start = np.log([grid[best[0]], grid[best[1]]])
+    refined = optimize.minimize(refined_error, start, method="Nelder-Mead", options={"xatol": 1e-6, "fatol": 1e-14})
+    poles = np.exp(np.clip(refined.x, *bounds)) if refined.fun <= errors[best] else np.exp(start)
+    (k2, k2d), _ = terms(*poles)
+    return float(k2), float(k2d), float(poles[0]), float(poles[1])
+
+
 def tones(time, values, frequencies, start):
     """Complex amplitude of each frequency in values after start, by weighted least squares."""
     t, v = _vectors(time, values)

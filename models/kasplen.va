@@ -5,7 +5,7 @@
 module kasplen(rfin, rfout, pd, vdd, vss);
     inout rfin, rfout, pd, vdd, vss;
     electrical rfin, rfout, pd, vdd, vss;
-    electrical pole1_node, pole2_node, noise_node, cube_node;
+    electrical pole1_node, pole2_node, noise_node, cube_node, square_node, lag_node;
 
     // INPUT
     parameter real rin = 50 from (0:inf);          // ohm
@@ -21,6 +21,12 @@ module kasplen(rfin, rfout, pd, vdd, vss);
     parameter real k3 = 0;                          // 1/V^2
     parameter real k3d = 0;                         // 1/V^2
     parameter real pole3 = 2e9 from (0:inf);        // Hz
+    // second order: v + k2 (v^2 through one pole at square_pole) + k2d u^2, with u the input
+    // through one pole at lag_pole
+    parameter real k2 = 0;                          // 1/V
+    parameter real k2d = 0;                         // 1/V
+    parameter real square_pole = 10e9 from (0:inf); // Hz
+    parameter real lag_pole = 5e9 from (0:inf);     // Hz
     parameter real vout_dc = 0.42;
 
     // TRIM
@@ -89,8 +95,17 @@ module kasplen(rfin, rfout, pd, vdd, vss);
         I(cube_node, vss) <+ V(cube_node, vss) - vd * vd * vd;
         I(cube_node, vss) <+ ddt(V(cube_node, vss)) / (`M_TWO_PI * pole3);
 
+        // The circuit's second-order products fall as the tones rise, as if part of the square
+        // were taken of a node that lags the input, so that part squares the input after a pole of
+        // its own. The rest passes a pole of its own after the square, as the cubic does.
+        I(lag_node, vss) <+ V(lag_node, vss) - vd;
+        I(lag_node, vss) <+ ddt(V(lag_node, vss)) / (`M_TWO_PI * lag_pole);
+        I(square_node, vss) <+ V(square_node, vss) - vd * vd;
+        I(square_node, vss) <+ ddt(V(square_node, vss)) / (`M_TWO_PI * square_pole);
+
         // drive, then the two poles as unit RC sections
-        drive = on * gain * pow(10, step_db / 20) * (vd - k3 * vd * vd * vd - k3d * V(cube_node, vss));
+        drive = on * gain * pow(10, step_db / 20) * (vd - k3 * vd * vd * vd - k3d * V(cube_node, vss)
+                + k2 * V(square_node, vss) + k2d * V(lag_node, vss) * V(lag_node, vss));
         I(pole1_node, vss) <+ V(pole1_node, vss) - drive;
         I(pole1_node, vss) <+ ddt(V(pole1_node, vss)) / (`M_TWO_PI * pole1);
         I(pole2_node, vss) <+ V(pole2_node, vss) - V(pole1_node, vss);

@@ -25,8 +25,13 @@ def closed_form(a1, a2):
     return 10 * math.log10((a1 / a2) ** 2 / (2 * 50) / 1e-3)
 
 
-def write_two_tone(path, t, x, y):
-    write_wrdata(path, ["time", "v(rfin)", "v(rfout)"], [t, x, y])
+def source(t, level_dbm):
+    """EMF of the two tones at the source, each of level_dbm available from 50 ohm."""
+    return source_peak(level_dbm) * (np.cos(W1 * t + 0.3) + np.cos(W2 * t - 1.1))
+
+
+def write_two_tone(path, t, x, y, level_dbm=-30):
+    write_wrdata(path, ["time", "v(src)", "v(rfin)", "v(rfout)"], [t, source(t, level_dbm), x, y])
     return path
 
 
@@ -72,12 +77,16 @@ def figures_of_columns(t, y, periods):
     return iip2_dbm(-30, (first, second), low), iip2_dbm(-30, (first, second), high)
 
 
+def run_iip2(path, level=-30):
+    return run_cli("iip2", path, "--level", level)
+
+
 def test_worse_product_is_printed(tmp_path):
     # a product at 4.1 GHz that is 6 dB larger lowers only the upper figure, and only it is judged
     t, x, y = two_tone(-30, 4.0, 0.4)
     size = source_peak(-30) / 2
     y = y + 0.4 * size ** 2 * np.cos((W1 + W2) * t - 0.8)
-    result = run_cli("iip2", write_two_tone(tmp_path / "iip2.dat", t, x, y))
+    result = run_iip2(write_two_tone(tmp_path / "iip2.dat", t, x, y))
     assert result.returncode == 0, result.stderr
     found = informational(result.stdout)
     assert found["iip2_low_dbm"] == pytest.approx(30.0, abs=0.02)
@@ -86,17 +95,31 @@ def test_worse_product_is_printed(tmp_path):
     assert judged == [f"iip2_dbm = {found['iip2_high_dbm']:.6g}"]
 
 
-def test_level_option(tmp_path):
+def test_level_is_given_and_checked(tmp_path):
+    # the reader is told the level, and a record whose source holds another level fails
     t, x, y = two_tone(-20, 4.0, 0.4)
-    path = write_two_tone(tmp_path / "iip2.dat", t, x, y)
-    assert informational(run_cli("iip2", path, "--level", -20).stdout)["iip2_dbm"] == pytest.approx(30.0, abs=0.02)
-    assert informational(run_cli("iip2", path).stdout)["iip2_dbm"] == pytest.approx(20.0, abs=0.02)
+    path = write_two_tone(tmp_path / "iip2.dat", t, x, y, level_dbm=-20)
+    assert informational(run_iip2(path, -20).stdout)["iip2_dbm"] == pytest.approx(30.0, abs=0.02)
+    for wrong in (-30, -17, -20.2):
+        result = run_iip2(path, wrong)
+        assert result.returncode != 0 and "iip2_dbm" not in result.stdout, wrong
+        assert "not the" in result.stderr
+    result = run_cli("iip2", path)
+    assert result.returncode != 0 and "iip2_dbm" not in result.stdout
+
+
+def test_missing_source(tmp_path):
+    t, x, y = two_tone(-30, 4.0, 0.4)
+    path = tmp_path / "iip2.dat"
+    write_wrdata(path, ["time", "v(rfin)", "v(rfout)"], [t, x, y])
+    result = run_iip2(path)
+    assert result.returncode != 0 and "v(src)" in result.stderr
 
 
 # FAILURES
 
 def test_missing_file(tmp_path):
-    result = run_cli("iip2", tmp_path / "none.dat")
+    result = run_iip2(tmp_path / "none.dat")
     assert result.returncode != 0 and "iip2_dbm" not in result.stdout
 
 
@@ -109,7 +132,7 @@ def test_missing_file(tmp_path):
 def test_garbled_file(tmp_path, lines):
     path = tmp_path / "iip2.dat"
     path.write_text("\n".join(lines) + "\n")
-    result = run_cli("iip2", path)
+    result = run_iip2(path)
     assert result.returncode != 0 and "iip2_dbm" not in result.stdout
 
 
@@ -117,43 +140,43 @@ def test_short_record(tmp_path):
     # 9 ns of data cannot hold one period of the 100 MHz spacing
     t, x, y = two_tone(-30, 4.0, 0.4)
     keep = t < 9e-9
-    result = run_cli("iip2", write_two_tone(tmp_path / "iip2.dat", t[keep], x[keep], y[keep]))
+    result = run_iip2(write_two_tone(tmp_path / "iip2.dat", t[keep], x[keep], y[keep]))
     assert result.returncode != 0 and "shorter than" in result.stderr
 
 
 def test_sparse_record(tmp_path):
     t = np.linspace(0, 20e-9, 201)                  # 10 ps, under 8 points a period at 4.1 GHz
     x = np.cos(W1 * t) + np.cos(W2 * t)
-    result = run_cli("iip2", write_two_tone(tmp_path / "iip2.dat", t, x, 0.6 + x + 0.1 * x ** 2))
+    result = run_iip2(write_two_tone(tmp_path / "iip2.dat", t, x, 0.6 + x + 0.1 * x ** 2))
     assert result.returncode != 0 and "points" in result.stderr
 
 
 def test_no_product(tmp_path):
     t, x, y = two_tone(-30, 4.0, 0.0, a3=-2.0)
-    result = run_cli("iip2", write_two_tone(tmp_path / "iip2.dat", t, x, y))
+    result = run_iip2(write_two_tone(tmp_path / "iip2.dat", t, x, y))
     assert result.returncode != 0 and "no second-order product" in result.stderr
 
 
 def test_no_tone(tmp_path):
     t, x, y = two_tone(-30, 4.0, 0.4)
-    result = run_cli("iip2", write_two_tone(tmp_path / "iip2.dat", t, x, 0 * y))
+    result = run_iip2(write_two_tone(tmp_path / "iip2.dat", t, x, 0 * y))
     assert result.returncode != 0 and "iip2_dbm" not in result.stdout
 
 
 def test_non_finite_value(tmp_path):
     t, x, y = two_tone(-30, 4.0, 0.4)
     y[len(y) // 2] = np.nan
-    result = run_cli("iip2", write_two_tone(tmp_path / "iip2.dat", t, x, y))
+    result = run_iip2(write_two_tone(tmp_path / "iip2.dat", t, x, y))
     assert result.returncode != 0 and "non-finite" in result.stderr
 
 
 def test_missing_output_vector(tmp_path):
     t, x, y = two_tone(-30, 4.0, 0.4)
     path = tmp_path / "iip2.dat"
-    write_wrdata(path, ["time", "v(rfin)", "v(out)"], [t, x, y])
-    result = run_cli("iip2", path)
+    write_wrdata(path, ["time", "v(src)", "v(rfin)", "v(out)"], [t, source(t, -30), x, y])
+    result = run_iip2(path)
     assert result.returncode != 0 and "v(rfout)" in result.stderr
-    assert figures(path, output="v(out)")[0] == pytest.approx(30.0, abs=0.02)
+    assert figures(path, -30, output="v(out)")[0] == pytest.approx(30.0, abs=0.02)
 
 
 def test_non_finite_level_and_missing_tones():

@@ -145,6 +145,103 @@ def test_third_order_fit_refuses_bad_input(f, k):
         model.fit_third_order(f, k)
 
 
+# SECOND ORDER
+def square_record(k2, k2d, square_pole, lag_pole, tone1=2.0e9, tone2=2.1e9, gain=-4.0):
+    """Input amplitudes at the tones and output amplitudes at their difference and sum of
+    gain * (x + k2 w + k2d u^2), with w the square of the input x through one pole and u the input
+    through another, from a sampled record."""
+    t = np.linspace(0, 20e-9, 20001)  # two whole periods of the spacing
+    a1, a2 = 0.01 * np.exp(0.4j), 0.012 * np.exp(-1.3j)
+
+    def lag(frequency, pole):
+        return 1 / (1 + 1j * frequency / pole)
+
+    def wave(*components):
+        return sum(np.real(size * np.exp(2j * math.pi * frequency * t)) for size, frequency in components)
+
+    x = wave((a1, tone1), (a2, tone2))
+    u = wave((a1 * lag(tone1, lag_pole), tone1), (a2 * lag(tone2, lag_pole), tone2))
+    # the square of x written out, each of its lines through the pole
+    square = [((abs(a1) ** 2 + abs(a2) ** 2) / 2, 0.0), (a2 * np.conj(a1), tone2 - tone1), (a1 * a2, tone1 + tone2),
+              (a1 * a1 / 2, 2 * tone1), (a2 * a2 / 2, 2 * tone2)]
+    w = wave(*[(size * lag(frequency, square_pole), frequency) for size, frequency in square])
+    y = gain * (x + k2 * w + k2d * u ** 2)
+    frequencies = [tone1, tone2, tone2 - tone1, tone1 + tone2]
+    vin, vout = model.tones(t, x, frequencies, 10e-9), model.tones(t, y, frequencies, 10e-9)
+    return vin[:2], vout[2:]
+
+
+@pytest.mark.parametrize("k2", [0.8, -2.5])
+def test_second_order_coefficients_of_a_known_square(k2):
+    vin, vout = square_record(k2, 0.0, 1e15, 1e15)
+    low, high = model.second_order_coefficients(vin, vout, [-4.0, -4.0])
+    assert low == pytest.approx(k2, rel=1e-4)
+    assert high == pytest.approx(k2, rel=1e-4)
+
+
+def test_second_order_coefficients_keep_each_product_at_its_frequency():
+    # unequal coefficients and responses at the two products, so that a swap is seen
+    a1, a2 = 0.01 * np.exp(0.4j), 0.012 * np.exp(-1.3j)
+    response = [-4.0 + 0.1j, -2.0 - 3.0j]
+    vout = [response[0] * (1.5 - 0.2j) * a2 * np.conj(a1), response[1] * (-0.5 + 2.0j) * a1 * a2]
+    low, high = model.second_order_coefficients([a1, a2], vout, response)
+    assert low == pytest.approx(1.5 - 0.2j, rel=1e-12)
+    assert high == pytest.approx(-0.5 + 2.0j, rel=1e-12)
+
+
+def test_second_order_terms_follow_both_lags():
+    # the terms of the view, against the products of a record made with the same two squares
+    vin, vout = square_record(2.3, -4.4, 12e9, 6.5e9)
+    measured = model.second_order_coefficients(vin, vout, [-4.0, -4.0])
+    expected = model.second_order(2.0e9, 2.1e9, 2.3, -4.4, 12e9, 6.5e9)
+    assert measured == pytest.approx(expected, rel=1e-4)
+
+
+@pytest.mark.parametrize("vin, vout, response", [
+    ([0, 0.01], [1e-4, 1e-4], [-4, -4]),
+    ([0.01, float("nan")], [1e-4, 1e-4], [-4, -4]),
+    ([0.01, 0.01], [1e-4, 1e-4], [0, -4]),
+])
+def test_second_order_coefficients_refuse_bad_input(vin, vout, response):
+    with pytest.raises(ValueError):
+        model.second_order_coefficients(vin, vout, response)
+
+
+FIT_TONE1, FIT_TONE2 = np.array([1e9, 4e9]), np.array([1.05e9, 4.05e9])
+
+
+@pytest.mark.parametrize("terms", [(2.3, -4.4, 12e9, 6.5e9), (3.5, -5.2, 9.4e9, 6.6e9), (-0.5, 3.0, 2e9, 1.5e9)])
+def test_second_order_fit_finds_known_terms(terms):
+    low, high = model.second_order(FIT_TONE1, FIT_TONE2, *terms)
+    found = model.fit_second_order(FIT_TONE1, FIT_TONE2, low, high)
+    assert found == pytest.approx(terms, rel=1e-4)
+
+
+def test_second_order_fit_reaches_the_top_of_its_search():
+    low, high = model.second_order(FIT_TONE1, FIT_TONE2, 0.6, -3.9, 100e9, 5.4e9)
+    found = model.fit_second_order(FIT_TONE1, FIT_TONE2, low, high)
+    assert found == pytest.approx((0.6, -3.9, 100e9, 5.4e9), rel=1e-4)
+
+
+def test_second_order_fit_predicts_between_its_tones():
+    known = (2.3, -4.4, 12e9, 6.5e9)
+    terms = model.fit_second_order(FIT_TONE1, FIT_TONE2, *model.second_order(FIT_TONE1, FIT_TONE2, *known))
+    predicted = model.second_order(2.0e9, 2.1e9, *terms)
+    assert predicted == pytest.approx(model.second_order(2.0e9, 2.1e9, *known), rel=1e-4)
+
+
+@pytest.mark.parametrize("tone1, tone2, low, high", [
+    ([1e9, 1e9], [1.05e9, 1.05e9], [-2, -2], [-2, -2]),
+    ([1e9, 4e9], [1.05e9, 4.05e9], [-2, np.nan], [-2, -1]),
+    ([1e9, 4e9], [1.05e9, 3.9e9], [-2, -1], [-2, -1]),
+    ([1e9, 4e9], [1.05e9, 4.05e9], [-2, 0], [-2, -1]),
+    ([1e9, 4e9], [1.05e9, 4.05e9], [-2], [-2, -1]),
+])
+def test_second_order_fit_refuses_bad_input(tone1, tone2, low, high):
+    with pytest.raises(ValueError):
+        model.fit_second_order(tone1, tone2, low, high)
+
+
 # TONES
 def test_tones_separate_a_tone_and_its_product():
     t = np.arange(0, 120e-9, 5e-12)
