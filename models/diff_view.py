@@ -7,7 +7,7 @@ from kasplen import iip2, spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OSDI = os.path.join(ROOT, "build", "models", "kasplen.osdi")
-LEVEL_DBM = -20  # each tone before the balun, as in the differential IIP2 bench
+LEVEL_DBM = -25  # each tone before the balun, as in the differential IIP2 bench
 
 # The balun, the mixer loads, the differential probes and the two-tone run are the transistor
 # bench's own files, so that the two readings differ only in the halves. The imbalance is set after
