@@ -69,7 +69,7 @@ diff-p1db: build layout model
 	signoff sim signoff/kasplen_diff_long.toml p1db --corner tt,slow_hot,slow_cold,fast_cold -j 4 --out build/signoff/kasplen_diff.p1db
 
 diff-iip2: build layout
-	signoff sim signoff/kasplen_diff.toml iip2 --corner tt,slow_hot,fast_cold --samples 0 -j 3 --out build/signoff/kasplen_diff.iip2
+	signoff sim signoff/kasplen_diff.toml balance --corner tt,slow_hot,fast_cold --samples 0 -j 3 --out build/signoff/kasplen_diff.iip2
 
 # the differential two-tone at tt behind a balun with 0 to 1 dB and 0 to 10 degrees of imbalance,
 # and the half's own two-tone at the level each half gets, outside CI (about 5 minutes on two cores)

@@ -172,7 +172,7 @@ PERIOD_POINTS = 125
 # against a transistor two-tone at 2.0 and 2.1 GHz, read over the last 10 ns, one period of the
 # spacing, as the IIP2 bench reads it.
 SECOND_ORDER_TONES = (2.0e9, 2.1e9)
-SECOND_ORDER_STOP = 20e-9
+SECOND_ORDER_STOP = 15e-9
 CODES = (0, 7)
 OSDI = "build/models/kasplen.osdi"
 

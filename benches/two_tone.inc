@@ -18,12 +18,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* The reader fits the last 10 ns, one period of the spacing, after 10 ns of settling. Against a
-* 0.5 ps step read from 20 to 30 ns, this 16 ps step moved the IIP2 at tt on the extraction by
-* +0.01 dB (0.1 GHz) and +0.07 dB (4.1 GHz). Steps of 1 to 8 ps, with windows of 10 to 40 ns
-* after 10 to 80 ns, moved it by 0.03 dB or less, and settling for only 2 to 5 ns by up to 0.04 dB
-* (ngspice by hand on the deck that signoff sim signoff/kasplen.toml iip2 --corner tt writes).
+* The reader fits the last 10 ns, one period of the spacing, once the tones are up. Against a
+* 0.5 ps step read from 20 to 30 ns, this 16 ps step moved the half's IIP2 at tt on the extraction
+* by +0.01 dB (0.1 GHz) and +0.07 dB (4.1 GHz), and steps of 1 to 8 ps with windows of 10 to 40 ns
+* after 10 to 80 ns by 0.03 dB or less. Stopping at 15 ns instead of 20 ns moved the differential
+* IIP2 of the worst mismatch samples at tt, slow_hot and fast_cold by 0.06 dB or less (ngspice by
+* hand on the decks that signoff sim writes).
 save v(src) v(rfin) v(rfout)
-tran 16p 20n 0 16p
+tran 16p 15n 0 16p
 wrdata iip2.dat v(src) v(rfin) v(rfout)
 .endc

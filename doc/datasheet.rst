@@ -888,10 +888,11 @@ It has the ports RFIN, RFOUT, PD, VDD and VSS, and reads like its equations:
 - the third-order terms v - k3 v^3 - k3d w, where w is v^3 through a
   single pole at pole3, because the core's third-order product lags its
   signal more as the frequency rises;
-- the second-order terms k2 v^2 + k2d u^2, where u is v through a single
-  pole at lag_pole, because the core's second-order products fall as the
-  tones rise (at tt the difference product of tones at 4 GHz is 7 dB
-  under that of tones at 1 GHz);
+- the second-order terms k2 s + k2d u^2, where s is v^2 through a single
+  pole at square_pole and u is v through a single pole at lag_pole,
+  because the core's second-order products fall as the tones rise (at tt
+  the difference product of tones at 4 GHz is 7 dB under that of tones at
+  1 GHz);
 - the gain at the fitted code, with two real poles, and a parameter ``code``
   that moves it by the 27 C step of the trim table;
 - the output as a source at the DC level of RFOUT, fitted into the mixer
@@ -1053,7 +1054,7 @@ The second-order terms are fitted to the complex difference and sum products
 of the same two runs (at 50 MHz, and at 2.05 and 8.05 GHz), each referred to
 the fitted gain and poles at its own frequency and weighted by its own size.
 The view is then judged against a transistor two-tone at 2.0 and 2.1 GHz that
-the fit never sees, at -30 dBm a tone, read over the last 10 ns of 20 ns as
+the fit never sees, at -30 dBm a tone, read over the last 10 ns of 15 ns as
 the IIP2 bench reads it. Its tones rise over 5 ns, so that the start-up
 transient of the DC block stays out of the difference product. The row
 ``model_iip2`` holds the IIP2 of the worse product within 1 dB of the
@@ -1144,7 +1145,7 @@ balun's imbalance. ``models/diff_view.py`` places the two views behind the
 imbalanced balun of the differential IIP2 bench, with the amplitude
 imbalance in dB (RFINP larger) and the phase imbalance in degrees at
 2.05 GHz (RFINP lagging), and runs that bench's two-tone at 2.0 and 2.1 GHz,
--20 dBm a tone before the balun. Its function ``differential_iip2`` returns
+-25 dBm a tone before the balun. Its function ``differential_iip2`` returns
 the IIP2 of both products, and from the command line it prints them for
 each pair of imbalances:
 

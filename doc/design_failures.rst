@@ -536,9 +536,9 @@ period of the spacing, trades it against the product itself.
 Fix: the tones rise over 5 ns from a B source envelope
 (``benches/two_tone.inc``). At -20 dBm a tone the floor is now +88.6, +84.7
 and +88.5 dBm on the 0.1 GHz product and +80.5, +78.0 and +80.7 dBm on the
-4.1 GHz product at tt, slow_hot and fast_cold, and at -25 dBm, the row's
-level, +95.4, +94.4 and +93.4 dBm and +86.4, +84.9 and +86.1 dBm
-(``make diff-iip2``). The half's IIP2 at tt is unchanged (+5.98 and
+4.1 GHz product at tt, slow_hot and fast_cold. At -25 dBm, the row's level,
+with the run stopped at 15 ns, it is +89.5 dBm or more for both products at
+the three corners (``make diff-iip2``, ``doc/verification.rst``). The half's IIP2 at tt is unchanged (+5.98 and
 +7.26 dBm).
 
 Differential IIP2 under mismatch

@@ -502,10 +502,10 @@ extracted halves, unless a run is named.
        the two-tone reads the product under mismatch 25 dB or more over
        its floor, so the row draws 30 samples at tt, slow_hot and
        fast_cold (case W1), at -25 dBm a tone. Its tones rise over 5 ns,
-       which puts the floor without mismatch at +84.9 dBm or more for both
+       which puts the floor without mismatch at +89.4 dBm or more for both
        products at the three corners, and the readings at -25 and -20 dBm a
        tone agree within 0.63 dB on the worst samples at tt and fast_cold.
-     - CI wall time in the README; ``iip2`` at tt, slow_hot and fast_cold
+     - CI wall time in the README; ``balance`` (its IIP2) at tt, slow_hot and fast_cold
        with 30 samples; ``make diff-iip2`` (floors); ``make diff-p1db``
    * - V2
      - Crossing capacitors from RFINP to RFOUTN and from RFINN to RFOUTP
@@ -577,7 +577,8 @@ commit 7b4ce48, whose core is the released one.
        without mismatch, read the bench's floor and pass +40 dBm whatever
        the macro does.
      - serious
-     - The row reads the transistor two-tone (``iip2.iip2_dbm``, the worse
+     - The row reads the transistor two-tone of the ``balance`` deck
+       (``balance.iip2_dbm``, the worse
        of the 0.1 and 4.1 GHz products at -25 dBm a tone) with 30 samples at
        tt, slow_hot and fast_cold. The reader is told the level and checks
        it against the source's EMF in the record.

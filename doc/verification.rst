@@ -248,12 +248,13 @@ here.
   fast_cold, and the conversion and supply rows use the tt samples.
 - ``trim`` is the core's command bench with ``--differential``, which puts
   the differential macro behind the balun in its deck.
-- ``iip2`` runs the core's two-tone at 2.0 and 2.1 GHz, -25 dBm a tone
-  from the one source before the balun, and reads the worse of the
-  products at 0.1 and 4.1 GHz over the last 10 ns of 20 ns. The tones rise
-  over 5 ns, and the reader is told the level and checks it against the
-  source's EMF in the record. The row draws 30 samples at tt, slow_hot and
-  fast_cold, because without mismatch the products cancel down to the
+- ``balance`` then runs the core's two-tone at 2.0 and 2.1 GHz on the same
+  draw, -25 dBm a tone from the one source before the balun, and reads the
+  worse of the products at 0.1 and 4.1 GHz over the last 10 ns of 15 ns,
+  so that the trim search runs once a sample. The tones rise over 5 ns,
+  and the reader is told the level and checks it against the source's EMF
+  in the record. The IIP2 row draws the same 30 samples at tt, slow_hot
+  and fast_cold, because without mismatch the products cancel down to the
   bench's floor.
 
 The tests in ``tests/test_differential.py`` run the balun and the readers of
@@ -397,7 +398,8 @@ were not kept, and the row stays listed with the four figures above.
 
 The floor of the differential two-tone without mismatch (``make
 diff-iip2``, the CI bench with no samples) is, at -25 dBm a tone on the
-extracted halves of commit 7b4ce48:
+extracted halves of commit 7b4ce48, with the two-tone in the ``balance``
+deck and its run stopped at 15 ns:
 
 .. list-table::
    :header-rows: 1
@@ -407,17 +409,18 @@ extracted halves of commit 7b4ce48:
      - slow_hot
      - fast_cold
    * - 0.1 GHz (dBm)
-     - +95.4
-     - +94.4
-     - +93.4
+     - +90.2
+     - +94.2
+     - +89.5
    * - 4.1 GHz (dBm)
-     - +86.4
-     - +84.9
-     - +86.1
+     - +94.5
+     - +99.7
+     - +93.3
 
-At -20 dBm a tone the floors are +88.6, +84.7 and +88.5 dBm (0.1 GHz) and
-+80.5, +78.0 and +80.7 dBm (4.1 GHz). On the worst mismatch samples of
-those runs the readings at three levels were:
+With the run stopped at 20 ns, as first built, the floors at -20 dBm a tone
+were +88.6, +84.7 and +88.5 dBm (0.1 GHz) and +80.5, +78.0 and +80.7 dBm
+(4.1 GHz). On the worst mismatch samples of those 20 ns runs the readings
+at three levels were:
 
 .. list-table::
    :header-rows: 1
@@ -446,4 +449,5 @@ those runs the readings at three levels were:
 So -25 and -20 dBm agree within 0.63 dB at tt and fast_cold, and the row is
 taken at -25 dBm, because at slow_hot the product already grows faster than
 the square of the level at -20 dBm. These runs used ngspice on the decks
-that ``signoff sim`` wrote, with the level edited.
+that ``signoff sim`` wrote, with the level edited. Stopping at 15 ns moved
+the three worst samples by 0.06 dB or less at -25 dBm.

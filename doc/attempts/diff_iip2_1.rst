@@ -21,9 +21,9 @@ core of commit 7b4ce48. Nothing was drawn.
 - M2 at 110% of its width and MB0 at 20%: more of it in M2.
 
 Each probe reran, with ngspice on copies of the decks that signoff wrote for
-the commit, the 30 fast_cold samples of the differential ``iip2`` bench at -20 dBm a
-tone (same seeds; the kit's mismatch follows the edited sizes), the half's ``iip2``
-bench at fast_cold and tt, ``ac`` at slow_hot and fast_cold and ``sp`` at
+the commit, the 30 fast_cold samples of the differential two-tone as first
+built (-20 dBm a tone, stopped at 20 ns, the same seeds; the kit's mismatch
+follows the edited sizes), the half's ``iip2`` bench at fast_cold and tt, ``ac`` at slow_hot and fast_cold and ``sp`` at
 slow_hot and tt, each with its own trim search. The probe script is a
 scratch script in the build folder, not part of the project.
 
