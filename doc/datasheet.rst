@@ -614,11 +614,12 @@ to TRIM0 and PD, and their IBIAS pins are joined into one port that sinks
 insertion loss L dB, the system noise figure is the macro's plus L dB.
 
 The rows below are from ``signoff run signoff/kasplen_diff.toml`` in the CI
-run of commit e1ee019, both halves the extracted core, with an ideal,
-noiseless balun from one 50-ohm source at 290 K. The mismatch rows draw 30
+run of commit fb33625, both halves the extracted core, with an ideal,
+noiseless balun from one 50-ohm source at 290 K. Every row that the CI run of
+commit e1ee019 also ran reads the same figures. The mismatch rows draw 30
 samples of both halves; minimum and maximum are over the samples and the
-corners that the row names. The P1dB is from ``make diff-p1db`` at tt and
-slow_hot only, outside CI.
+corners that the row names. The P1dB is from ``make diff-p1db`` at the four
+corners on commit 7b4ce48, outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -652,7 +653,12 @@ slow_hot only, outside CI.
      - at least -19
      - -8.64 (slow_hot)
      - -5.17
-     -
+     - -2.88 (fast_cold)
+   * - input IP2, two tones at 2.0 and 2.1 GHz, tt, ss and ff (dBm)
+     - at least +40
+     - +38.52 (fast_cold)
+     - +41.60 (worst of 30)
+     - +62.72
    * - gain error between RFOUTP and RFOUTN, tt, ss and ff (dB)
      - at most 0.3
      - 0.002
@@ -732,12 +738,136 @@ code. The FOM of the differential macro at tt, by the formula of the
 section Figure of merit, is 0.64 at the trimmed code and 0.69 at mid code:
 the same amplifier twice, at twice the power.
 
-The half's own IIP2, from a two-tone at 2.0 and 2.1 GHz at -30 dBm a tone,
-is +5.98 dBm at tt (the product at 0.1 GHz; +7.27 dBm at 4.1 GHz), against
-the +20 dBm of its stretch row. The same bench on the differential macro
-without mismatch reads +48.7 dBm (``make diff-iip2``, commit 288760f), which
-is the bench's floor, not the macro's IIP2. The row of at least +40 dBm for
-the macro under mismatch waits for a model of two sampled halves.
+Without mismatch the even-order products of the two halves cancel at the
+differential output, so the macro's IIP2 is set by mismatch between the
+halves and by the balun's balance. The row takes two tones at 2.0 and
+2.1 GHz, -25 dBm each from the source before the ideal balun, and holds the
+worse of the products at 0.1 and 4.1 GHz over 30 samples at tt, slow_hot and
+fast_cold. These figures are from the same CI run, on the extracted halves.
+The half's own IIP2 is the core's two-tone of the model bench at -30 dBm a
+tone at the same corner, without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - worst 0.1 GHz product (dBm)
+     - worst 4.1 GHz product (dBm)
+     - samples under +40 dBm
+     - half's own IIP2, 0.1 and 4.1 GHz (dBm)
+   * - tt
+     - +41.60 (sample 13)
+     - +44.34 (sample 10)
+     - 0 of 30
+     - +5.95, +7.21
+   * - slow_hot
+     - +38.88 (sample 10)
+     - +39.72 (sample 10)
+     - 1 of 30
+     - +7.22, +7.76
+   * - fast_cold
+     - +38.52 (sample 17)
+     - +41.61 (sample 17)
+     - 2 of 30
+     - +3.00, +4.89
+
+The row misses at slow_hot and fast_cold. The cause is the threshold and
+length mismatch of the follower M3 between the halves, and every recorded
+attempt that met the row at fast_cold lifted S11 at slow_hot over its limit
+(``doc/design_failures.rst``, section Differential IIP2 under mismatch, and
+``doc/attempts/``). It is listed in ``signoff/pending``. Without mismatch the
+bench's floor is +89.5 dBm or more for both products at the three corners.
+
+A real balun adds a product of its own. With an amplitude error e (the
+sides driven by 1 + e/2 and 1 - e/2) and a phase error phi, the ratio of the
+difference product to the tones at the differential output is e times a
+half's ratio at the same drive, and for the sum product \|e + j phi\| times,
+so the differential IIP2 is about the half's + 3 dB + 20 log10(1/e). The
+table gives the IIP2 at tt without mismatch behind a balun with that
+imbalance, from transistor two-tones (``make diff-balun`` at commit
+c9829d9, ``doc/balun.csv``), from two instances of the view with the tt
+card of the CI run (``models/diff_view.py``), and from the closed form with
+the half's own IIP2 at the same drive (+5.88 and +7.20 dBm at
+-28 dBm a tone). The phase imbalance is the balun's into 50 ohm at 2.05 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Amplitude (dB), phase (degrees)
+     - 0.1 GHz: transistors, view, closed form (dBm)
+     - 4.1 GHz: transistors, view, closed form (dBm)
+   * - 0, 0
+     - +81.2, +88.7, none
+     - +78.2, +90.8, none
+   * - 0.1, 0
+     - +45.1, +47.8, +47.7
+     - +48.3, +48.3, +49.0
+   * - 0.3, 0
+     - +35.6, +38.2, +38.1
+     - +38.8, +38.7, +39.4
+   * - 1, 0
+     - +25.2, +27.7, +27.7
+     - +28.4, +28.3, +29.0
+   * - 0, 1
+     - +49.7, +51.1, none
+     - +43.4, +42.0, +45.4
+   * - 0, 3
+     - +40.3, +41.6, none
+     - +33.8, +32.4, +35.8
+   * - 0, 10
+     - +30.6, +31.9, none
+     - +23.0, +21.6, +25.4
+   * - 0.3, 3
+     - +31.6, +33.7, +38.1
+     - +31.7, +30.5, +34.3
+   * - 1, 10
+     - +21.4, +23.6, +27.7
+     - +20.9, +20.0, +23.8
+
+.. image:: img/balun.png
+   :alt: Differential IIP2 against the balun's amplitude and phase imbalance at tt
+
+The balanced row reads each bench's own floor. The view follows the closed
+form. The transistors read 2.5 to 2.6 dB under it on the 0.1 GHz product
+with amplitude imbalance, and the gap does not change with e, so the
+dependence is still first order. The likely cause,
+not shown, is the halves' own even-order input current, which the unequal
+windings also turn into a differential input. With phase imbalance the
+halves, which are not 50 ohm, get more than the balun's rating (10 degrees
+into 50 ohm is 14.1 degrees and 0.68 dB at RFINP and RFINN), and with the
+drive that they measure the closed form meets the transistors' 4.1 GHz
+product within 0.1 dB for phase imbalance alone. The full 16 points are in ``doc/balun.csv``.
+
+The balance that a balun needs for +40 dBm follows from the worst sample at
+each corner, with the balun's product added in phase to it, each product
+with the half's own figure at that corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - amplitude imbalance, 0.1 GHz product (dB)
+     - phase imbalance alone, 4.1 GHz product (degrees)
+     - with halves that match exactly (dB, degrees)
+   * - tt
+     - 0.041
+     - 0.73
+     - 0.244, 1.86
+   * - slow_hot
+     - none
+     - none
+     - 0.282, 1.98
+   * - fast_cold
+     - none
+     - none
+     - 0.174, 1.42
+
+At slow_hot and fast_cold no balance is enough, because the halves alone
+are under +40 dBm. At tt the allowance is a few hundredths of a dB, about a
+sixth of what halves that match exactly would allow, and by the transistor
+runs above it is 25% tighter still on the 0.1 GHz product. A balun alone
+therefore cannot be chosen to meet +40 dBm with this core; the row needs the
+halves to match better first.
 
 Layout
 ------
@@ -1058,8 +1188,7 @@ the fit never sees, at -30 dBm a tone, read over the last 10 ns of 15 ns as
 the IIP2 bench reads it. Its tones rise over 5 ns, so that the start-up
 transient of the DC block stays out of the difference product. The row
 ``model_iip2`` holds the IIP2 of the worse product within 1 dB of the
-transistors'. The values below come from ``signoff sim signoff/kasplen.toml
-model`` at each corner on the extracted core of commit 7b4ce48, outside CI:
+transistors'. The values below come from the CI run of commit fb33625:
 
 .. list-table::
    :header-rows: 1
@@ -1080,23 +1209,23 @@ model`` at each corner on the extracted core of commit 7b4ce48, outside CI:
      - 11.8, 6.33
      - 100, 5.36
    * - IIP2 of the transistors at 0.1 and 4.1 GHz (dBm)
-     - +5.98, +7.20
-     - +7.27, +7.76
-     - +3.80, +5.07
-     - +3.01, +4.89
+     - +5.95, +7.21
+     - +7.22, +7.76
+     - +3.78, +5.07
+     - +3.00, +4.89
    * - IIP2 of the view at 0.1 and 4.1 GHz (dBm)
      - +5.91, +6.44
      - +6.96, +7.03
      - +3.73, +4.30
      - +3.09, +3.97
    * - worse product, view against transistors (dB)
-     - 0.07
-     - 0.31
-     - 0.07
-     - 0.08
+     - 0.04
+     - 0.27
+     - 0.04
+     - 0.09
 
 The fit sees sum products only at 2.05 and 8.05 GHz, and the view's sum
-product at 4.1 GHz lies 0.73 to 0.93 dB over the transistors' at every
+product at 4.1 GHz lies 0.74 to 0.93 dB over the transistors' at every
 corner, so its IIP2 there reads low by as much. At fast_cold the fit puts square_pole at
 the top of its search, 100 GHz, so that term is flat in frequency. At the
 low-power point (the same runs at 33 uA) the worse product agrees within
@@ -1162,8 +1291,8 @@ amplitude error of 0.5 dB, within 0.1 dB.
 Open items
 ----------
 
-``signoff/pending`` holds six items, three of the single-ended macro and
-three of the differential one. The gain at 5 GHz misses its 10 dB
+``signoff/pending`` holds seven items, three of the single-ended macro and
+four of the differential one. The gain at 5 GHz misses its 10 dB
 floor at slow_hot (9.00 dB) and slow_cold (9.66 dB), and at four hot
 crossings. MB0's power-down switch took 0.07 dB off it (9.07 dB at slow_hot
 before). Three attempts are recorded in ``doc/attempts/``, and the locked
@@ -1175,18 +1304,19 @@ crossings run outside CI (``doc/crossings.rst``); closing it needs more trim
 range at that point or a reference current set for each part.
 
 The differential macro carries the core's band floor (9.00 dB at slow_hot
-and 9.66 dB at slow_cold), and two of its rows are not in CI: the P1dB,
-which ``make diff-p1db`` ran at tt and slow_hot (-5.17 and -8.64 dBm), and
-the IIP2 under mismatch, which waits for a model of two sampled halves. The
-half's IIP2 of +5.98 dBm at tt misses the +20 dBm of its stretch row
+and 9.66 dB at slow_cold). Its IIP2 misses +40 dBm at slow_hot (+38.88 dBm)
+and fast_cold (+38.52 dBm) after three recorded attempts, because of M3's
+mismatch between the halves (section Differential version). Its P1dB is met
+at the four corners but runs outside CI (``make diff-p1db``), since its
+deck takes 8 to 12 minutes a corner. Its top level is not drawn yet. The
+half's IIP2 of +5.97 dBm at tt misses the +20 dBm of its stretch row
 ``iip2_core``, which signoff prints as a note.
 
-The CI run of commit e1ee019 ended with ``SIGNOFF PASS kasplen_core``, with
-``SIGNOFF OPEN kasplen (not signed off): 1 passed; open: spec``, 28 of 29
-rows met (the nine low-power rows among them), all three planted faults
-caught and the note that gain_band is unmet and recorded as out of reach,
-and with ``SIGNOFF OPEN kasplen_diff (not signed off): 1 passed; open:
-spec``, 16 of 19 rows met and its planted fault caught. Its clone had no
-``../shared/lock`` beside it, so the lock was not compared there. It took
-19.6 minutes on 8 cores. The release checks (``--release``) last ran on
-commit 5b35a0b, before the low-power rows, and were not run again.
+The CI run of commit fb33625, on a clean clone beside the locked limits
+with an empty HOME, ended with ``SIGNOFF PASS kasplen_core``, with
+``SIGNOFF OPEN kasplen (not signed off): 2 passed; open: spec``, 29 of 30
+rows met, all three planted faults caught and the note that gain_band is
+unmet and recorded as out of reach, and with ``SIGNOFF OPEN kasplen_diff
+(not signed off): 2 passed; open: spec``, 16 of 19 rows met and its planted
+fault caught. It took 28.9 minutes on 8 cores. The release checks of the
+same commit are in the README.

@@ -512,10 +512,9 @@ Cause: the core is single-ended, so the square-law terms of M2, the bleed
 and the follower M3 reach RFOUT with nothing to cancel them.
 
 Fix: none in the core. Even-order cancellation is what the differential
-macro is for. Two halves without mismatch read +48.7 dBm on the same bench,
-which is the bench's floor (``make diff-iip2``), and the differential row of
-at least +40 dBm waits for the model of two sampled halves. The row stays
-listed in ``signoff/pending``.
+macro is for. The differential row of at least +40 dBm now comes from
+transistor two-tones with sampled mismatch (section Differential IIP2 under
+mismatch below). The stretch row stays listed in ``signoff/pending``.
 
 Differential IIP2 floor of a switched-on two-tone
 -------------------------------------------------

@@ -495,9 +495,9 @@ extracted halves, unless a run is named.
        model of two sampled halves.
      - serious
      - The core's p1db deck was shortened to 5 to 6 minutes a corner before
-       this version. The differential P1dB deck scales its holds by each
-       corner's pumping time constant and runs from ``make diff-p1db`` at
-       the four corners outside CI, and its row is listed in
+       this version. The differential P1dB deck runs from ``make
+       diff-p1db`` at the four corners outside CI (case W3), and its row is
+       listed in
        ``signoff/pending``. The differential IIP2 comes from transistors:
        the two-tone reads the product under mismatch 25 dB or more over
        its floor, so the row draws 30 samples at tt, slow_hot and
@@ -601,11 +601,14 @@ commit 7b4ce48, whose core is the released one.
        as the reference and saves under 10%, since the holds for the bias
        pumping set the deck's time.
      - serious
-     - The deck keeps its small-signal step and scales its holds by each
-       corner's pumping time constant (110 to 240 ns), and each corner was
-       checked against the deck it replaced. It still runs 6 to 12 minutes
-       a corner, so it stays outside CI.
-     - ``make diff-p1db`` at the four corners, recorded in
+     - The holds were scaled by each corner's pumping time constant over
+       slow_cold's (110 to 240 ns), with the small-signal step kept. tt and
+       slow_hot stayed within 0.06 dB of the deck they replace, but
+       fast_cold moved by +0.145 dB, over the 0.1 dB allowed, and the slow
+       corners still run 11 and 12 minutes. The scaled holds were not kept,
+       and the deck runs outside CI at the four corners, since CI is at
+       28.9 minutes without it.
+     - ``make diff-p1db`` at the four corners and the trial, recorded in
        ``doc/verification.rst``
    * - W4
      - A threshold offset per device group cannot be planted as written,

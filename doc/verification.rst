@@ -273,8 +273,8 @@ sweep is recorded).
 CI time
 -------
 
-Four bench changes keep the CI run under 20 minutes with the low-power
-rows. Each was compared with the bench it replaced on the extracted core,
+Four bench changes kept the CI run under 20 minutes with the low-power
+rows, and a fifth keeps it under 30 minutes with the IIP2 samples. Each was compared with the bench it replaced on the extracted core,
 in ``signoff sim`` runs, before it was kept:
 
 - ``p1db``: a 100 ps step, holds set by the corner that each level
@@ -292,6 +292,13 @@ in ``signoff sim`` runs, before it was kept:
 - ``pd``: each run stops 5 us after PD falls instead of 10 us; the wake-up
   times and currents are unchanged in the fourth digit at the four corners
   and both currents.
+- the differential two-tone: it first ran as a deck of its own, stopped at
+  20 ns, and the CI run of commit 18b0afb took 33.5 minutes with it. It now
+  runs in the ``balance`` deck after the AC runs of the same draw, so the
+  trim search runs once a sample, and stops at 15 ns. On the worst samples
+  at tt, slow_hot and fast_cold the 15 ns run reads within 0.06 dB of the
+  20 ns run, and the ``balance`` figures of the CI run of commit fb33625
+  equal those of e1ee019. That CI run took 28.9 minutes.
 
 Measurement code
 ----------------

@@ -76,7 +76,10 @@ Every figure is from the extracted core: the drawn layout, extracted by
 signoff with Magic with wire capacitance and every finger as its own device.
 They come from the CI run (`.ci/run`, with an empty HOME) on a clean clone of
 commit e1ee019 (verdict SIGNOFF OPEN), taken from its `spec/table.md` and
-`spec/values.csv`. The model rows come from the Verilog-A view that the
+`spec/values.csv`. The CI run of commit fb33625 reads the same figures,
+except the two rows of the view's IIP3, which its new second-order terms
+moved by 0.03 dB or less, and the new row of the view's IIP2, which are
+given from that run. The model rows come from the Verilog-A view that the
 `model` bench fits to the extracted core at each corner. The trimmed code is
 found by each bench at 27 C and 1.2 V, so the corner columns hold the gain at
 the code that production trim would pick (code 5 at tt and fast_cold, 4 at
@@ -95,14 +98,15 @@ the slow corners). Every row of the specification is taken with PD at VSS.
 | tone gain, -40 dBm at 1 GHz (dB) | 12.5 to 13.5 at tt, at least 10 | 13.04 | 12.40 | 12.30 | 13.16 | met |
 | start-up settling (us) | at most 2 | 0.94 | 1.16 | 1.47 | 0.74 | met |
 | noise figure at 2.4 GHz (dB), stretch | at most 3.8 | 3.27 | 3.58 | 2.99 | 3.31 | met |
-| IIP3 at 2.4 GHz from the model (dBm), stretch | at least -10 | 3.86 | 1.83 | 2.98 | 0.64 | met |
+| IIP3 at 2.4 GHz from the model (dBm), stretch | at least -10 | 3.86 | 1.84 | 2.99 | 0.62 | met |
 | model against transistors at 1 GHz (dB) | at most 0.5 | 0.0004 | 0.0009 | 0.0008 | 0.0011 | met |
 | supply current in power-down (uA) | at most 2 | 0.020 | 0.033 | 0.0011 | 0.0074 | met (project row) |
 | wake-up from PD falling (us) | at most 2 | 0.98 | 1.17 | 1.45 | 0.78 | met (project row) |
 | recovery from a 0 dBm, 500 ns burst at 1 GHz (us) | at most 1 | 0.35 | 0.39 | 0.64 | 0.32 | met (project row) |
 | IIP3 at 2.4 GHz of the transistors (dBm), stretch | at least -10 | 4.20 | 1.60 | 3.10 | 0.83 | met (project row) |
 | model against transistors at 1 GHz, codes 0 and 7 (dB) | at most 0.5 | 0.0004 | 0.20 | 0.23 | 0.35 | met (project row) |
-| model against transistors, IIP3 at 2.4 GHz (dB) | at most 1 | 0.33 | 0.23 | 0.12 | 0.19 | met (project row) |
+| model against transistors, IIP3 at 2.4 GHz (dB) | at most 1 | 0.33 | 0.24 | 0.11 | 0.22 | met (project row) |
+| model against transistors, IIP2 at 2.0 and 2.1 GHz, worse product (dB) | at most 1 | 0.04 | 0.27 | 0.04 | 0.09 | met (project row) |
 | repeated code against its first run, 90 trim runs (dB) | at most 0.001 | 0 | 0 | | 0 | met (project row) |
 | reference noise factor term at 0.1 GHz | at most 0.05 | 0.0040 | 0.0055 | 0.0037 | 0.031 | met (project row) |
 | bleed noise factor term at 5 GHz | at most 0.45 | 0.22 | 0.23 | 0.18 | 0.22 | met (project row) |
@@ -172,50 +176,50 @@ by side, with the curves, the FoM and the model's card at each.
 
 ### Release
 
-The release checks ran once on the same clean clone of commit 5b35a0b,
-beside the locked limits, after its CI run:
+The release checks ran once on the clean clone of commit fb33625, beside
+the locked limits, after its CI run:
 
 - `signoff run signoff/kasplen_core.toml --release` ended with
   `SIGNOFF PASS kasplen_core: 7 passed; not applicable: rebuilt, goals`,
   the lock, LEF, LVS, extraction, DRC, the tone row and the planted fault
-  all passing.
+  all passing, in 49 s.
 - `signoff run signoff/kasplen.toml --release` ended with `SIGNOFF OPEN
   kasplen (not signed off): 2 passed; open: spec; not applicable: logic,
-  liberty, arcs, reference, rebuilt, goals`, with 19 of 20 rows met, all
-  three planted faults caught, and the note that gain_band is unmet and
-  recorded as out of reach. It took 21 minutes on 8 cores, and its
-  `spec/values.csv` holds the same 258 values as the CI run's, compared
-  row by row.
+  liberty, arcs, reference, rebuilt, goals`, with 29 of 30 rows met (the
+  low-power rows and the view's IIP2 row among them), all three planted
+  faults caught, and the note that gain_band is unmet and recorded as out
+  of reach. It took 885 s on 8 cores, and its `spec/values.csv` holds the
+  same 383 values as the CI run's, compared line by line.
 
-The whole `.ci/run` of commit 5b35a0b took 23 minutes on 8 cores. The
-release checks were not run again after the low-power rows.
+The differential configuration has no release run, because its top level
+is not drawn and its IIP2 row is open.
 
 ### CI time
 
-The `.ci/run` of commit e1ee019 on a clean clone with an empty HOME took
-1174 s, 19.6 minutes on 8 cores (rc 0), with all three configurations: the
-tests and the drawn core's configuration about 2 minutes, the rows of
-`signoff/kasplen.toml` 578 s and its planted faults 124 s, and the rows of
-`signoff/kasplen_diff.toml` 359 s and its planted fault 43 s. signoff ran
-239 bench runs for the single-ended rows (180 of them trim samples), 4,412 s
-of ngspice, and 205 for the differential rows (90 trim and 90 balance
-samples), 2,494 s. The longest bench is the core's `p1db`, 227 to 269 s a
-corner, under the 5 minutes that left room for the differential rows,
-then `recovery` (208 s) and `model` (179 s); the longest differential
-bench is `pd`, up to 98 s a corner. The differential P1dB, 11 to 14 minutes
-a corner, runs outside CI (`make diff-p1db`). The trim search now sets the
-codes by altering the sources instead of a reset for each code, which took
-the single-ended rows from 801 s in the CI run of commit 4ff0aa1 to 578 s,
-with the same figures but the noise rows, which the noise benches' source
-fix moved (`doc/verification.rst`). The `.ci/run` of commit 12d79b0, on a
-clean clone beside the locked limits with an empty HOME, passed too (rc 0,
-1001 s, 16.7 minutes), with the lock compared and the same verdicts. Before that, the `p1db`,
-`recovery`, `model` and `pd` benches were shortened, each checked against
-the bench it replaced, and the rows of the two long runs that no
-specification row starts come first in `signoff/kasplen.toml`, so that they
-start early. Only SIGNOFF
-PASS is signed off. The single-ended macro with its power-down pin is
-released with the band floor at the slow corners as its one recorded miss.
+The `.ci/run` of commit fb33625 on a clean clone beside the locked limits,
+with an empty HOME, took 1735 s, 28.9 minutes on 8 cores (rc 0),
+with all three configurations: the tests and the drawn core's
+configuration about 110 s, the rows of `signoff/kasplen.toml` 709 s and its
+planted faults 116 s, and the rows of `signoff/kasplen_diff.toml` 621 s and
+its planted fault 180 s, since the fault reruns the supply row, whose
+`balance` runs now carry the two-tone. The longest benches are the core's `p1db`,
+`recovery` and `model`, 280 to 342 s, 231 to 263 s and 195 to 254 s a corner, and the longest differential
+bench is `pd`, 112 to 126 s a corner. The 90 IIP2 samples run in the `balance`
+deck, after its AC runs on the same draw, so each sample runs its trim
+search once; they add about 16 s of ngspice a sample. The model
+bench's second-order check adds about 40 s a run.
+
+The same work ran slower on this machine than in earlier sessions: the
+core's `p1db` took 293 to 368 s a corner in the CI run of commit 18b0afb
+against 227 to 269 s in that of commit e1ee019, and `recovery` 278 to
+326 s against 208 s. That run, with the IIP2 in a deck of its own and
+stopped at 20 ns, took 2008 s (33.5 minutes), over the specification's 30,
+which is why the two-tone moved into the `balance` deck. The differential
+P1dB, 8 to 12 minutes a corner on two halves, would add about 40 minutes
+of ngspice, half again the differential rows' own, to a run that is
+already at 28.9 minutes, so it stays outside CI (`make diff-p1db`). Only SIGNOFF PASS is signed off. The single-ended macro with
+its power-down pin is released with the band floor at the slow corners as
+its one recorded miss.
 
 ### Drawn core
 
@@ -276,9 +280,10 @@ Each output carries the mixer's 250 fF and 2 kohm, and the differential
 gain is v(RFOUTP, RFOUTN) over v(RFINP, RFINN).
 
 Every figure below is from `signoff run signoff/kasplen_diff.toml` in the
-CI run of commit e1ee019, with both halves the extracted core, except the
+CI run of commit fb33625, with both halves the extracted core, except the
 P1dB, which `make diff-p1db` ran on the same halves outside CI (commit
-f40d653). The single-ended column gives the core's figure at the same
+7b4ce48). Every row that the CI run of commit e1ee019 also ran reads the
+same figures. The single-ended column gives the core's figure at the same
 corner as the differential's worst, from the same CI run.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | single-ended | status |
@@ -288,7 +293,7 @@ corner as the differential's worst, from the same CI run.
 | Sdd11, highest from 0.1 to 5 GHz (dB) | at most -7 | -7.59 | -7.13 | -7.90 | -7.35 | -7.13 (S11) | met |
 | noise figure, 100-ohm source, highest from 0.1 to 5 GHz (dB) | at most 5 | 3.73 | 4.06 | 3.36 | 4.00 | 4.06 | met |
 | noise figure at 2.4 GHz (dB), stretch | at most 3.8 | 3.26 | 3.58 | 2.99 | 3.31 | 3.58 | met |
-| input P1dB at 1 GHz, source power before the balun (dBm) | at least -19 | -5.17 | -8.64 | | | -11.55 | met where run, outside CI |
+| input P1dB at 1 GHz, source power before the balun (dBm) | at least -19 | -5.17 | -8.64 | -5.81 | -2.88 | -11.55 | met, outside CI |
 | gain error between RFOUTP and RFOUTN, 30 samples (dB) | at most 0.3 | 0.002 to 0.064 | 0.002 to 0.049 | | 0.009 to 0.086 | | met |
 | phase error between RFOUTP and RFOUTN, 30 samples (degrees) | at most 2 | 0.01 to 0.55 | 0.01 to 0.56 | | 0.01 to 0.59 | | met |
 | common-mode to differential gain over differential gain, 30 samples (dB) | at most -30 | -69.6 to -42.9 | | | | | met |
@@ -301,7 +306,7 @@ corner as the differential's worst, from the same CI run.
 | start-up settling (us) | at most 2 | 0.93 | 1.14 | 1.47 | 0.72 | 1.47 | met |
 | wake-up from PD falling (us) | at most 2 | 0.96 | 1.15 | 1.44 | 0.76 | 1.45 | met |
 | supply current in power-down (uA) | at most 4 | 0.040 | 0.067 | 0.002 | 0.015 | 0.033 | met |
-| input IP2, two tones at 2.0 and 2.1 GHz (dBm) | at least +40 | | | | | +5.98 (tt, stretch row) | listed, waits for the model of two sampled halves |
+| input IP2, two tones at 2.0 and 2.1 GHz, -25 dBm each, 30 samples (dBm) | at least +40 | +41.60 | +38.88 | | +38.52 | +5.95 (tt, the half's own) | missed at slow_hot and fast_cold, listed |
 
 By symmetry a half with its 50-ohm share of the source is the core, so the
 gain, match, noise and stability rows equal the core's, and the P1dB rises
@@ -309,14 +314,32 @@ by 3 dB, because each half gets half of the source's power. What is new
 comes from mismatch between the halves: the 30 samples at each corner keep
 the outputs within 0.09 dB and 0.6 degrees of balance, and a common-mode
 input reaches the differential output at least 42.9 dB below the
-differential gain at tt, and VDD ripple at least 36.4 dB below itself. The
-even-order products of the halves should cancel to about the same degree,
-which no run here has simulated. On the half's two-tone bench the
-differential macro without mismatch reads +48.7 dBm (`make diff-iip2`),
-the bench's floor, against +5.98 dBm for the half. The differential IIP2
-under mismatch needs the model of two sampled halves, so its row is listed
-in `signoff/pending` with the P1dB row, whose deck takes 11 to 14 minutes a
-corner.
+differential gain at tt, and VDD ripple at least 36.4 dB below itself.
+
+The even-order products of the halves cancel to a similar degree. The
+`balance` bench runs a two-tone at 2.0 and 2.1 GHz on each of its samples,
+-25 dBm a tone before the balun, and the worst of 30 samples reads +41.60 dBm
+at tt, +38.88 dBm at slow_hot and +38.52 dBm at fast_cold, against +40 dBm and
+against +5.95 dBm for the half on its own. Without mismatch the same bench
+reads +89.5 dBm or more, its floor (`make diff-iip2`). The row misses at
+slow_hot and fast_cold. The cause is the threshold and length mismatch of
+the follower M3 between the halves, found by planting each device group's
+own 1 sigma on one half (`doc/design_failures.rst`). Three recorded attempts
+(`doc/attempts/diff_iip2_1.rst` to `diff_iip2_3.rst`) met the row with more
+M2 and less bleed, or with two and four times M3's area, but each raised
+the trimmed code and put S11 at slow_hot over -7 dB, so none was kept and
+the row is listed in `signoff/pending`. A real balun adds its own product
+in phase or against the halves'. At tt the halves leave a balun about
+0.04 dB of amplitude and 0.7 degrees of phase imbalance,
+and at the two missing corners nothing. The datasheet gives the IIP2
+against the balun's imbalance from transistors, from two instances of the
+view and from the closed form of the design review.
+
+![Differential IIP2 against the balun's imbalance at tt](doc/img/balun.png)
+
+The differential P1dB is met at the four corners, -8.64 dBm at slow_hot the
+lowest, but its deck takes 8 to 12 minutes a corner and does not fit in the
+CI run beside the IIP2 samples, so its row is listed with those figures.
 
 Supply power of both macros, from `signoff sim` of the `power` bench at each
 corner on the extracted core of commit 40daf32 (the CI run of e1ee019 gives
@@ -365,8 +388,11 @@ plot. `make -j4
 crossings` runs the crossings of `doc/crossings.rst`, and `make linearity`
 sweeps IIP3 and P1dB over the band on the fitted model of the last full run
 (into `build/linearity/` and `doc/img/linearity.png`). `make diff-p1db`
-runs the differential P1dB at tt and slow_hot, and `make diff-iip2` the
-half's two-tone on the differential macro at tt; CI runs none of these.
+runs the differential P1dB at the four corners, `make diff-iip2` the
+differential two-tone without mismatch at tt, slow_hot and fast_cold (the
+bench's floor), and `make diff-balun` the differential two-tone at tt
+behind a balun with amplitude and phase imbalance, with the half's own
+two-tone beside it, into `build/balun/`; CI runs none of these.
 
 ## Layout of the project
 
@@ -375,11 +401,11 @@ half's two-tone on the differential macro at tt; CI runs none of these.
 | `circuits/kasplen.sp` | the core, one subcircuit with the reasons for its sizes |
 | `circuits/kasplen_diff.sp` | the differential macro, two instances of the core |
 | `layout/` | the script that draws the core from the kit's PCells, and its plot |
-| `models/` | the Verilog-A view and the linearity sweep on it |
-| `benches/` | ngspice testbenches, the shared fixture and trim search, the trim, noise and op bench scripts; `benches/diff/` holds the differential fixture with its ideal balun and the differential decks |
+| `models/` | the Verilog-A view, the linearity sweep on it, and the reader of two views behind an imbalanced balun |
+| `benches/` | ngspice testbenches, the shared fixture and trim search, the trim, noise and op bench scripts; `benches/diff/` holds the differential fixture with its ideal balun, the imbalanced balun and the differential decks |
 | `crossings/` | the corners of the crossings run |
-| `kasplen/` | production trim routine, S-parameter, mixed-mode, tone, two-tone, compression and recovery readers, the device classifier of the noise and op benches, the model fit |
+| `kasplen/` | production trim routine, S-parameter, mixed-mode, tone, two-tone, compression and recovery readers, the device classifier of the noise and op benches, the model fit, the balun's closed form and the collector of its runs |
 | `gmid/` | gm/ID table generator, its tables, and the sizing-condition script |
 | `signoff/` | the sign-off configurations of the drawn core, the single-ended and the differential macro, the differential benches that run outside CI, the limits and the pending list |
-| `doc/` | the datasheet, sizing notes, verification, the design review table, design failures, crossings |
+| `doc/` | the datasheet, sizing notes, verification, the design review table, design failures, crossings, the attempt records, the balun-imbalance table and the plot scripts |
 | `tests/` | pytest tests, with their inputs and the planted faults in `tests/cases/` |
