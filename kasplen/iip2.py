@@ -10,7 +10,7 @@ TONES = (2.0e9, 2.1e9)
 PERIODS = 1             # whole periods of the spacing in the window
 # A product more than 140 dB under the tones is taken as absent, so that a record without one fails
 # instead of printing an IIP2 some 140 dB over the level. The differential floor without mismatch
-# lies 120.4 dB under the tones at tt at -25 dBm a tone.
+# came to 120.4 dB under the tones at tt at -25 dBm a tone in a 20 ns run.
 LEAST_PRODUCT = 1e-7
 # The level given to the reader must agree with the source EMF in the record.
 LEVEL_TOLERANCE_DB = 0.05

@@ -207,7 +207,9 @@ its planted fault 180 s, since the fault reruns the supply row, whose
 bench is `pd`, 112 to 126 s a corner. The 90 IIP2 samples run in the `balance`
 deck, after its AC runs on the same draw, so each sample runs its trim
 search once; they add about 16 s of ngspice a sample. The model
-bench's second-order check adds about 40 s a run.
+bench's second-order check adds about 40 s a run. The `.ci/run` of commit
+919b5c3, which changed only documents after it, took 1766 s (29.4 minutes)
+with the same verdicts, so the run has little margin on this machine.
 
 The same work ran slower on this machine than in earlier sessions: the
 core's `p1db` took 293 to 368 s a corner in the CI run of commit 18b0afb
