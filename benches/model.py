@@ -40,20 +40,7 @@ echo "core_idd = $&core_idd"
 * GAIN AND INPUT ADMITTANCE
 * the decade sweep misses 1 GHz, where the gain is judged
 {sweeps}
-* NOISE
-* 50 MHz steps, so 1 GHz and 5 GHz are points 18 and 98
-noise v(rfout) vs lin 99 1e8 5e9 1
-setplot previous
-* The source resistor's own share is taken out and 50 ohm at 290 K put in, because ngspice 45
-* puts a resistor with an instance temp=T at T + 300.15 K.
-let added = inoise_spectrum^2*(1 - onoise_rs^2/onoise_spectrum^2)
-let nf = 10*log10(1 + added/(4*1.380649e-23*290*50))
-let core_nf_1g = nf[18]
-let core_nf_5g = nf[98]
-echo "core_nf_1g_db = $&core_nf_1g"
-echo "core_nf_5g_db = $&core_nf_5g"
-setplot const
-
+{noise}
 * TWO TONES
 {two_tones}{second_order}
 * CODES AT THE CORNER
@@ -69,6 +56,22 @@ meas tran core_ipd avg i(vmeter) from=9.1u to=10.1u
 echo "core_ipd = $&core_ipd"
 .endc
 .end
+"""
+
+# The noise figure of the transistors and of the view, each with its source resistor rs
+NOISE = """* NOISE
+* 50 MHz steps, so 1 GHz and 5 GHz are points 18 and 98
+noise v(rfout) vs lin 99 1e8 5e9 1
+setplot previous
+* The source resistor's own share is taken out and 50 ohm at 290 K put in, because ngspice 45
+* puts a resistor with an instance temp=T at T + 300.15 K.
+let added = inoise_spectrum^2*(1 - onoise_rs^2/onoise_spectrum^2)
+let nf = 10*log10(1 + added/(4*1.380649e-23*290*50))
+let {side}_nf_1g = nf[18]
+let {side}_nf_5g = nf[98]
+echo "{side}_nf_1g_db = $&{side}_nf_1g"
+echo "{side}_nf_5g_db = $&{side}_nf_5g"
+setplot const
 """
 
 SWEEP = """ac {sweep}
@@ -125,6 +128,7 @@ let model_gain_1g = db(v(rfout)/v(rfin))
 echo "model_gain_1g_db = $&model_gain_1g"
 {code_gains}
 setplot const
+{noise}
 tran {step} {stop} 0 {step}
 wrdata model_two_tone.dat v(rfin) v(rfout)
 setplot const
@@ -138,6 +142,11 @@ echo "model_ipd = $&model_pd_supply"
 ac lin 1 1e9 1e9
 let model_pd_gain = db(v(rfout)/v(rfin))
 echo "model_pd_gain_db = $&model_pd_gain"
+setplot const
+* the view's own noise at RFIN against the source resistor's, one point, so one plot
+noise v(rfin) vs lin 1 1e9 1e9 1
+let model_pd_noise = onoise_nkasplen/onoise_rs
+echo "model_pd_noise_ratio = $&model_pd_noise"
 .endc
 .end
 """
@@ -221,6 +230,7 @@ def main():
                                        step=step(low_tone), stop=SECOND_ORDER_STOP)
     stdout = spice.run("model_core", run_dir, CORE_DECK.format(
         header=header, netlist=netlist, root=root, reference=spice.reference_line(), two_tones=two_tones,
+        noise=NOISE.format(side="core"),
         second_order=iip2_run, ramp=TONE_RAMP.format(tone1="{tone1}", tone2="{tone2}"),
         codes="".join(CODE.format(code=code) for code in CODES),
         sweeps="".join(SWEEP.format(sweep=sweep, file=file) for file, sweep in SWEEPS.items())))
@@ -275,7 +285,7 @@ def main():
     # MODEL
     code_card = {n: model_card(parameters | {"code": n}) for n in CODES}
     stdout = spice.run("model_view", run_dir, MODEL_DECK.format(
-        header=header, parameters=card,
+        header=header, parameters=card, noise=NOISE.format(side="model"),
         code_models="\n".join(f".model kasplen_fit_code{n} kasplen {code_card[n]}" for n in CODES),
         code_instances="".join(f"vs_code{n} src_code{n} 0 dc 0 ac 1\n"
                                + model.VIEW_INSTANCE.format(suffix=f"_code{n}", model=f"kasplen_fit_code{n}")
@@ -285,11 +295,17 @@ def main():
         fixture=model.VIEW_FIXTURE.format(osdi=osdi), step=step(CHECK_TONE), stop=SETTLE + WINDOW,
         vdd=os.environ["SIGNOFF_VDD"], views=1 + len(CODES),
         code_pd="".join(f"alter vpd_code{n} dc = {os.environ['SIGNOFF_VDD']}\n" for n in CODES)))
-    view = spice.figures("model_view", run_dir, stdout, ["model_gain_1g_db", "model_ipd", "model_pd_gain_db"]
+    view = spice.figures("model_view", run_dir, stdout, ["model_gain_1g_db", "model_ipd", "model_pd_gain_db",
+                                                         "model_pd_noise_ratio", "model_nf_1g_db", "model_nf_5g_db"]
                          + [f"model_gain_code{n}_db" for n in CODES])
     if view["model_pd_gain_db"] > -60 or abs(view["model_ipd"] - core["core_ipd"]) > 0.01 * core["core_ipd"] + 1e-12:
         sys.exit(f"model: the view in power-down passes {view['model_pd_gain_db']:.1f} dB and draws "
                  f"{view['model_ipd']:.4g} A against the transistors' {core['core_ipd']:.4g} A")
+    # In power-down the view's noise sources are off, so its noise voltage at RFIN is nil beside
+    # the source resistor's.
+    if not 0 <= view["model_pd_noise_ratio"] < 1e-3:
+        sys.exit(f"model: the view in power-down puts {view['model_pd_noise_ratio']:.3g} times the source "
+                 f"resistor's noise voltage on RFIN")
     spice.run("model_view_iip2", run_dir, SECOND_ORDER_DECK.format(
         header=header, parameters=card, vpeak=model.source_peak(TONE_DBM),
         ramp=TONE_RAMP.format(tone1=low_tone, tone2=high_tone), fixture=model.VIEW_FIXTURE.format(osdi=osdi),
@@ -305,6 +321,7 @@ def main():
     fitted = gain * model.two_poles(frequency[band], pole1, pole2)
     band_error = float(np.max(np.abs(20 * np.log10(np.abs(fitted) / np.abs(response[band])))))
     core_gain_1g = 20 * math.log10(abs(complex(one_ghz[1][0], one_ghz[2][0])))
+    noise_errors = [abs(view[f"model_nf_{f}_db"] - core[f"core_nf_{f}_db"]) for f in ("1g", "5g")]
     code_errors = {n: abs(view[f"model_gain_code{n}_db"] - core[f"core_gain_code{n}_db"]) for n in CODES}
 
     # FIGURES
@@ -340,6 +357,11 @@ def main():
         "iip2_core_dbm": min(iip2_core),
         "iip2_dbm": min(iip2_view),
         "iip2_error_db": abs(min(iip2_view) - min(iip2_core)),
+        "core_nf_1g_db": core["core_nf_1g_db"],
+        "model_nf_1g_db": view["model_nf_1g_db"],
+        "core_nf_5g_db": core["core_nf_5g_db"],
+        "model_nf_5g_db": view["model_nf_5g_db"],
+        "noise_error_db": max(noise_errors),
         "core_pd_current_ua": core["core_ipd"] * 1e6,
         "model_pd_current_ua": view["model_ipd"] * 1e6,
         "model_pd_gain_db": view["model_pd_gain_db"],

@@ -80,10 +80,11 @@ module kasplen(rfin, rfout, pd, vdd, vss);
 
         on = 1 / (1 + exp((V(pd, vss) - V(vdd, vss) / 2) / pd_slope));
 
-        // input admittance and noise current
+        // input admittance and noise current; on goes inside white_noise as a power, because a
+        // noise source scaled outside white_noise adds nothing once compiled and run in ngspice
         I(rfin, vss) <+ on * (V(rfin, vss) - vin_dc) / rin + (1 - on) * V(rfin, vss) / rin_off;
         I(rfin, vss) <+ cin * ddt(V(rfin, vss));
-        I(rfin, vss) <+ on * white_noise(in * in, "input current");
+        I(rfin, vss) <+ white_noise(on * on * in * in, "input current");
 
         // noise voltage across one ohm
         I(noise_node, vss) <+ V(noise_node, vss);
