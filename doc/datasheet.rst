@@ -253,8 +253,10 @@ code differs from its first run by 0 dB in all 90 trim runs, the reference
 noise factor term at 0.1 GHz is 0.0037 to 0.031 (limit 0.05), the bleed's
 term at 5 GHz is 0.18 to 0.23 (limit 0.45), the model's 1 GHz gain at codes
 0 and 7 lies within 0.35 dB of the transistors' at every corner (limit
-0.5 dB, fast_cold the worst), and its IIP3 at 2.4 GHz within 0.33 dB of the
-transistors' two-tone (limit 1 dB, tt the worst).
+0.5 dB, fast_cold the worst), its IIP3 at 2.4 GHz within 0.33 dB of the
+transistors' two-tone (limit 1 dB, tt the worst), and its noise figure at 1
+and 5 GHz within 0.019 dB of the transistors' (limit 0.5 dB, slow_hot the
+worst; the model bench at the four corners on the code of commit 0a239e2).
 
 The P1dB is read from a tone that steps from -35 to -4 dBm in one transient,
 in 2 dB steps from -12 dBm, each level that brackets a corner's crossing
@@ -499,6 +501,11 @@ CI run as the rest of the datasheet, on the extracted core.
      - 0.0002
      - 0.0038
      - 0.0046
+   * - model against transistors, noise figure at 1 and 5 GHz (dB)
+     - at most 0.5
+     - 0.00005
+     - 0.0004
+     - 0.0009
 
 Every row is met. The trim at the sf and fs crossings ran once outside CI
 with 30 samples each (``doc/crossings.rst``): at sf every sample holds
@@ -1179,6 +1186,15 @@ value it searches, 0.1 GHz, and the noise fit puts the noise current at
 zero, its lower bound. In power-down the view's gain is -192 dB or less at
 1 GHz at either point, and its supply current equals the transistors' (the model bench stops
 if either fails).
+
+The model bench runs the same noise sweep on the compiled view as on the
+core, with the 50-ohm source at 290 K. The view's noise figure lies within
+0.019 dB of the core's at 1 and 5 GHz at either point (rows ``model_noise``
+and ``lp_model_noise``, limit 0.5 dB), slow_hot the worst, where the fit
+puts the noise current at zero; elsewhere within 0.001 dB (the model bench
+at the four corners on the code of commit 0a239e2). In power-down its noise
+sources are off: its noise voltage at RFIN is 4.1e-13 or less of the source
+resistor's (the bench stops at 1e-3).
 
 The second-order terms are fitted to the complex difference and sum products
 of the same two runs (at 50 MHz, and at 2.05 and 8.05 GHz), each referred to

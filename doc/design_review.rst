@@ -332,6 +332,13 @@ release run of commit b345a38 unless a run is named.
        drawing: a CLASS BLOCK macro of the drawn size, each port a pin on the
        metal under its label, and the other metal under OBS.
      - ``lef`` of ``signoff/kasplen_core.toml``
+   * - E8
+     - Found after release: the view's noise current, scaled outside
+       ``white_noise``, added nothing once compiled; its noise figure read
+       up to 2.5 dB low.
+     - serious
+     - The scale is inside the noise power.
+     - ``model``: project rows ``model_noise``, ``lp_model_noise``
 
 Review of the modes
 -------------------

@@ -112,14 +112,18 @@ second time at each corner with it, in folders named ``CORNER_iref_33u``.
        1/125 of the lower tone's period, read over the last 20 ns, one
        period of the spacing) on the core at its
        trimmed code, and .ac at 1 GHz at codes 0 and 7, the fit, then .ac at
-       the three codes and the 2.4 GHz two-tone on the compiled Verilog-A view
+       the three codes, the same .noise and the 2.4 GHz two-tone on the
+       compiled Verilog-A view
      - ``gain_error_db``, ``code_error_db``, ``iip3_error_db``,
-       ``iip3_dbm``, ``iip3_core_dbm``; at the low-power current
-       ``gain_error_db``
+       ``iip2_error_db``, ``noise_error_db``, ``iip3_dbm``,
+       ``iip3_core_dbm``; at the low-power current ``gain_error_db`` and
+       ``noise_error_db``
      - each fitted parameter (``fit_*``), the worst fit error of the gain over
-       the band, the 1 GHz gain of the core and of the view at each code, and
-       the power-down current of the core and the view with the view's gain
-       in power-down
+       the band, the 1 GHz gain of the core and of the view at each code, the
+       noise figure of both at 1 and 5 GHz, and the power-down current of
+       the core and the view with the view's gain in power-down; the bench
+       stops if the view's noise at RFIN in power-down reaches 1e-3 of the
+       source resistor's
    * - ``op``
      - operating point at code 4, for the sizing notes
      - none
@@ -190,7 +194,11 @@ compared with the core at 1 GHz at the trimmed code (``gain_error_db``), and
 at codes 0 and 7 at the corner (``code_error_db``), where its code table
 still comes from 27 C and 1.2 V. Its third-order terms are fitted from the
 two-tone runs at 1 and 4 GHz, and its IIP3 is compared with the core's own
-two-tone at 2.4 GHz (``iip3_error_db``), which the fit never sees.
+two-tone at 2.4 GHz (``iip3_error_db``), which the fit never sees. Its
+noise voltage and current are fitted to the core's noise figure at 1 and
+5 GHz with the closed form, and a noise run on the compiled view is
+compared with the core's at the same points (``noise_error_db``), so the
+row judges the compiled view against its equations.
 
 Low-power rows
 --------------

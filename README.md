@@ -79,7 +79,9 @@ commit e1ee019 (verdict SIGNOFF OPEN), taken from its `spec/table.md` and
 `spec/values.csv`. The CI run of commit fb33625 reads the same figures,
 except the two rows of the view's IIP3, which its new second-order terms
 moved by 0.03 dB or less, and the new row of the view's IIP2, which are
-given from that run. The model rows come from the Verilog-A view that the
+given from that run. The rows of the view's noise figure, at both operating
+points, are from the model bench at the four corners on the code of commit
+0a239e2 (`signoff sim`). The model rows come from the Verilog-A view that the
 `model` bench fits to the extracted core at each corner. The trimmed code is
 found by each bench at 27 C and 1.2 V, so the corner columns hold the gain at
 the code that production trim would pick (code 5 at tt and fast_cold, 4 at
@@ -107,6 +109,7 @@ the slow corners). Every row of the specification is taken with PD at VSS.
 | model against transistors at 1 GHz, codes 0 and 7 (dB) | at most 0.5 | 0.0004 | 0.20 | 0.23 | 0.35 | met (project row) |
 | model against transistors, IIP3 at 2.4 GHz (dB) | at most 1 | 0.33 | 0.24 | 0.11 | 0.22 | met (project row) |
 | model against transistors, IIP2 at 2.0 and 2.1 GHz, worse product (dB) | at most 1 | 0.04 | 0.27 | 0.04 | 0.09 | met (project row) |
+| model against transistors, noise figure at 1 and 5 GHz, worse point (dB) | at most 0.5 | 0.0004 | 0.019 | 0.0004 | 0.0001 | met (project row) |
 | repeated code against its first run, 90 trim runs (dB) | at most 0.001 | 0 | 0 | | 0 | met (project row) |
 | reference noise factor term at 0.1 GHz | at most 0.05 | 0.0040 | 0.0055 | 0.0037 | 0.031 | met (project row) |
 | bleed noise factor term at 5 GHz | at most 0.45 | 0.22 | 0.23 | 0.18 | 0.22 | met (project row) |
@@ -161,6 +164,7 @@ the code that its own trim search picks:
 | Edwards-Sinsky mu, lowest from 10 MHz to 20 GHz | above 1 | 1.12 | 1.19 | 1.11 | 1.06 | met |
 | wake-up from PD falling (us) | at most 2 | 1.08 | 1.26 | 1.60 | 0.87 | met |
 | model against transistors at 1 GHz (dB) | at most 0.5 | 0.0038 | 0.0020 | 0.0002 | 0.0046 | met |
+| model against transistors, noise figure at 1 and 5 GHz, worse point (dB) | at most 0.5 | 0.0004 | 0.0009 | 0.0004 | 0.00005 | met |
 
 The noise figure at 2.4 GHz is 3.93 dB at tt and 4.12 dB at slow_hot. At
 the sf and fs crossings the trim ran once outside CI with 30 samples each
