@@ -256,7 +256,7 @@ term at 5 GHz is 0.18 to 0.23 (limit 0.45), the model's 1 GHz gain at codes
 0.5 dB, fast_cold the worst), its IIP3 at 2.4 GHz within 0.33 dB of the
 transistors' two-tone (limit 1 dB, tt the worst), and its noise figure at 1
 and 5 GHz within 0.019 dB of the transistors' (limit 0.5 dB, slow_hot the
-worst; the model bench at the four corners on the code of commit 0a239e2).
+worst; the CI run of commit fe10961).
 
 The P1dB is read from a tone that steps from -35 to -4 dBm in one transient,
 in 2 dB steps from -12 dBm, each level that brackets a corner's crossing
@@ -446,7 +446,8 @@ holds when the macro is woken from power-down at the low-power point.
 The rows below are the project's own, at the low-power current, each bench
 at the code that its own trim search picks there (code 7 at every corner).
 Minimum, typical (tt) and maximum are over the four corners, from the same
-CI run as the rest of the datasheet, on the extracted core.
+CI run as the rest of the datasheet, on the extracted core, except the row
+of the view's noise figure, from the CI run of commit fe10961.
 
 .. list-table::
    :header-rows: 1
@@ -1191,8 +1192,8 @@ The model bench runs the same noise sweep on the compiled view as on the
 core, with the 50-ohm source at 290 K. The view's noise figure lies within
 0.019 dB of the core's at 1 and 5 GHz at either point (rows ``model_noise``
 and ``lp_model_noise``, limit 0.5 dB), slow_hot the worst, where the fit
-puts the noise current at zero; elsewhere within 0.001 dB (the model bench
-at the four corners on the code of commit 0a239e2). In power-down its noise
+puts the noise current at zero; elsewhere within 0.001 dB (the CI run of
+commit fe10961). In power-down its noise
 sources are off: its noise voltage at RFIN is 4.1e-13 or less of the source
 resistor's (the bench stops at 1e-3).
 

@@ -80,9 +80,8 @@ commit e1ee019 (verdict SIGNOFF OPEN), taken from its `spec/table.md` and
 except the two rows of the view's IIP3, which its new second-order terms
 moved by 0.03 dB or less, and the new row of the view's IIP2, which are
 given from that run. The rows of the view's noise figure, at both operating
-points, are from the model bench at the four corners on the code of commit
-0a239e2 (`signoff sim`). The model rows come from the Verilog-A view that the
-`model` bench fits to the extracted core at each corner. The trimmed code is
+points, are given from the CI run of commit fe10961. The model rows come
+from the Verilog-A view that the `model` bench fits to the extracted core at each corner. The trimmed code is
 found by each bench at 27 C and 1.2 V, so the corner columns hold the gain at
 the code that production trim would pick (code 5 at tt and fast_cold, 4 at
 the slow corners). Every row of the specification is taken with PD at VSS.
@@ -214,6 +213,17 @@ search once; they add about 16 s of ngspice a sample. The model
 bench's second-order check adds about 40 s a run. The `.ci/run` of commit
 919b5c3, which changed only documents after it, took 1766 s (29.4 minutes)
 with the same verdicts, so the run has little margin on this machine.
+
+The `.ci/run` of commit fe10961, which added the view's noise rows, took
+2934 s (48.9 minutes) on this machine with the same verdicts (rc 0), over
+the specification's 30. The rows of `signoff/kasplen.toml` took 1323 s and
+its faults 192 s, and those of `signoff/kasplen_diff.toml` 1103 s and its
+fault 199 s. Its longest benches were the core's `p1db`, `recovery` and
+`model`, 435 to 566 s, 481 to 498 s and 400 to 470 s a corner, and the
+differential `pd`, 190 to 214 s, all about 1.6 to 2 times their times in
+the run of fb33625, though only the model bench changed: its noise runs on
+the view take about a second a corner. The slowing is this machine's, not
+the change's, but CI on it is over the 30 minutes.
 
 The same work ran slower on this machine than in earlier sessions: the
 core's `p1db` took 293 to 368 s a corner in the CI run of commit 18b0afb
