@@ -124,9 +124,11 @@ The band floor misses at four hot corners, all at or near the low supply:
 sf_hot_low (9.32 dB), fs_hot_low (9.62 dB), ss_hot_low_pbcs (9.88 dB) and
 sf_hot_high (9.91 dB). They are the same droop at 5 GHz that misses at
 slow_hot, where the floor is 9.00 dB, and they are listed with it under
-``kasplen:spec:gain_band`` in ``signoff/pending``. At sf the fast PMOS bleed
-takes more of the M2 current from the slow M3 (D2 of the first cut's review),
-the trim picks code 3, and the lower code costs the floor further.
+``kasplen:spec:gain_band`` in ``signoff/pending``. The floor misses at the
+typical process at 85 C and 1.14 V too, by the same droop. At sf the fast
+PMOS bleed takes more of the M2 current from the slow M3 (D2 of the first
+cut's review), the trim picks code 3, and the lower code costs the floor
+further.
 
 The trim picks code 7, the top of its range, at fs and at ss with bcs
 resistors (at fs with wcs it picks code 5). At fs with bcs the code 7 gain at 27 C is 12.70 to 12.76 dB (the trim

@@ -10,7 +10,8 @@ common-source stage (M1, Rf and a trimmed PMOS load), and an auxiliary path
 noise of M1 and its load while the signal adds at the output.
 
 A power-down pin turns it off between sensing bursts, and it draws tens of
-nA while off. A low-power operating point, set by a lower reference current
+nA while off at the four sign-off corners, more when hot (section
+Power-down). A low-power operating point, set by a lower reference current
 on IBIAS, covers 0.1 to 2.5 GHz with the same trimmed 13 dB for 6.3 mW, about
 half the power of the full point.
 
@@ -133,8 +134,10 @@ Performance
 Minimum, typical (tt) and maximum are over the four corners. The gain rows
 hold the code that each bench's own trim search picks at 27 C and 1.2 V for
 its process, as production trim would (code 5 at tt and fast_cold, 4 at the
-slow corners). "Extracted" means the drawn core extracted with its wire
-capacitance, and "model" means the Verilog-A view fitted to it.
+slow corners). Voltage gain is v(RFOUT)/v(RFIN), with RFIN the macro's pin
+behind the DC block, driven from the 50-ohm source. "Extracted" means the
+drawn core extracted with its wire capacitance, and "model" means the
+Verilog-A view fitted to it.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +153,8 @@ capacitance, and "model" means the Verilog-A view fitted to it.
      - 9.00 (slow_hot)
      - 10.46
      - 11.24
-     - extracted; missed at slow_hot and slow_cold, recorded out of reach
+     - extracted; missed at slow_hot and slow_cold, and at the typical
+       process at 85 C and 1.14 V, recorded out of reach
    * - gain at 1 GHz after trim, 30 mismatch samples at tt, ss and ff (dB)
      - 12.5 to 13.5
      - 12.82
@@ -268,7 +272,9 @@ The supply power of 11.8 mW is under the 12 mW limit and about twice the
 specification's headline of 6 mW. The crossings of the supply, temperature
 and process ranges outside the four corners are in ``doc/crossings.rst``.
 There the band floor misses at four hot crossings, 9.32 dB at sf, 85 C,
-1.14 V the worst (the crossings run of commit 0de4890), and the tone gain holds at every one.
+1.14 V the worst (the crossings run of commit 0de4890), and the tone gain
+holds at every one. The floor misses at the typical process at 85 C and
+1.14 V too, by the same droop at 5 GHz.
 
 Curves
 ------
@@ -398,6 +404,10 @@ kicked up by about 0.23 V at slow_cold and settling through its 100 kohm
      - 0.39
      - 0.64
      - 0.32
+
+These are the four sign-off corners, none of them hot with typical or fast
+transistors. The leakage rises steeply when hot: with fast transistors at
+85 C the power-down current is of the order of the 2 uA row.
 
 .. image:: img/power_down.png
 
@@ -990,8 +1000,12 @@ Trimming a part
 Production trim measures the 1 GHz voltage gain of the part at each of the
 eight codes at 27 C and 1.2 V, into the mixer load, with the generator at the
 reference current of the operating point, and keeps the code whose gain is
-nearest 13 dB (a tie goes to the lower code). Each operating point is
-trimmed on its own, and the part keeps one code for each. The routine is
+nearest 13 dB (a tie goes to the lower code). The gain is v(RFOUT)/v(RFIN),
+with RFIN the macro's pin behind the DC block, driven from the 50-ohm
+source, the same ratio as the gain rows. A gain taken from the source's
+open-circuit voltage reads lower, and the routine would pick too high a
+code. Each operating point is trimmed on its own, and the part keeps one
+code for each. The routine is
 ``python3 -m kasplen.trim TABLE --iref-ua N``. Its input is a text file with
 one ``iref_ua code gain_db`` line a measurement, which may hold the tables of
 both points, and it prints the code to set on TRIM2 to TRIM0 for the point
@@ -1309,10 +1323,10 @@ Open items
 ----------
 
 ``signoff/pending`` holds seven items, three of the single-ended macro and
-four of the differential one. The gain at 5 GHz misses its 10 dB
-floor at slow_hot (9.00 dB) and slow_cold (9.66 dB), and at four hot
-crossings. MB0's power-down switch took 0.07 dB off it (9.07 dB at slow_hot
-before). Three attempts are recorded in ``doc/attempts/``, and the locked
+four of the differential one. The gain at 5 GHz misses its 10 dB floor at
+slow_hot (9.00 dB) and slow_cold (9.66 dB), at the typical process at 85 C
+and 1.14 V, and at four hot crossings. MB0's power-down switch took 0.07 dB
+off it (9.07 dB at slow_hot before). Three attempts are recorded in ``doc/attempts/``, and the locked
 row names them as out of reach, so the row stays printed as unmet with its
 best figure and may stand at a release. The analysis is in
 ``doc/design_failures.rst``. At the low-power point the trim runs out at
@@ -1321,8 +1335,8 @@ crossings run outside CI (``doc/crossings.rst``); closing it needs more trim
 range at that point or a reference current set for each part.
 
 The differential macro carries the core's band floor (9.00 dB at slow_hot
-and 9.66 dB at slow_cold). Its IIP2 misses +40 dBm at slow_hot (+38.88 dBm)
-and fast_cold (+38.52 dBm) after three recorded attempts, because of M3's
+and 9.66 dB at slow_cold, and the miss at the typical process when hot).
+Its IIP2 misses +40 dBm at slow_hot (+38.88 dBm) and fast_cold (+38.52 dBm) after three recorded attempts, because of M3's
 mismatch between the halves (section Differential version). Its P1dB is met
 at the four corners but runs outside CI (``make diff-p1db``), since its
 deck takes 8 to 12 minutes a corner. Its top level is not drawn yet. The

@@ -339,6 +339,13 @@ release run of commit b345a38 unless a run is named.
      - serious
      - The scale is inside the noise power.
      - ``model``: project rows ``model_noise``, ``lp_model_noise``
+   * - E9
+     - Found after release: the documents had the typical process meet the
+       band floor when hot, the power-down current tens of nA when hot, and
+       the gain's input voltage unnamed.
+     - minor
+     - Documents corrected; gain is v(RFOUT)/v(RFIN).
+     - documents only
 
 Review of the modes
 -------------------

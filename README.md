@@ -85,10 +85,12 @@ from the Verilog-A view that the `model` bench fits to the extracted core at eac
 found by each bench at 27 C and 1.2 V, so the corner columns hold the gain at
 the code that production trim would pick (code 5 at tt and fast_cold, 4 at
 the slow corners). Every row of the specification is taken with PD at VSS.
+Voltage gain is v(RFOUT)/v(RFIN), with RFIN the macro's pin behind the DC
+block, driven from the 50-ohm source.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| gain, lowest from 0.1 to 5 GHz (dB) | at least 10 | 10.46 | 9.00 | 9.66 | 11.24 | missed at the slow corners, recorded out of reach |
+| gain, lowest from 0.1 to 5 GHz (dB) | at least 10 | 10.46 | 9.00 | 9.66 | 11.24 | missed at the slow corners, and at the typical process at 85 C and 1.14 V, recorded out of reach |
 | gain at 1 GHz after trim, 30 mismatch samples (dB) | 12.5 to 13.5 | 13.00 to 13.06 | 12.82 to 13.18 | | 12.97 to 13.05 | met |
 | S11, highest from 0.1 to 5 GHz (dB) | at most -7 | -7.59 | -7.13 | -7.90 | -7.35 | met |
 | noise figure, highest from 0.1 to 5 GHz (dB) | at most 5 | 3.73 | 4.06 | 3.36 | 4.00 | met |
@@ -113,22 +115,24 @@ the slow corners). Every row of the specification is taken with PD at VSS.
 | reference noise factor term at 0.1 GHz | at most 0.05 | 0.0040 | 0.0055 | 0.0037 | 0.031 | met (project row) |
 | bleed noise factor term at 5 GHz | at most 0.45 | 0.22 | 0.23 | 0.18 | 0.22 | met (project row) |
 
-The band floor at 5 GHz misses at slow_hot and slow_cold, and at four hot
-crossings of the supply and process ranges (9.32 dB at sf, 85 C, 1.14 V the
-worst, `doc/crossings.rst`). Three sizing, drawing and shape attempts are
-recorded in `doc/attempts/`, and the locked row names them as out of reach,
-so it stays printed as unmet with its best figure and listed in
+The band floor at 5 GHz misses at slow_hot and slow_cold, at the typical
+process at 85 C and 1.14 V, and at four hot crossings of the supply and
+process ranges (9.32 dB at sf, 85 C, 1.14 V the worst, `doc/crossings.rst`).
+Three sizing, drawing and shape attempts are recorded in `doc/attempts/`,
+and the locked row names them as out of reach, so it stays printed as unmet with its best figure and listed in
 `signoff/pending`. MB0's power-down switch took 0.07 dB off it, from 9.07 to
 9.00 dB at slow_hot. `doc/design_failures.rst` holds the analysis. The
 supply power of 11.8 mW at tt is under the 12 mW limit, but above the
 specification's headline of about 6 mW. The plan's budget had already put
 the 5 GHz rows out of reach at 6 mW.
 
-In power-down the macro draws 1 to 33 nA, wakes within 1.45 us from a settled power-down and recovers
-from a 0 dBm burst within 0.64 us at every corner. The wake-up time holds
-for a DC block of 2.2 nF or less on RFIN, and RFOUT steps to about 1.2 V
-for up to 300 ns as the macro wakes, so the mixer should be enabled after
-it (`doc/datasheet.rst`, section Power-down).
+In power-down the macro draws 1 to 33 nA at the four sign-off corners. The
+leakage rises steeply when hot: with fast transistors at 85 C it is of the
+order of the project's 2 uA row. The macro wakes within 1.45 us from a
+settled power-down and recovers from a 0 dBm burst within 0.64 us at every
+corner. The wake-up time holds for a DC block of 2.2 nF or less on RFIN,
+and RFOUT steps to about 1.2 V for up to 300 ns as the macro wakes, so the
+mixer should be enabled after it (`doc/datasheet.rst`, section Power-down).
 
 ![Gain, S11 and noise figure at the four corners](doc/img/curves.png)
 
@@ -234,8 +238,9 @@ which is why the two-tone moved into the `balance` deck. The differential
 P1dB, 8 to 12 minutes a corner on two halves, would add about 40 minutes
 of ngspice, half again the differential rows' own, to a run that is
 already at 28.9 minutes, so it stays outside CI (`make diff-p1db`). Only SIGNOFF PASS is signed off. The single-ended macro with
-its power-down pin is released with the band floor at the slow corners as
-its one recorded miss.
+its power-down pin is released with the band floor, missed at the slow
+corners and at the typical process at 85 C and 1.14 V, as its one recorded
+miss.
 
 ### Drawn core
 
@@ -304,7 +309,7 @@ corner as the differential's worst, from the same CI run.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | single-ended | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| differential gain, lowest from 0.1 to 5 GHz (dB) | at least 10 | 10.46 | 9.00 | 9.66 | 11.24 | 9.00 | missed at the slow corners, as the core's |
+| differential gain, lowest from 0.1 to 5 GHz (dB) | at least 10 | 10.46 | 9.00 | 9.66 | 11.24 | 9.00 | missed at the slow corners, and at the typical process at 85 C and 1.14 V, as the core's |
 | differential gain at 1 GHz after trim, 30 samples (dB) | 12.5 to 13.5 | 13.01 to 13.06 | 12.82 to 13.18 | | 12.98 to 13.04 | 12.82 to 13.18 | met |
 | Sdd11, highest from 0.1 to 5 GHz (dB) | at most -7 | -7.59 | -7.13 | -7.90 | -7.35 | -7.13 (S11) | met |
 | noise figure, 100-ohm source, highest from 0.1 to 5 GHz (dB) | at most 5 | 3.73 | 4.06 | 3.36 | 4.00 | 4.06 | met |
