@@ -1000,11 +1000,10 @@ Trimming a part
 Production trim measures the 1 GHz voltage gain of the part at each of the
 eight codes at 27 C and 1.2 V, into the mixer load, with the generator at the
 reference current of the operating point, and keeps the code whose gain is
-nearest 13 dB (a tie goes to the lower code). The gain is v(RFOUT)/v(RFIN),
-with RFIN the macro's pin behind the DC block, driven from the 50-ohm
-source, the same ratio as the gain rows. A gain taken from the source's
-open-circuit voltage reads lower, and the routine would pick too high a
-code. Each operating point is trimmed on its own, and the part keeps one
+nearest 13 dB (a tie goes to the lower code). It measures the same
+v(RFOUT)/v(RFIN) as the gain rows (section Performance); a gain taken from
+the source's open-circuit voltage reads lower, and the routine would pick
+too high a code. Each operating point is trimmed on its own, and the part keeps one
 code for each. The routine is
 ``python3 -m kasplen.trim TABLE --iref-ua N``. Its input is a text file with
 one ``iref_ua code gain_db`` line a measurement, which may hold the tables of

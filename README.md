@@ -227,7 +227,10 @@ fault 199 s. Its longest benches were the core's `p1db`, `recovery` and
 differential `pd`, 190 to 214 s, all about 1.6 to 2 times their times in
 the run of fb33625, though only the model bench changed: its noise runs on
 the view take about a second a corner. The slowing is this machine's, not
-the change's, but CI on it is over the 30 minutes.
+the change's, but CI on it is over the 30 minutes. The `.ci/run` of commit
+48233bd, which changed only documents after it, took 2887 s (48.1 minutes)
+with the same verdicts; its longest bench was again the core's `p1db`, 531
+to 575 s a corner.
 
 The same work ran slower on this machine than in earlier sessions: the
 core's `p1db` took 293 to 368 s a corner in the CI run of commit 18b0afb
